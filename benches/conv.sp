@@ -1,0 +1,55 @@
+* dewmix conv: the whole mixer in transient, two RF tones against the 30 GHz quadrature LO
+*
+* RF: 30.1 GHz (100 MHz IF) and 31.5 GHz (1.5 GHz IF) at -30 dBm available each, through 50 ohm.
+* LO: 0 dBm available a side through 50 ohm and a kit MIM DC block; LO_Q lags LO_I by 90 deg.
+* Loads: 1 kOhm || 200 fF differential on each output. IREF: 100 uA from a current source.
+* The window 5 to 15 ns holds whole periods of every tone (IF 100 MHz: 1, 1.5 GHz: 15, LO: 300).
+* Figures (measure/extract.py, the post step): cg_i_db, cg_q_db, cg_min_db, bw_dev_db,
+* phase_err_deg, lo_rf_iso_db.
+.include cells/dewmix.sp
+
+.param prf_dbm=-30
+.param plo_dbm=0
+* open-circuit amplitude of a source offering P into 50 ohm: sqrt(8 R P)
+.param arf={sqrt(8*50*1e-3*10**(prf_dbm/10))}
+.param alo={sqrt(8*50*1e-3*10**(plo_dbm/10))}
+
+VCC vcc 0 {vdd}
+IREF vcc iref 100u
+
+* RF: two tones in series, 50 ohm source
+VRF1 rf1 0 dc 0 sin(0 {arf} 30.1e9 0 0 0)
+VRF2 rf2 rf1 dc 0 sin(0 {arf} 31.5e9 0 0 0)
+RRF rf2 rf 50
+
+* LO, 30 GHz: Q is I delayed by a quarter period, so Q lags I by 90 deg; every source starts
+* from zero (no DC before its delay), so the DC blocks hold no offset from the operating point
+VLOIP sip 0 dc 0 sin(0 {alo} 30e9 0 0 0)
+VLOIN sin 0 dc 0 sin(0 {alo} 30e9 0 0 180)
+VLOQP sqp 0 dc 0 sin(0 {alo} 30e9 {0+1/(4*30e9)} 0 0)
+VLOQN sqn 0 dc 0 sin(0 {alo} 30e9 {0+1/(4*30e9)} 0 180)
+RLOIP sip bip 50
+RLOIN sin bin 50
+RLOQP sqp bqp 50
+RLOQN sqn bqn 50
+* DC blocks: 2 pF kit MIM (2.7 ohm at 30 GHz)
+XCLOIP bip loip cap_cmim w=36.5u l=36.5u
+XCLOIN bin loin cap_cmim w=36.5u l=36.5u
+XCLOQP bqp loqp cap_cmim w=36.5u l=36.5u
+XCLOQN bqn loqn cap_cmim w=36.5u l=36.5u
+
+XDUT vcc 0 rf loip loin loqp loqn iref ifip ifin ifqp ifqn dewmix
+
+RLI ifip ifin 1k
+CLI ifip ifin 200f
+RLQ ifqp ifqn 1k
+CLQ ifqp ifqn 200f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
+tran 0.4p 15n 4n 0.4p
+wrdata conv.dat v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
+.endc
+.end

@@ -1,0 +1,51 @@
+* dewmix s11: input match from AC impedance at the RF pin, 26 to 40 GHz, quads held switched
+*
+* Each LO pair is held by a floating 0.6 V source through its two 50 ohm source resistors:
+* 3 mA through 200 ohm puts 0.3 V base to base (the plan, design review R4), so each quad
+* sits in one switched state rather than balanced. The quad current split is printed beside
+* the figure (share of each emitter pair's current in its on device, >= 0.99 expected).
+* Figure (measure/extract.py, the post step): s11_max_db.
+.include cells/dewmix.sp
+
+VCC vcc 0 {vdd}
+IREF vcc iref 100u
+
+VRFS rfs 0 dc 0 ac 1
+RRF rfs rfx 50
+VRFSENSE rfx rf 0
+
+VHOLDI hip hin dc 0.6
+RLOIP hip loip 50
+RLOIN hin loin 50
+VHOLDQ hqp hqn dc 0.6
+RLOQP hqp loqp 50
+RLOQN hqn loqn 50
+
+XDUT vcc 0 rf loip loin loqp loqn iref ifip ifin ifqp ifqn dewmix
+RLI ifip ifin 1k
+CLI ifip ifin 200f
+RLQ ifqp ifqn 1k
+CLQ ifqp ifqn 200f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+* collector currents of the I quad's switches: Q5/Q6 share EP, Q7/Q8 share EN
+let i5 = @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
+let i6 = @q.xdut.xcore.xqdi.xq6.qnpn13g2[ic]
+let i7 = @q.xdut.xcore.xqdi.xq7.qnpn13g2[ic]
+let i8 = @q.xdut.xcore.xqdi.xq8.qnpn13g2[ic]
+let j5 = @q.xdut.xcore.xqdq.xq5.qnpn13g2[ic]
+let j6 = @q.xdut.xcore.xqdq.xq6.qnpn13g2[ic]
+let j7 = @q.xdut.xcore.xqdq.xq7.qnpn13g2[ic]
+let j8 = @q.xdut.xcore.xqdq.xq8.qnpn13g2[ic]
+let split_i_ep = i5/(i5+i6)
+let split_i_en = i8/(i7+i8)
+let split_q_ep = j5/(j5+j6)
+let split_q_en = j8/(j7+j8)
+print split_i_ep split_i_en split_q_ep split_q_en
+ac lin 29 26e9 40e9
+wrdata s11.dat v(rf) i(vrfsense)
+.endc
+.end

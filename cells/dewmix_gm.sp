@@ -1,0 +1,69 @@
+* dewmix_gm: Gilbert micromixer transconductor, IHP SG13G2 npn13G2, 3.3 V.
+*
+* RF -> MIM DC block -> series rppd r -> node X. At X: diode Q1 (X to GND) and the emitter of
+* common-base Q3 (collector OP). Q2 mirrors Q1 (base at X); its collector current is taken
+* through cascode Q4 to ON. A rise at X pushes current into Q1 (so Q2, i.e. ON, rises) and out
+* of Q3 (OP falls): i_d = i_OP - i_ON = -(current into X), class AB, since the loop
+* V(IB) = VBE(Q1) + VBE(Q3) holds the product I(Q1) I(Q3), not the sum.
+* Z_in = r + (1/gm + re)/2 per transconductor; re = 28.5 ohm at Nx=1, so the node is about
+* 32 ohm at 1 mA and r is 74.5 ohm, not the ideal-device 87 ohm; r carries no DC.
+*
+* Bias: the 100 uA sourced into IB runs down a replica of the Q3-over-Q1 stack (Qr3 over
+* Qr1, both diode-connected, Nx=1 like the main stack); the IB pin is the base line of Q3 and
+* Q4, so the main stack runs at ten times the replica current. The ratio comes from
+* degeneration: the replica runs at 1/10 the current density and its rppd Rr supplies the
+* 2 (VT ln 10 + 0.9 mA re) = 181 mV the main stack needs on top. Rr is the same rppd as r:
+* a high-rppd corner raises r and the stack current together (more current, less 1/gm),
+* and cold raises the current while VT falls, so Z_in holds its +-10 % where a constant
+* 1 mA would not; the current moves 0.79 to 1.28 mA over the corners for it.
+* V(IB) = 2 VBE(Q3 current): Q3 VCB = VBQ - VBE(quad) - V(IB), about -0.13 V at 3.135 V,
+* -40 C, ss/wcs; Q2 VCE = V(IB) - VBE(Q4) = VBE(Q1) = Q1 VCE.
+*
+* Ports: VCC GND RF OP ON IB (the plan, Blocks, ports and budgets). VCC is not used inside:
+* the stack hangs from the quad's emitters and the bias from IB; the port keeps the plan's order.
+.subckt dewmix_gm VCC GND RF OP ON IB
+
+* --- RF input ---------------------------------------------------------------------------
+* DC block 0.75 pF (22.4 x 22.4 um, 1.5 fF/um2): -j7 ohm at 30 GHz against the 100 ohm input;
+* 1 pF would add 1.7 fF of bottom plate for 1.8 ohm less reactance, 0.5 pF costs i_d at 26 GHz.
+* Top plate (TopMetal1) on the pin, bottom plate (Metal5) on the r side.
+XCdc RF N1 cap_cmim w=22.4u l=22.4u
+* Series r: rppd 10 um wide, 2.6/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 74.5 ohm
+* (head value by simulation); sets Z_in(30 GHz) = 96-102 ohm real over the corners.
+XR N1 X GND rppd w=10u l=2.6u b=0 m=1
+* Pin-side wire loads (counted in the pin capacitance, budget 22 fF a transconductor):
+*   feed from the RF tee on TopMetal2, 50 x 6 um: 300 um2 x 3.2 aF/um2 + 112 um x 31 aF/um = 4.5 fF
+XCwrf RF GND cparasitic c=4.5f
+*   DC-block bottom plate (Metal5, 23.4 x 23.4 um with enclosure) to substrate:
+*   548 um2 x 7.1 aF/um2 + 94 um x 27.5 aF/um = 6.5 fF
+XCbp N1 GND cparasitic c=6.5f
+* Node X wiring: hub joining r, Q1 c/b, Q2 b and Q3 e, about 30 um of Metal2/Metal3: 4 fF
+XCwx X GND cparasitic c=4f
+
+* --- core -------------------------------------------------------------------------------
+* Nx=1 throughout: 1 mA sits below the fT peak (2 mA), which leaves room for the class-AB
+* peaks at -10 dBm, and keeps the capacitance at X small (about 7 fF net at 30 GHz).
+XQ1 X X GND GND npn13G2 Nx=1
+XQ2 Y X GND GND npn13G2 Nx=1
+XQ3 OP IB X GND npn13G2 Nx=1
+XQ4 ON IB Y GND npn13G2 Nx=1
+* Q2-Q4 node, 10 um of Metal1/Metal2: 1.5 fF
+XCwy Y GND cparasitic c=1.5f
+* Output runs to the quad's emitter pair, about 40 um of Metal3 each: 5 fF
+XCwop OP GND cparasitic c=5f
+XCwon ON GND cparasitic c=5f
+
+* --- bias replica ------------------------------------------------------------------------
+* IB flows down Qr3 (diode) over Qr1 (diode) and Rr. The pin sits at 2 VBE(0.1 mA) + 181 mV,
+* 1.61 to 1.91 V over the corners (inside 0.7 V ... VCC - 0.8 V).
+XQr3 IB IB MR GND npn13G2 Nx=1
+XQr1 MR MR ER GND npn13G2 Nx=1
+* Rr: 13.7/2 sq x 260 ohm + 2 x 17.5 ohm heads = 1.81 kOhm, 181 mV at 0.1 mA (tuned to
+* 0.99 mA at tt); 2 um wide to keep the head share small.
+XRr ER GND GND rppd w=2u l=13.7u b=0 m=1
+* Base-line decoupling: the bases of Q3/Q4 must be an RF ground; 2.0 pF (36.5 x 36.5 um) is
+* 2.7 ohm at 30 GHz and, with the replica's ~2 kOhm, a 40 MHz pole.
+XCib IB GND cap_cmim w=36.5u l=36.5u
+* IB line across the cell, 30 um of Metal2: 3 fF
+XCwib IB GND cparasitic c=3f
+.ends dewmix_gm

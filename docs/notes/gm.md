@@ -1,0 +1,61 @@
+# dewmix_gm: design notes
+
+All figures are schematic figures from `benches/blocks/gm.sp` run with `tools/blockrun.py`
+(corner named with each figure; `_hot` = tt at 3.135 V, 85 C; `_cold` = tt at 3.465 V, -40 C).
+
+## Design failures
+
+**Bias pin left open.** The first netlist named the base line of Q3/Q4 `VB` inside the cell while
+the port was `IB`, so the 100 uA never reached the replica: V(IB) read 0.67 V and the stack
+ran at 10 nA (gm bench, tt). Cause: the base line and the bias pin are the same net, but two
+names were used. Fix: the IB pin is the base line itself, named IB throughout.
+
+**Stack current 13 % low.** With Rr sized by hand to 1.66 kOhm for 2 (VT ln 10 + re I) the stack
+ran at 0.87 mA (gm bench, tt). Cause: the hand figure left out the rppd contact heads' share and
+the Q3/Q4 base currents drawn from the replica. Fix: Rr lengthened from 12.5 to 13.7 um
+(1.81 kOhm), 0.99 mA at tt.
+
+**i_d/V_pin short with Z_in on target.** With r sized for Re(Z_in) = 99 ohm, i_d/V_pin was
+8.81 mS at 30 GHz against 9 mS (gm bench, tt). Cause: the pin-side capacitance (14.6 fF a
+transconductor, then) shunts the series branch, so Re(Z_in) sits about 10 % below the
+branch's own |r + Z_X| (110 ohm), and i_d/V_pin follows the branch, not Z_in. Fix: r cut from
+78.4 to 74.5 ohm and the DC block from 1.0 to 0.75 pF (bottom plate 8.2 to 6.5 fF): 9.11 mS,
+Re(Z_in) 97.9 ohm, S11 -14.0 dB (gm bench, tt).
+
+**Bench operating point fell into gmin stepping when hot.** At fast_hot and at 85 C the first
+Newton step drove an HBT's self-heating node to NaN, ngspice stepped gmin, and once reported a
+singular matrix in a stand-in device (gm bench, fast_hot and _hot). Cause: no starting point
+for the thermal nodes; in the LO-peak stand-in, the device held off carries no current, where
+the kit's self-heating model stalls. Fix: `.nodeset` on the terminal nodes and every thermal
+node (zero rise); the LO-peak stand-in keeps only its conducting device.
+
+## Figures worth knowing
+
+- r is 74.5 ohm, not the plan's 87: npn13G2 at Nx=1 has re = 28.5 ohm, so the node is
+  (1/gm + re)/2 = 32 ohm at 1 mA, not 13. rppd heads are 35 ohm.um / w an end (3.5 ohm at
+  w = 10 um), by simulation.
+- The replica's degeneration is rppd like r: the stack current moves 0.79 mA (fast_hot) to
+  1.28 mA (_cold) on purpose, so that Re(Z_in) stays 94-103 ohm. The quad and the IF amplifier
+  see that DC current range; the quad's load drop at 3.135 V, 85 C is then about 0.37 V
+  (0.80 mA, wcs rsil), not the plan's 0.46 V.
+- The reactance of Z_in at 30 GHz is -30 to -37 ohm: about -26 ohm of it is the pin-side
+  capacitance (12.9 fF a transconductor at tt) and -7 ohm the DC block. Nothing in the cell can
+  cancel it without an inductor; the RF feed's inductance, which the plan does not simulate,
+  will. S11 of the pair is -13.2 dB at worst (slow_cold, 40 GHz) without the core's feed.
+- Net capacitance at X from AC is only 5-11 fF: the transistors' depletion and diffusion
+  capacitance is largely cancelled by the inductive rb/beta(jw) of Q1 and Q3.
+- With the held-switched LO state (one stand-in base 0.32 V above VBQ), Q3's VCE reaches
+  1.38 V at fast_hot with -10 dBm (gm bench, fast_hot), above the plan's 1.32 V: ff/85 C
+  VBE at 0.8 mA is lower than the tt 0.83 V the plan used. 0.12 V of margin remains.
+- With `cells/dewmix_quad.sp` in place of the stand-in, LO held by 0.6 V through 50 ohm a side:
+  i_d/V_pin 9.05 mS and Z_in 97.9 - j33.2 ohm at tt; at slow_cold 8.54 mS, Q3 VCB -0.05 V
+  (scratch deck, not kept).
+
+## Found in files of other blocks
+
+- The wire between the transconductor's OP/ON and the quad's EP/EN is counted twice:
+  5 fF in `dewmix_gm` (OP, ON) and 4 fF in `dewmix_quad` (EP, EN). One of the two should go.
+- Pin-side total with the core's own 8 fF feed: 8 + 2 x 12.9 = 33.8 fF at tt (45 fF budget,
+  35 fF stretch); 2 x 14.0 + 8.8 = 36.8 fF with wcs capacitance (slow_cold).
+- dewmix_bias must source its 100 uA into the IB pin at up to 1.91 V (slow_cold: 1.23 V below
+  VCC) and down to 1.61 V (fast_hot); the pin carries a 2 pF MIM to GND.
