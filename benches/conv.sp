@@ -49,7 +49,7 @@ CLQ ifqp ifqn 200f
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 0.4p 15n 4n 0.4p
+tran 1p 45n 34n 1p
 wrdata conv.dat v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end

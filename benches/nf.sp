@@ -45,11 +45,12 @@ IREF vcc iref 100u
 VRFS rfs 0 dc 0 ac 1 sin(0 {arf} 30.5e9 0 0 0)
 RRF rfs rf 50
 
-* LO, 30 GHz, as conv: I at 90 deg (a cosine), Q at 0 deg, so Q lags I by 90 deg
-VLOIP sip 0 dc 0 sin(0 {alo} 30e9 0 0 90)
-VLOIN sin 0 dc 0 sin(0 {alo} 30e9 0 0 270)
-VLOQP sqp 0 dc 0 sin(0 {alo} 30e9 0 0 0)
-VLOQN sqn 0 dc 0 sin(0 {alo} 30e9 0 0 180)
+* LO, 30 GHz, as conv: Q is I delayed by a quarter period (Q lags I by 90 deg); every source
+* starts from zero, so the DC blocks hold no offset when the LO starts
+VLOIP sip 0 dc 0 sin(0 {alo} 30e9 0 0 0)
+VLOIN sin 0 dc 0 sin(0 {alo} 30e9 0 0 180)
+VLOQP sqp 0 dc 0 sin(0 {alo} 30e9 {1/(4*30e9)} 0 0)
+VLOQN sqn 0 dc 0 sin(0 {alo} 30e9 {1/(4*30e9)} 0 180)
 RLOIP sip bip 50
 RLOIN sin bin 50
 RLOQP sqp bqp 50

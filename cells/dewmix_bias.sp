@@ -6,8 +6,8 @@
 *    feeds the VBQ output stage.
 * 2. VBQ generator: a Brokaw pair (Nx=1 / Nx=8) is the error amplifier and the reference
 *    at once; it regulates its base node F to VBE + E, with E = 2 (R2||Rd)/R1 * dVBE
-*    (PTAT) + VCC (R2||Rd)/Rd. F = 0.483 VBQ through the feedback divider, so
-*      VBQ = 2.07 (VBE + PTAT part) + 0.25 VCC
+*    (PTAT) + VCC (R2||Rd)/Rd. F = 0.490 VBQ through the feedback divider, so
+*      VBQ = 2.04 (VBE + PTAT part) + 0.25 VCC
 *    = 2.68 V at 3.3 V and 27 C, +0.25 V/V, about -1.04 mV/K.
 *    Output stage: HV PMOS pull-up, Miller compensated, with a replica-controlled HV NMOS
 *    pull-down (class AB): idle 0.3 mA, sources over 1 mA and sinks up to about 1.1 mA.
@@ -73,10 +73,12 @@ XQca XA T ca GND npn13G2 Nx=1
 XQcb X T cb GND npn13G2 Nx=1
 XMla XA XA VCC VCC sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMlb X XA VCC VCC sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* feedback divider, 30k (89 uA bleed, the pull-up's minimum load): F = 0.483 VBQ
+* feedback divider, 30k (89 uA bleed, the pull-up's minimum load): F = 0.490 VBQ
+* (0.490 rather than 0.483: VBQ sits 1.5 % (40 mV) under the plan's line, the quad's VCB at the
+* LO peak at 3.135 V, -40 C, ss/wcs having read -0.306 V against -0.3 V on the line itself)
 XRa1 VBQ T GND rppd w=1u l=28.92u b=0 m=1       ; 7.5k
 XRa2 T F GND rppd w=1u l=31.14u b=0 m=1         ; 8.07k
-XRb  F GND GND rppd w=1u l=56.4u b=0 m=1        ; 14.56k
+XRb  F GND GND rppd w=1u l=58.03u b=0 m=1       ; 14.98k
 * start-up: while F < V(IREF) - VBE (about 1.0-1.1 V) the pair is starved and X floats;
 * Qst then pulls X down and lifts F. In operation F = 1.29-1.39 V and Qst is off by 0.3 V.
 XQst X IREF est GND npn13G2 Nx=1

@@ -23,27 +23,24 @@ XQDN VCC VCC CFN GND npn13G2 Nx=2
 
 * Sinks: 2 mA each, mirrored 20:1 from the 100 uA at IB.
 * Nx=4 sink (0.5 mA per Nx unit) against an Nx=1 reference at 0.1 mA: the density ratio 5
-* costs VT ln 5 = 42 mV, made up by degeneration: 100 uA x 4.92 k = 2 mA x 225 + 42 mV.
-* 0.45 V of degeneration sets the ratio by resistors (+-1.5 % rppd matching) rather than VBE,
-* and takes the sink's VCE (V(OUT) - 0.45 V) under 1.5 V with the output at its highest
-* (1.63 V at 3.465 V) plus 0.25 V pk of swing.
-XQSP OUTP BS EP GND npn13G2 Nx=4
-XQSN OUTN BS EN GND npn13G2 Nx=4
-XRESP EP GND GND rppd w=4u l=3.19u b=0 m=1
-XRESN EN GND GND rppd w=4u l=3.19u b=0 m=1
-* Reference: diode-connected through a follower (beta helper) so that the sinks' base
-* current (2 x 2 mA / beta) does not come out of the 100 uA.
-* 5 k in its collector takes 0.5 V off its VCE: the helper holds IB two VBE above ER, 1.7 V cold
-XQR  CR BS ER GND npn13G2 Nx=1
-XRRC IB CR GND rppd w=1u l=19.2u b=0 m=1
-XRER ER GND GND rppd w=1u l=18.65u b=0 m=1
-* its collector resistor keeps its VCE under 1.5 V at 3.465 V (VCC - 60 uA x 14 k - 1.5 V, with IB two VBE and 0.49 V above ground)
-XQH  CH IB BS GND npn13G2 Nx=1
-XRCH VCC CH GND rppd w=0.5u l=26.65u b=0 m=1
-* the helper's emitter needs a small standing current to stay fast: 50 uA into 16 k
-XRH  BS GND GND rppd w=0.5u l=30.5u b=0 m=1
+* costs VT ln 5 = 42 mV, made up by degeneration: 100 uA x 6.62 k = 2 mA x 310 + 42 mV.
+* 0.62 V of degeneration sets the ratio by resistors (+-1.5 % rppd matching) rather than VBE,
+* and takes the sink's VCE (V(OUT) - 0.62 V) under 1.5 V with the output at its highest
+* (1.75 V, fast at 3.465 V, 85 C) plus 0.25 V pk of swing; at the lowest output (1.15 V, slow
+* at 3.135 V, -40 C) its VCE stays 0.28 V at the swing's trough (0.55 V of degeneration
+* left 5 mV of margin on the 1.5 V at 3.465 V, 85 C, fast).
+XQSP OUTP IB EP GND npn13G2 Nx=4
+XQSN OUTN IB EN GND npn13G2 Nx=4
+XRESP EP GND GND rppd w=4u l=4.51u b=0 m=1
+XRESN EN GND GND rppd w=4u l=4.51u b=0 m=1
+* Reference: diode-connected, no beta helper, so that IB sits at VBE + 0.66 V (1.3-1.55 V),
+* well inside the bias block's compliance; the sinks' base current (2 x 2 mA / beta, about
+* 8 uA) comes out of the 100 uA and lowers the ratio by some 8 %, which the sinks' 2 mA
+* carries with margin (0.25 V pk into 500 ohm needs 0.5 mA pk).
+XQR  IB IB ER GND npn13G2 Nx=1
+XRER ER GND GND rppd w=1u l=25.49u b=0 m=1
 * keeps the sinks' bias quiet against the 30 GHz residue coupled through Ccb
-XCBS BS GND cap_cmim w=10u l=10u
+XCBS IB GND cap_cmim w=10u l=10u
 
 * Estimated wire loads: ~100 um of output line to the pads each side
 XCWOP OUTP GND cparasitic c=12f

@@ -37,7 +37,7 @@ XCBN XN GND cparasitic c=140f
 * closed-loop v_d/i_d is 1.10 k. 2 um wide: the 0.3 mA level-shift current flows in it.
 XRFP FBP XP GND rppd w=2u l=8.9u b=0 m=1
 XRFN FBN XN GND rppd w=2u l=8.9u b=0 m=1
-* Cf = 18 fF: phase lead in the feedback network; it takes the phase margin from 37 to 71 deg (and
+* Cf = 18 fF: a zero in the feedback network; it takes the phase margin from 37 to 71 deg (and
 * the closed-loop peaking from 6.5 to 0.1 dB);
 * larger Cf pushes the crossover into Q1-Q2's pole (~25 GHz) and loses margin again.
 XCFP FBP XP cap_cmim w=3.4u l=3.4u

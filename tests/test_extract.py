@@ -64,13 +64,13 @@ def test_q_lagging_is_180_degrees_of_error():
 
 
 def test_gains_and_worst_channel_in_both_orders():
-    lead = conv("conv_q_leads.dat")          # I weaker (2.5 against 3.0)
-    lag = conv("conv_q_lags.dat")            # Q weaker
-    assert lead["cg_i_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
-    assert lead["cg_q_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
-    assert lag["cg_i_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
-    assert lag["cg_q_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
-    for f in (lead, lag):
+    q_leads = conv("conv_q_leads.dat")          # I weaker (2.5 against 3.0)
+    q_lags = conv("conv_q_lags.dat")         # Q weaker
+    assert q_leads["cg_i_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert q_leads["cg_q_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert q_lags["cg_i_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+    assert q_lags["cg_q_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    for f in (q_leads, q_lags):
         assert f["cg_min_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
 
 

@@ -21,9 +21,9 @@ let buf_out_dc_v = v(outp)
 let buf_vce_f_v = v(xdut.cfp) - v(outp)
 let buf_vcb_f_v = v(xdut.cfp) - v(inp)
 let buf_vce_s_v = v(outp) - v(xdut.ep)
-let buf_vce_h_v = v(xdut.ch) - v(xdut.bs)
+let buf_i_sink_ma = 1000*@q.xdut.xqsp.qnpn13g2[ic]
 let buf_ib_v = v(ib)
-print buf_i_ma buf_out_dc_v buf_vce_f_v buf_vcb_f_v buf_vce_s_v buf_vce_h_v buf_ib_v
+print buf_i_ma buf_out_dc_v buf_vce_f_v buf_vcb_f_v buf_vce_s_v buf_i_sink_ma buf_ib_v
 ac dec 20 10e6 20e9
 let g = mag(v(outp) - v(outn))
 meas ac buf_gain_100m find g at=100e6

@@ -16,7 +16,7 @@ All figures are schematic figures from `benches/blocks/bias.sp` run with `tools/
   base line) stopped conducting at F = 0.3 V. Fix: start-up base moved to the IREF node; it now pulls
   the amplifier output down until F is about 1.0-1.1 V, and is 0.3 V off in operation. Start-up
   settles at the end of the 1 us ramp at every corner.
-- **Helper VCE too close to the limit** (bias, fast_hot: 1.459 V). Cause: collector resistor of 60 kOhm
+- **Beta-helper VCE too close to the limit** (bias, fast_hot: 1.459 V). Cause: collector resistor of 60 kOhm
   dropped only 1.2 VBN. Fix: 69.4 kOhm; now 1.29 V (bias, fast_hot).
 - **VBQ rang** with a 0.34 pF Miller capacitor (scratch loop-break copy of the cell, fast_hot, -1 mA
   load: phase margin 45 deg; bias at fast_hot: 43 % swing past the settled value on a 100 uA step).

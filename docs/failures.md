@@ -1,0 +1,114 @@
+# dewmix: design failures
+
+Each failure met while designing, with its cause and fix. Figures are schematic figures; each names
+the bench and corner that showed it (block benches run by `tools/blockrun.py`, the others by
+`signoff sim signoff/dewmix.toml BENCH`). The blocks' longer design notes are in `docs/blocks/`.
+
+## dewmix_gm (transconductor)
+
+- **Bias pin left open.** The base line of Q3/Q4 was named `VB` inside the cell while the port was
+  `IB`, so the 100 uA never reached the replica: V(IB) read 0.67 V and the stack ran at 10 nA (gm,
+  tt). Cause: one net, two names. Fix: the IB pin is the base line itself.
+- **Stack current 13 % low** (0.87 mA, gm, tt). Cause: the hand figure for the replica's
+  degeneration left out the rppd contact heads and the Q3/Q4 base currents. Fix: Rr 12.5 to 13.7 um
+  (1.81 kOhm): 0.99 mA.
+- **i_d/V_pin short with Z_in on target** (8.81 mS against 9 mS, gm, tt). Cause: the pin-side
+  capacitance shunts the series branch, so Re(Z_in) sits 10 % below the branch's |r + Z_X|, and
+  i_d/V_pin follows the branch. Fix: r 78.4 to 74.5 ohm, DC block 1.0 to 0.75 pF: 9.11 mS,
+  Re(Z_in) 97.9 ohm.
+- **Gmin stepping when hot** (gm, fast_hot and 85 C). Cause: no starting point for the HBTs'
+  self-heating nodes; a stand-in device carrying no current stalls the kit's thermal model. Fix:
+  `.nodeset` on the bench's terminal and thermal nodes; the stand-in keeps only its conducting device.
+
+## dewmix_quad (switching quad)
+
+- **Stack headroom read -0.55 V at 3.135 V, -40 C** (bias, tt). Cause: the bench, not the quad: each
+  LO source sat at its sine's starting value (a cosine at its peak) before its delay, so the
+  operating point charged the 2 pF DC blocks to +-0.63 V, and when the LO started the bases swung
+  0.6 V above VBQ for the DC blocks' 0.2 ns time constant. Fix: every LO source starts from zero,
+  Q a quarter period after I (conv and bias): -0.26 V at the same case.
+- **Emitter-node wiring counted twice** (the transconductor's OP/ON and the quad's EP/EN are one
+  net). Fix: counted once, in dewmix_gm.
+
+## dewmix_ifamp (IF amplifier)
+
+- **No room for the tail** (by hand, before the first run). Rf ties the input to the output at DC,
+  leaving V(OUT) - VBE1 - VBE2 = 0.2 V for the tail at 3.135 V, -40 C. Fix: 2.2 k rppd from VCC
+  into each input node; its current flows on through Rf, so the inputs sit 0.35 V above the
+  output, a level shift in the loop set by a resistor ratio.
+- **Z_in 59 ohm at 100 MHz with Nx=6 in the pair** (ifamp, tt). Cause: npn13G2's emitter
+  resistance (28.5 ohm / Nx) is as large as 1/gm at 2.5 mA. Fix: Q2/Q3 Nx=10, Q1 Nx=2: 53 ohm.
+- **Phase margin 35 deg, 6.5-7.5 dB of closed-loop peaking near 10 GHz** (ifamp_loop, tt, no
+  feedback capacitor). Cause: the input node (quad 30 fF plus 140 fF of MIM bottom plate) and
+  the output node put two poles near 4 GHz inside a loop gain of 4.5. Fix: Cf = 18 fF across Rf:
+  71 deg, 0.1 dB of peaking.
+- **Reference device at VCE 1.54 V** (ifamp, tt). Cause: in a beta-helper mirror the reference
+  collector sits at VBE_H + VBE_R, 1.85 V cold. Fix: 5 k in its collector.
+- **Beta helper at VCE 1.72 V (fast_hot), then saturated at 0.14 V (slow, 85 C) once its collector
+  resistor was enlarged.** Cause: its current runs 25-36 uA with beta; one resistor cannot hold
+  both ends. Fix: a diode-connected HBT plus 24 k in its collector.
+- **Coupling corner 25.4-27.9 MHz with 20-23 pF** (ifamp, 3.465 V at -40 C, fast at -40 C). Cause:
+  the quad's rsil loads fall to 230 ohm cold at bcs and the MIM 10 % at bcs. Fix: 28 pF a side
+  (4 x 68 x 68 um MIM: MIM.g limits one device to 5625 um^2).
+- **Output DC at 2.000 V (slow, 85 C) and 2.607 V (fast, -40 C)** with the tail set by IT alone.
+  Cause: D = I x R_C = 1.0 V moves +-10 % with rppd, on top of the +-0.165 V supply. Fix: 97 k from
+  VCC into the reference emitter, so D rises about 10 % per volt of supply: 2.05-2.56 V at all six
+  runs. 24 % of the tail then follows VCC rather than IT, by design.
+
+## dewmix_buf (output buffer)
+
+- **Follower VCE 1.88 V at 3.465 V, -40 C with RF at -10 dBm** (bias, tt). Cause: the collector
+  resistor (280 ohm) moved its drop with the signal current, against the output, so VCE swung by
+  the output swing plus the resistor's: 0.46 V on top of 1.48 V. Fix: a diode-connected HBT in
+  place of the resistor, a level shift of one VBE whose drop barely moves with the signal.
+- **Reference device at VCE 1.7 V** (bias, tt at 3.465 V). Cause: the beta helper holds IB two VBE
+  above the reference's emitter. Fix: 5 k in the reference's collector, as in dewmix_ifamp.
+- **Sink VCE 1.67 V at 3.465 V, 85 C with the IF swing** (bias, tt). Cause: 0.2 V of emitter
+  degeneration left the sink the output's whole height. Fix: 0.45 V of degeneration (225 ohm, the
+  reference's 4.92 k to match).
+- **Beta helper saturated (VCE 0.02 V, buf, slow_cold) after the degeneration rose**, then 1.53 V at
+  fast_hot with 10 k. Cause: IB rose with the degeneration while the helper's collector resistor
+  still dropped 1.2 V. Fix: 14 k (0.45-1.23 V over the corners).
+
+## dewmix_bias (bias block)
+
+- **VBQ latched near VCC** (bias block bench, fast_hot: 3.41 V). Cause: the Brokaw pair's collectors
+  hung from 30 k resistors; with its base node pulled high the pair saturated and lost the sign of
+  its output. Fix: NPN cascodes on the pair, their bases on a divider tap at 0.75 VBQ.
+- **Start-up stalled** (slow_cold: VBQ stuck at 1.89 V 14 us after the ramp). Cause: the start-up
+  device stopped conducting before the pair came alive. Fix: its base moved to the IREF node.
+- **Beta-helper VCE 1.46 V** (fast_hot). Fix: collector resistor 60 to 69.4 k: 1.29 V.
+- **VBQ rang** with a 0.34 pF Miller capacitor (45 deg margin, 43 % overshoot on a 100 uA step,
+  fast_hot). Fix: 1.0 pF with 330 ohm in series: 80-86 deg.
+- **VBQ temperature slope too shallow** (-0.82 mV/K against -1.04). Cause: too much PTAT weight
+  against the pair's VBE slope at 20 uA. Fix: divider gain 2.00 to 2.07, R2 || Rd 4.35 to 3.6 k.
+
+## Benches and measurement
+
+- **The bias bench took 3.5 minutes for 3.3 ns** (bias, tt). Cause: the VCB and VCE of 69 HBTs were
+  one nested `min()`/`max()` expression in a `.meas ... par()`, evaluated as a behavioural source
+  at every time step. Fix: the generated probes take vecmin/vecmax of node vectors once, after the
+  transient: 32 s.
+- **Supply power printed as 'failed'** (bias, tt). Cause: a `.meas ... param=` naming the parameter
+  vdd is evaluated a second time after the run, where ngspice no longer substitutes it. Fix: the
+  power is the average of -i(VCC) x v(VCC), measured in the control section.
+- **Loop bench gave no margin** (loop, tt). Cause: vectors of an earlier AC plot are not visible
+  once the next run opens its plot. Fix: each margin is kept in a control variable.
+- **A measurement window a rounding short of the record** (quad block bench, tt). Cause: ngspice's
+  first saved point lies just after the transient's start time. Fix: the record starts 0.1 ns
+  before the window; extract.py allows a millionth of the window for the last point.
+- **.noise ran nothing** (nf, tt). Cause: a save list naming only node voltages leaves the noise
+  analysis nothing to keep. Fix: the save list is set after the noise runs.
+- **The IF noise plot written twice** (nf, tt). Cause: a one-point sweep makes no integrated-noise
+  plot, so the second run is `noise2`, not `noise3`. Fix: each plot is written right after its run;
+  measure/noise.py checks each file's plot name and frequency.
+- **The pin-transfer file had one row** (nf, tt). Cause: ngspice drops the end point of a two-point
+  linear sweep. Fix: `ac lin 3 29.9e9 30.1e9`.
+- **Raw file refused: a name given twice** (nf, tt). Cause: the compiled MOS model gives two of its
+  noise sources one name. Fix: repeated names are allowed among sub-sources (not counted) and
+  refused among devices and totals.
+- **The IF noise group named instances that had gone** (nf, tt). Cause: the top level moved each IF
+  channel into one instance (XCHI/XCHQ). Fix: the group names `xdut.xchi`; the check that each group
+  finds a noisy device caught it, and stays.
+- **Method line cut short** (nf, tt). Cause: the control language reads commas and semicolons in an
+  unquoted echo as separators. Fix: the line is quoted.
