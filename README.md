@@ -27,7 +27,34 @@ biased at 3.135 V cold and every HBT under 1.5 V of collector-emitter stress at 
 
 ## Results
 
-RESULTS_TABLE
+All figures below are **schematic** figures (no layout is drawn yet; rows that the specification
+holds on the extracted core are judged on the schematic with estimated wire loads), from
+`signoff run signoff/dewmix.toml` (verdict SIGNOFF OPEN: everything that failed is on
+`signoff/pending`), at the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and
+fast_hot (ff, bcs, 3.465 V, 85 C), with the rows' own supply and temperature points.
+
+| row | figure | limit | worst | where | range | status |
+|---|---|---|---|---|---|---|
+| cg_i / cg_q | conv.cg_i_db / cg_q_db | >= 8 dB | 13.02 / 13.02 dB | fast_hot | 13.02-14.28 dB | met |
+| function_tt | conv.cg_min_db | >= 8 dB | 13.87 dB | tt | | met |
+| function | conv.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 12.77 dB | slow_cold at 85 C | 12.77-14.69 dB | met |
+| if_bw | conv.bw_dev_db (1.5 GHz against 100 MHz IF) | <= 3 dB | 0.22 dB | slow_cold | 0.08-0.22 dB | met |
+| phase_err | conv.phase_err_deg | <= 3 deg | 0.054 deg | tt | 0.048-0.054 deg | met |
+| phase_err_mc | conv.phase_err_deg, 20 mismatch samples at tt | <= 3 deg | 10.76 deg | sample 7 | 0.02-10.76 deg | **missed** (pending) |
+| lo_rf_iso | conv.lo_rf_iso_db | >= 40 dB | 136.9 dB | fast_hot | 136.9-148.5 dB | met |
+| lo_rf_iso_mc | conv.lo_rf_iso_db, 20 mismatch samples | >= 40 dB | 83.0 dB | sample 7 | 83.0-101.3 dB | met |
+| s11 | s11.s11_max_db, 26-40 GHz, quads held | <= -8 dB | -11.37 dB | slow_cold | -12.61 to -11.37 dB | met |
+| s11_stretch | as s11 | <= -10 dB | -11.37 dB | slow_cold | | met (stretch) |
+| nf_stretch | nf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 19.54 dB | slow_cold | 19.00-19.54 dB | missed (stretch, gates nothing) |
+| headroom | bias.vcb_min_v at 3.135 V, -40 C | >= -0.3 V | -0.266 V | slow_cold | -0.266 to -0.170 V | met |
+| headroom_hot | bias.vcb_min_v at 3.135 V, 85 C (project row) | >= -0.3 V | -0.142 V | slow_cold | -0.142 to -0.069 V | met |
+| vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.434 V | fast_hot at 85 C | 1.320-1.434 V | met |
+| power | bias.p_mw, LO running, LO excluded | <= 120 mW | 80.0 mW | tt | | met |
+| ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 68.8 deg | tt | 68.8-70.0 deg | met |
+| iip3, model_gain | model.iip3_dbm, model.cg_err_db | | | | | not built (pending) |
+
+Timing of that run on this 8-core machine: the whole `signoff run` 10 min 48 s wall (80 min of
+CPU); one `conv` run (45 ns of transient, the whole circuit) takes about 2.5 min of one core.
 
 ## The two commands
 

@@ -27,6 +27,11 @@ the bench and corner that showed it (block benches run by `tools/blockrun.py`, t
   operating point charged the 2 pF DC blocks to +-0.63 V, and when the LO started the bases swung
   0.6 V above VBQ for the DC blocks' 0.2 ns time constant. Fix: every LO source starts from zero,
   Q a quarter period after I (conv and bias): -0.26 V at the same case.
+- **Quad VCB -0.306 V at 3.135 V, -40 C, ss/wcs, LO peak** (bias, slow_cold; row headroom, limit
+  -0.3 V), with VBQ on the plan's line. Cause: the plan's margin of about 0.1 V at that edge is
+  spent by the LO's real peak at the base and the wcs load drop. Fix: VBQ 40 mV under the plan's
+  line (dewmix_bias feedback divider 0.483 to 0.490): -0.266 V; the transconductor's Q3, which
+  the lower VBQ costs, keeps -0.17 V or better.
 - **Emitter-node wiring counted twice** (the transconductor's OP/ON and the quad's EP/EN are one
   net). Fix: counted once, in dewmix_gm.
 
@@ -63,12 +68,16 @@ the bench and corner that showed it (block benches run by `tools/blockrun.py`, t
   place of the resistor, a level shift of one VBE whose drop barely moves with the signal.
 - **Reference device at VCE 1.7 V** (bias, tt at 3.465 V). Cause: the beta helper holds IB two VBE
   above the reference's emitter. Fix: 5 k in the reference's collector, as in dewmix_ifamp.
-- **Sink VCE 1.67 V at 3.465 V, 85 C with the IF swing** (bias, tt). Cause: 0.2 V of emitter
-  degeneration left the sink the output's whole height. Fix: 0.45 V of degeneration (225 ohm, the
-  reference's 4.92 k to match).
-- **Beta helper saturated (VCE 0.02 V, buf, slow_cold) after the degeneration rose**, then 1.53 V at
-  fast_hot with 10 k. Cause: IB rose with the degeneration while the helper's collector resistor
-  still dropped 1.2 V. Fix: 14 k (0.45-1.23 V over the corners).
+- **Sink VCE 1.67 V at 3.465 V, 85 C with the IF swing** (bias, tt), then 1.57 V (bias, fast_hot)
+  with 0.45 V of degeneration and 1.495 V with 0.55 V. Cause: the sink takes the output's whole
+  height less its degeneration, and the fast corner's output sits highest. Fix: 0.62 V of
+  degeneration (310 ohm, the reference's 6.62 k to match): 1.43 V.
+- **Beta helper saturated (VCE 0.02 V, buf, slow_cold) once the degeneration rose**, then 1.53 V at
+  fast_hot with a smaller collector resistor. Cause: IB rose with the degeneration while the
+  helper's collector resistor dropped a fixed 1.2 V; one resistor could not hold both ends, and IB
+  came near the bias block's compliance (VCC - 0.8 V). Fix: the helper is gone; a plain diode
+  reference puts IB at VBE + 0.66 V, and the sinks' base current (about 8 uA) costs 7 % of their
+  2 mA, which the 0.5 mA pk the load needs leaves room for.
 
 ## dewmix_bias (bias block)
 
@@ -85,6 +94,13 @@ the bench and corner that showed it (block benches run by `tools/blockrun.py`, t
 
 ## Benches and measurement
 
+- **Gain and phase read through a settling transient** (conv, tt mismatch samples: gains 9 to
+  16 dB, phase error up to 26.5 deg; nominal 0.8 deg). Cause: the window began 5 ns after the
+  start, inside the IF coupling network's 11 ns time constant and the HBTs' 5 ns thermal one; the
+  drift of the outputs through the window leaks into the single-bin DFT (a least-squares fit
+  with a sloped baseline took the worst sample's Q gain from 9.0 to 13.3 dB). Fix: 34 ns of
+  settling before a 10 ns window, at a 1 ps step: nominal phase error 0.05 deg, and what remains
+  over the mismatch set is the circuit's (see signoff/pending).
 - **The bias bench took 3.5 minutes for 3.3 ns** (bias, tt). Cause: the VCB and VCE of 69 HBTs were
   one nested `min()`/`max()` expression in a `.meas ... par()`, evaluated as a behavioural source
   at every time step. Fix: the generated probes take vecmin/vecmax of node vectors once, after the
@@ -97,6 +113,11 @@ the bench and corner that showed it (block benches run by `tools/blockrun.py`, t
 - **A measurement window a rounding short of the record** (quad block bench, tt). Cause: ngspice's
   first saved point lies just after the transient's start time. Fix: the record starts 0.1 ns
   before the window; extract.py allows a millionth of the window for the last point.
+- **The first planted wiring slip crashed instead of failing** (the transconductor's bias line
+  tied to VBQ; faults, tt at -40 C). Cause: the slip drew tens of mA through the transconductor
+  out of the VBQ regulator, and ngspice stopped with 'timestep too small' at the first time
+  point; a crash is no catch. Fix: the planted slip is the I quad's LO terminations returned to
+  VCC instead of VBQ, which simulates and fails row headroom (-0.69 V, bias, tt).
 - **.noise ran nothing** (nf, tt). Cause: a save list naming only node voltages leaves the noise
   analysis nothing to keep. Fix: the save list is set after the noise runs.
 - **The IF noise plot written twice** (nf, tt). Cause: a one-point sweep makes no integrated-noise

@@ -45,3 +45,11 @@ All figures are schematic figures from `benches/blocks/bias.sp` run with `tools/
   under 1 mV at these currents.
 - The bench writes three small text traces (step, ring, start-up) into its run folder for the
   datasheet curves; they are build output, not sources.
+
+## VBQ moved under the plan's line
+
+With VBQ on the plan's line, the I/Q quad's VCB at the LO peak read -0.306 V at 3.135 V, -40 C,
+ss/wcs (bias, slow_cold; the row's limit is -0.3 V). The feedback divider went from F = 0.483 VBQ
+to 0.490 VBQ (Rb 14.56 k to 14.98 k): VBQ is now 2.641 V at tt and 3.3 V, 38.6 mV under the line
+(bias block bench, tt), and the quad's VCB at that case -0.266 V (bias, slow_cold). The block
+bench's bias_vbq_err_mv now reads about -38 mV by design.

@@ -59,3 +59,17 @@ node (zero rise); the LO-peak stand-in keeps only its conducting device.
   35 fF stretch); 2 x 14.0 + 8.8 = 36.8 fF with wcs capacitance (slow_cold).
 - dewmix_bias must source its 100 uA into the IB pin at up to 1.91 V (slow_cold: 1.23 V below
   VCC) and down to 1.61 V (fast_hot); the pin carries a 2 pF MIM to GND.
+
+## I/Q phase error over the mismatch set
+
+Row phase_err_mc is missed: 10.8 deg worst of 20 samples at tt, 9 samples over 3 deg (conv,
+schematic, mismatch set), against 0.05 deg nominal. On the worst sample (seed 7), a
+held-switched AC run (quads held as in s11) gives the RF-to-quad-output phase of the two channels
+within 1.2 deg, and the IF chains within 0.01 deg at 100 MHz: the error arises with the LO
+running. Transients of the same sample (before VBQ moved 40 mV) with the HBT mismatch switched off (mm_ok=0) in one group
+of devices at a time gave: transconductors' Q1/Q2 off 1.5 deg, Q3/Q4 off 1.5 deg, replicas off
+7.5 deg, quads off 10.5 deg, IF chains off 10.5 deg, bias off 7.8 deg. The transconductors' core
+devices carry it; the sample's DC currents show why they matter: Q3/Q2 of the Q channel run at
+0.73/0.91 mA against the I channel's 0.99/1.29 mA. The kit draws a 10 % sigma of emitter area for
+every npn13G2, whatever its Nx, so a larger device does not average it. The mechanism by which
+the unbalanced transconductor turns into a switching-phase error is not found yet.
