@@ -53,8 +53,9 @@ fast_hot (ff, bcs, 3.465 V, 85 C), with the rows' own supply and temperature poi
 | ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 68.8 deg | tt | 68.8-70.0 deg | met |
 | iip3, model_gain | model.iip3_dbm, model.cg_err_db | | | | | not built (pending) |
 
-Timing of that run on this 8-core machine: the whole `signoff run` 10 min 48 s wall (80 min of
-CPU); one `conv` run (45 ns of transient, the whole circuit) takes about 2.5 min of one core.
+Timing on this 8-core machine: the whole `signoff run` 10 min 48 s wall (80 min of CPU); `bash
+.ci/run` on a fresh clone, with it, 10 min 39 s; one `conv` run (45 ns of transient, the whole
+circuit) takes about 2.5 min of one core.
 
 ## The two commands
 
