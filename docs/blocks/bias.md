@@ -1,31 +1,9 @@
-# dewmix_bias: design notes and failures
+# dewmix_bias: design notes
 
 All figures are schematic figures from `benches/blocks/bias.sp` run with `tools/blockrun.py`
 (corner and `--at` named beside each figure), unless a note says otherwise.
 
-## Design failures (what failed, cause, fix)
-
-- **VBQ latched near VCC** (bias, fast_hot: VBQ = 3.41 V; tt at 3.135 V/85 C: 3.08 V). Cause: the
-  Brokaw pair's collectors hung from 30 kOhm resistors (kept there for VCE <= 1.5 V); with its base
-  node F pulled high the pair saturated, lost the sign of its output, and the pull-up stayed on.
-  Fix: NPN cascodes on the pair with their bases on a divider tap at 0.75 VBQ, so the collectors
-  follow VBQ and the pair cannot saturate; the pair's VCE is now about 0.6 V.
-- **Start-up stalled** (bias, slow_cold: VBQ stuck at 1.89 V and creeping at nanoamperes 14 us after
-  the ramp). Cause: the supply injection into the pair's emitter node lifts it to 0.125 VCC, so the
-  pair is starved until F reaches about 1.17 V cold, while the start-up device (base on the mirror
-  base line) stopped conducting at F = 0.3 V. Fix: start-up base moved to the IREF node; it now pulls
-  the amplifier output down until F is about 1.0-1.1 V, and is 0.3 V off in operation. Start-up
-  settles at the end of the 1 us ramp at every corner.
-- **Beta-helper VCE too close to the limit** (bias, fast_hot: 1.459 V). Cause: collector resistor of 60 kOhm
-  dropped only 1.2 VBN. Fix: 69.4 kOhm; now 1.29 V (bias, fast_hot).
-- **VBQ rang** with a 0.34 pF Miller capacitor (scratch loop-break copy of the cell, fast_hot, -1 mA
-  load: phase margin 45 deg; bias at fast_hot: 43 % swing past the settled value on a 100 uA step).
-  Cause: compensation cut too far in search of a faster loop. Fix: 1.0 pF with 330 Ohm in series:
-  phase margin 80-86 deg at tt, slow_cold and fast_hot with 0 and +-1 mA loads (same scratch copy,
-  not kept), ring 0.13-0.25 % (bias, all corners).
-- **VBQ temperature slope too shallow** in the first cut (bias, tt at 3.465 V/-40 C: -14 mV; at
-  3.135 V/85 C: +13 mV, i.e. -0.82 mV/K). Cause: too much PTAT weight for the pair's VBE slope at
-  20 uA (-0.99 mV/K). Fix: R2 || Rd from 4.35 k to 3.6 k and the divider gain from 2.00 to 2.07.
+Design failures met on this block, each with cause and fix, are in docs/failures.md.
 
 ## Findings on the plan (the plan, 'Blocks, ports and budgets' and 'Headroom and stress')
 

@@ -3,31 +3,7 @@
 All figures are schematic figures from `benches/blocks/gm.sp` run with `tools/blockrun.py`
 (corner named with each figure; `_hot` = tt at 3.135 V, 85 C; `_cold` = tt at 3.465 V, -40 C).
 
-## Design failures
-
-**Bias pin left open.** The first netlist named the base line of Q3/Q4 `VB` inside the cell while
-the port was `IB`, so the 100 uA never reached the replica: V(IB) read 0.67 V and the stack
-ran at 10 nA (gm bench, tt). Cause: the base line and the bias pin are the same net, but two
-names were used. Fix: the IB pin is the base line itself, named IB throughout.
-
-**Stack current 13 % low.** With Rr sized by hand to 1.66 kOhm for 2 (VT ln 10 + re I) the stack
-ran at 0.87 mA (gm bench, tt). Cause: the hand figure left out the rppd contact heads' share and
-the Q3/Q4 base currents drawn from the replica. Fix: Rr lengthened from 12.5 to 13.7 um
-(1.81 kOhm), 0.99 mA at tt.
-
-**i_d/V_pin short with Z_in on target.** With r sized for Re(Z_in) = 99 ohm, i_d/V_pin was
-8.81 mS at 30 GHz against 9 mS (gm bench, tt). Cause: the pin-side capacitance (14.6 fF a
-transconductor, then) shunts the series branch, so Re(Z_in) sits about 10 % below the
-branch's own |r + Z_X| (110 ohm), and i_d/V_pin follows the branch, not Z_in. Fix: r cut from
-78.4 to 74.5 ohm and the DC block from 1.0 to 0.75 pF (bottom plate 8.2 to 6.5 fF): 9.11 mS,
-Re(Z_in) 97.9 ohm, S11 -14.0 dB (gm bench, tt).
-
-**Bench operating point fell into gmin stepping when hot.** At fast_hot and at 85 C the first
-Newton step drove an HBT's self-heating node to NaN, ngspice stepped gmin, and once reported a
-singular matrix in a stand-in device (gm bench, fast_hot and _hot). Cause: no starting point
-for the thermal nodes; in the LO-peak stand-in, the device held off carries no current, where
-the kit's self-heating model stalls. Fix: `.nodeset` on the terminal nodes and every thermal
-node (zero rise); the LO-peak stand-in keeps only its conducting device.
+Design failures met on this block, each with cause and fix, are in docs/failures.md.
 
 ## Figures worth knowing
 
@@ -53,8 +29,8 @@ node (zero rise); the LO-peak stand-in keeps only its conducting device.
 
 ## Found in files of other blocks
 
-- The wire between the transconductor's OP/ON and the quad's EP/EN is counted twice:
-  5 fF in `dewmix_gm` (OP, ON) and 4 fF in `dewmix_quad` (EP, EN). One of the two should go.
+- The wire between the transconductor's OP/ON and the quad's EP/EN was counted twice
+  (5 fF here, 4 fF in `dewmix_quad`); it is now counted once, here.
 - Pin-side total with the core's own 8 fF feed: 8 + 2 x 12.9 = 33.8 fF at tt (45 fF budget,
   35 fF stretch); 2 x 14.0 + 8.8 = 36.8 fF with wcs capacitance (slow_cold).
 - dewmix_bias must source its 100 uA into the IB pin at up to 1.91 V (slow_cold: 1.23 V below
