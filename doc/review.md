@@ -16,7 +16,7 @@ and its latest result. Results are schematic figures (no layout is drawn yet) fr
 | R6 | "DC to 1.5 GHz" IF | IF band stated as 25 MHz to 1.5 GHz; benches/blocks/ifamp.sp prints ifamp_f_low_mhz | 14.7 MHz (tt), 18.4 MHz at 3.465 V, -40 C, 23.6 MHz fast at -40 C |
 | R7 | stress budgeted at the wrong case | row vce_max at 3.465 V, -40 C and 85 C at each corner (bias bench, `at`); bias echoes the binding device | 1.434 V worst, fast_hot at 85 C, the output buffer's sink (signoff run); the quad at the LO crossing no longer binds |
 | R8 | headroom hot not watched | project row headroom_hot (signoff/dewmix.toml), 3.135 V at 85 C | -0.142 V worst, slow_cold (signoff run); headroom cold -0.266 V, slow_cold, after VBQ moved 40 mV under the plan's line (it read -0.306 V on the line) |
-| R9 | bias ran one state | benches/bias.sp: LO off (operating point), LO running, LO with RF at -10 dBm, in one transient; the worst of all | as R7 and R8; the -10 dBm state is what bound the buffer's stress (docs/failures.md) |
+| R9 | bias ran one state | benches/bias.sp: LO off (operating point), LO running, LO with RF at -10 dBm, in one transient; the worst of all | as R7 and R8; the -10 dBm state is what bound the buffer's stress (doc/failures.md) |
 | R10 | model switched by LO sign alone | the model is not built yet: quad efficiency eta and the coupling high-pass belong in it; benches/blocks/quad.sp already measures eta x R_L | *open*: model not built (signoff/pending) |
 | R11 | S11 closed only at typical | row s11 at every corner; gm bench prints gm_c_pin_ff and gm_c_node_ff | pin side 12.9 fF a transconductor plus 8 fF of feed (33.8 fF in all, budget 45 fF; gm, tt); node 5-11 fF; s11 -11.37 dB worst at slow_cold, -12.6 dB at tt (signoff run) |
 | R12 | NF from one .noise misses the RF side | benches/nf.sp: two-part estimate (measure/noise.py, tested in tests/test_noise.py), method printed | 19.0-19.5 dB over the corners (signoff run; stretch row, max 18 dB: missed; the I transconductor's Nx=1 diode and mirror dominate) |

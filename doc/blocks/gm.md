@@ -3,7 +3,7 @@
 All figures are schematic figures from `benches/blocks/gm.sp` run with `tools/blockrun.py`
 (corner named with each figure; `_hot` = tt at 3.135 V, 85 C; `_cold` = tt at 3.465 V, -40 C).
 
-Design failures met on this block, each with cause and fix, are in docs/failures.md.
+Design failures met on this block, each with cause and fix, are in doc/failures.md.
 
 ## Figures worth knowing
 

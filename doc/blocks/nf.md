@@ -3,7 +3,7 @@
 Figures are schematic figures from the `nf` bench (`benches/nf.sp` with `measure/noise.py` as its
 post step), run with `signoff sim` at the corner named beside each.
 
-Design failures met on this block, each with cause and fix, are in docs/failures.md.
+Design failures met on this block, each with cause and fix, are in doc/failures.md.
 
 ## Finding: the estimate misses the stretch row (schematic)
 

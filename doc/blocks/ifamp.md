@@ -5,7 +5,7 @@ All figures are schematic figures from the block benches (`benches/blocks/ifamp.
 "Cold high" is `--corner tt --at vdd=3.465,temp=-40`; "slow hot" is `--corner slow_cold --at temp=85`;
 "fast cold" is `--corner fast_hot --at temp=-40`.
 
-Design failures met on this block, each with cause and fix, are in docs/failures.md.
+Design failures met on this block, each with cause and fix, are in doc/failures.md.
 
 ## Not met, or met only in part
 

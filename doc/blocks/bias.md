@@ -3,7 +3,7 @@
 All figures are schematic figures from `benches/blocks/bias.sp` run with `tools/blockrun.py`
 (corner and `--at` named beside each figure), unless a note says otherwise.
 
-Design failures met on this block, each with cause and fix, are in docs/failures.md.
+Design failures met on this block, each with cause and fix, are in doc/failures.md.
 
 ## Findings on the plan (the plan, 'Blocks, ports and budgets' and 'Headroom and stress')
 

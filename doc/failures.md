@@ -2,7 +2,7 @@
 
 Each failure met while designing, with its cause and fix. Figures are schematic figures; each names
 the bench and corner that showed it (block benches run by `tools/blockrun.py`, the others by
-`signoff sim signoff/dewmix.toml BENCH`). The blocks' longer design notes are in `docs/blocks/`.
+`signoff sim signoff/dewmix.toml BENCH`). The blocks' longer design notes are in `doc/blocks/`.
 
 ## dewmix_gm (transconductor)
 
