@@ -136,6 +136,27 @@ def wrap(deg):
     return w
 
 
+# A tone that a figure divides by must stand within PIN_FLOOR_DB of what the source offers at a
+# matched pin; a shorted or open RF path leaves only numerical residue there, which would
+# otherwise read as a gain of hundreds of dB.
+PIN_FLOOR_DB = 20.0
+
+
+def offered_amplitude(p_dbm, r_source=50.0):
+    """Tone amplitude at a matched pin from a source offering p_dbm: half its open-circuit sqrt(8 R P)."""
+    return math.sqrt(2.0 * r_source * 1e-3 * 10.0 ** (p_dbm / 10.0))
+
+
+def pin_tone(amplitude, p_dbm, what="the RF tone"):
+    """The pin tone's amplitude, or MeasureError when it lies more than PIN_FLOOR_DB under the offer."""
+    offer = offered_amplitude(p_dbm)
+    if not amplitude >= offer * 10.0 ** (-PIN_FLOOR_DB / 20.0):
+        under = 20.0 * math.log10(offer / amplitude) if amplitude > 0 else math.inf
+        raise MeasureError(f"{what} at the pin is {under:.1f} dB under the {offer * 1e3:.3g} mV that the "
+                           f"source offers at {p_dbm:g} dBm (floor {PIN_FLOOR_DB:g} dB): no signal reaches the pin")
+    return amplitude
+
+
 def db20(x):
     if not x > 0:
         raise MeasureError(f"no level to take in dB ({x})")
@@ -175,23 +196,23 @@ def lo_rf_isolation_db(v_rf_at_flo, lo_dbm, r_source=50.0):
     return lo_dbm - 10.0 * math.log10(p_rf / 1e-3)
 
 
-def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf="v(rf)",
+def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf_dbm, rf="v(rf)",
                channels=(("i", "v(ifip)", "v(ifin)"), ("q", "v(ifqp)", "v(ifqn)"))):
     """Conversion figures of the two-tone transient: RF tones frf (100 MHz IF) and fbw (bandwidth
-    tone) against the LO at flo. Returns an ordered dict of named figures."""
+    tone, each offered at rf_dbm) against the LO at flo. Returns an ordered dict of named figures."""
     t = scale(data)
     fif, fif_bw = abs(frf - flo), abs(fbw - flo)
     v_rf = column(data, rf)
-    a_rf, _ = tone(t, v_rf, frf, t0, t1)
-    a_rf_bw, _ = tone(t, v_rf, fbw, t0, t1)
+    a_rf = pin_tone(tone(t, v_rf, frf, t0, t1)[0], rf_dbm, "the RF tone")
+    a_rf_bw = pin_tone(tone(t, v_rf, fbw, t0, t1)[0], rf_dbm, "the band-edge RF tone")
     a_lo, _ = tone(t, v_rf, flo, t0, t1)
     out, phases, gains, devs = {}, {}, {}, {}
     for name, p, n in channels:
         vd = column(data, p) - column(data, n)
         a_if, ph = tone(t, vd, fif, t0, t1)
         a_if_bw, _ = tone(t, vd, fif_bw, t0, t1)
-        gains[name] = db20(a_if / db_guard(a_rf))
-        devs[name] = abs(db20(a_if_bw / db_guard(a_rf_bw)) - gains[name])
+        gains[name] = db20(a_if / a_rf)
+        devs[name] = abs(db20(a_if_bw / a_rf_bw) - gains[name])
         phases[name] = ph
         out[f"cg_{name}_db"] = gains[name]
     out["cg_min_db"] = worst_min(gains)[1]
@@ -201,12 +222,6 @@ def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf="v(rf)",
         out["q_minus_i_deg"] = wrap(phases["q"] - phases["i"])
     out["lo_rf_iso_db"] = lo_rf_isolation_db(a_lo, lo_dbm)
     return out
-
-
-def db_guard(x):
-    if not x > 0:
-        raise MeasureError("the RF tone is absent at the pin")
-    return x
 
 
 def s11_db(freq, z, z0=50.0, fmin=None, fmax=None):
@@ -253,6 +268,7 @@ def main(argv=None):
     c.add_argument("--t0", type=float, required=True)
     c.add_argument("--t1", type=float, required=True)
     c.add_argument("--lo-dbm", type=float, required=True, help="LO power available at one LO pin")
+    c.add_argument("--rf-dbm", type=float, required=True, help="power available from the RF source, each tone")
     s = sub.add_parser("s11", help="largest S11 over a band from AC impedance")
     s.add_argument("file")
     s.add_argument("--v", default="v(rf)", help="pin voltage (complex)")
@@ -271,7 +287,7 @@ def main(argv=None):
     try:
         data = load(args.file)
         if args.what == "conv":
-            figures = conversion(data, args.flo, args.frf, args.fbw, args.t0, args.t1, args.lo_dbm)
+            figures = conversion(data, args.flo, args.frf, args.fbw, args.t0, args.t1, args.lo_dbm, args.rf_dbm)
         elif args.what == "s11":
             z = column(data, args.v) / column(data, args.i)
             worst, at = s11_db(scale(data), z, args.z0, args.fmin, args.fmax)

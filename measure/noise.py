@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from extract import MeasureError, column, load, scale, tone  # noqa: E402
+from extract import MeasureError, column, load, pin_tone, scale, tone  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0                       # the standard noise temperature of the source, K
@@ -182,13 +182,15 @@ class NoiseRun:
 
 # ---------------------------------------------------------------- the estimate
 
-def gain(data, frf, fif, t0, t1, rf="v(rf)", p="v(ifip)", n="v(ifin)"):
-    """G = |v_d at the IF| / |v(rf) at the RF tone| over a window of whole periods of both."""
+def gain(data, frf, fif, t0, t1, rf_dbm, rf="v(rf)", p="v(ifip)", n="v(ifin)"):
+    """G = |v_d at the IF| / |v(rf) at the RF tone| over a window of whole periods of both; the RF
+    tone, offered at rf_dbm, must reach the pin (G divides the source's noise, so residue there
+    would read as a low noise figure)."""
     t = scale(data)
-    a_rf, _ = tone(t, column(data, rf), frf, t0, t1)
+    a_rf = pin_tone(tone(t, column(data, rf), frf, t0, t1)[0], rf_dbm, "the gain run's RF tone")
     a_if, _ = tone(t, column(data, p) - column(data, n), fif, t0, t1)
-    if not (a_rf > 0 and a_if > 0):
-        raise MeasureError("no RF tone at the pin or no IF tone at the output")
+    if not a_if > 0:
+        raise MeasureError("no IF tone at the output")
     return a_if / a_rf
 
 
@@ -226,7 +228,7 @@ def nf_dsb(n_if, n_rf, n_src, h2, g, t_bench, t0=T0, r_source=R_SOURCE):
             "nf_gain_db": 20 * math.log10(g)}
 
 
-def nf(folder, f_if=100e6, f_rf=30.1e9, frf_gain=30.5e9, fif_gain=500e6, t0=1e-9, t1=3e-9,
+def nf(folder, rf_dbm, f_if=100e6, f_rf=30.1e9, frf_gain=30.5e9, fif_gain=500e6, t0=1e-9, t1=3e-9,
        if_group=IF_GROUP, rf_group=RF_GROUP, source=SOURCE):
     folder = Path(folder)
     if not folder.is_dir():
@@ -237,7 +239,7 @@ def nf(folder, f_if=100e6, f_rf=30.1e9, frf_gain=30.5e9, fif_gain=500e6, t0=1e-9
     n_rf, _ = run_rf.group(rf_group, "RF-side")
     n_src, _ = run_rf.group([source], "source")
     h2, t_bench = pin(load(folder / "nf_pin.dat"), f_rf)
-    g = gain(load(folder / "nf_gain.dat"), frf_gain, fif_gain, t0, t1)
+    g = gain(load(folder / "nf_gain.dat"), frf_gain, fif_gain, t0, t1, rf_dbm)
     return nf_dsb(n_if, n_rf, n_src, h2, g, t_bench)
 
 
@@ -254,12 +256,13 @@ def main(argv=None):
     c.add_argument("--fif-gain", type=float, default=500e6, help="IF tone of the gain transient")
     c.add_argument("--t0", type=float, default=1e-9)
     c.add_argument("--t1", type=float, default=3e-9)
+    c.add_argument("--rf-dbm", type=float, required=True, help="power available from the RF source in the gain run")
     c.add_argument("--if-group", default=",".join(IF_GROUP), help="instance paths, comma-separated")
     c.add_argument("--rf-group", default=",".join(RF_GROUP), help="instance paths, comma-separated")
     c.add_argument("--source", default=SOURCE, help="the RF source resistor")
     args = ap.parse_args(argv)
     try:
-        figures = nf(args.folder, args.f_if, args.f_rf, args.frf_gain, args.fif_gain, args.t0, args.t1,
+        figures = nf(args.folder, args.rf_dbm, args.f_if, args.f_rf, args.frf_gain, args.fif_gain, args.t0, args.t1,
                      [p for p in args.if_group.split(",") if p], [p for p in args.rf_group.split(",") if p],
                      args.source)
         if not all(math.isfinite(v) for v in figures.values()):

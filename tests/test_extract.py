@@ -17,13 +17,13 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "measure"))
 import extract  # noqa: E402
 
-FLO, FRF, FBW = 1.0e9, 1.1e9, 1.3e9
+FLO, FRF, FBW = 1.0e9, 1.1e9, 1.3e9          # the cases' RF tones: 10 mV at the pin, as -30 dBm gives
 WINDOW = (10e-9, 20e-9)          # one whole period of 100 MHz, three of 300 MHz
 
 
 def conv(name):
     data = extract.load(CASES / name)
-    return extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0)
+    return extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0, rf_dbm=-30.0)
 
 
 # ---------------------------------------------------------------- a known sine
@@ -149,13 +149,13 @@ def test_missing_file_and_column_fail():
 def test_conversion_on_a_record_without_q_fails():
     data = extract.load(CASES / "sine_100m.dat")
     with pytest.raises(extract.MeasureError):
-        extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0)
+        extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0, rf_dbm=-30.0)
 
 
 def test_command_line_prints_no_figure_on_garbled_input():
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "extract.py"), "conv",
                           str(CASES / "garbled_time.dat"), "--flo", "1e9", "--frf", "1.1e9",
-                          "--fbw", "1.3e9", "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0"],
+                          "--fbw", "1.3e9", "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0", "--rf-dbm", "-30"],
                          capture_output=True, text=True)
     assert run.returncode == 1
     assert "=" not in run.stdout
@@ -165,9 +165,27 @@ def test_command_line_prints_no_figure_on_garbled_input():
 def test_command_line_prints_the_figures():
     run = subprocess.run([sys.executable, str(ROOT / "measure" / "extract.py"), "conv",
                           str(CASES / "conv_q_leads.dat"), "--flo", "1e9", "--frf", "1.1e9",
-                          "--fbw", "1.3e9", "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0"],
+                          "--fbw", "1.3e9", "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0", "--rf-dbm", "-30"],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.strip().split("\n"))
     assert set(figures) >= {"cg_i_db", "cg_q_db", "cg_min_db", "bw_dev_db", "phase_err_deg", "lo_rf_iso_db"}
     assert float(figures["cg_min_db"]) == pytest.approx(20 * math.log10(2.5), abs=0.01)
+
+
+def test_rf_tone_floor_at_20_db():
+    data = extract.load(CASES / "conv_q_leads.dat")
+    # 10 mV tones: 19 dB under a -11 dBm offer is a signal, 21 dB under a -9 dBm offer is not.
+    extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0, rf_dbm=-11.0)
+    with pytest.raises(extract.MeasureError, match="21.0 dB under"):
+        extract.conversion(data, FLO, FRF, FBW, *WINDOW, lo_dbm=0.0, rf_dbm=-9.0)
+
+
+def test_no_rf_tone_at_the_pin_fails_with_no_figure():
+    run = subprocess.run([sys.executable, str(ROOT / "measure" / "extract.py"), "conv",
+                          str(CASES / "conv_no_rf.dat"), "--flo", "1e9", "--frf", "1.1e9",
+                          "--fbw", "1.3e9", "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0",
+                          "--rf-dbm", "-30"], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "no signal reaches the pin" in run.stderr

@@ -20,8 +20,9 @@ import noise  # noqa: E402
 from extract import MeasureError  # noqa: E402
 
 # The cases' gain transient is scaled down: RF 1.5 GHz, IF 500 MHz, window 0 to 2 ns.
-SCALED = dict(frf_gain=1.5e9, fif_gain=5e8, t0=0.0, t1=2e-9)
-SCALED_ARGS = ["--frf-gain", "1.5e9", "--fif-gain", "5e8", "--t0", "0", "--t1", "2e-9"]
+# Its RF tone is 10 mV at the pin, what a source offering -30 dBm gives a matched pin.
+SCALED = dict(rf_dbm=-30.0, frf_gain=1.5e9, fif_gain=5e8, t0=0.0, t1=2e-9)
+SCALED_ARGS = ["--rf-dbm", "-30", "--frf-gain", "1.5e9", "--fif-gain", "5e8", "--t0", "0", "--t1", "2e-9"]
 
 K, T0 = 1.380649e-23, 290.0
 
@@ -120,6 +121,7 @@ BAD = {
     "wrong_frequency": "no point at",
     "no_temperature": "no column 'tsim_k'",
     "nan_gain": "NaN",
+    "no_rf_tone": "under the",
 }
 
 
@@ -164,3 +166,10 @@ def test_nf_rejects_non_positive_inputs():
         noise.nf_dsb(1e-18, 1e-18, 0.0, 0.25, 4.0, 300.0)
     with pytest.raises(MeasureError, match="positive"):
         noise.nf_dsb(float("nan"), 1e-18, 1e-18, 0.25, 4.0, 300.0)
+
+
+def test_gain_run_rf_tone_floor():
+    # The case's 10 mV tone: 18 dB under a -12 dBm offer still counts, 22 dB under a -8 dBm one does not.
+    noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -12.0})
+    with pytest.raises(MeasureError, match="22.0 dB under"):
+        noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -8.0})

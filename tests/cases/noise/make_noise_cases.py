@@ -131,13 +131,14 @@ def pin_file(path, temp=T_BENCH, with_temp=True):
     wrdata(path, cols)
 
 
-def gain_file(path, gain=G, nan_at=None):
-    """RF tone 10 mV at FRF with an LO leak; IF output gain x 10 mV at FIF, plus a 2.5 GHz spur."""
+def gain_file(path, gain=G, nan_at=None, rf_tone=0.01):
+    """RF tone 10 mV at FRF with an LO leak; IF output gain x 10 mV at FIF, plus a 2.5 GHz spur.
+    rf_tone scales the pin's tone alone (a shorted RF path leaves residue at the pin)."""
     n = 121
     u = np.linspace(0.0, 1.0, n)
     t = 2e-9 * (u + 0.02 * np.sin(2 * np.pi * 5 * u) / (2 * np.pi * 5))     # uneven, increasing
     a = 0.01
-    rf = a * np.cos(2 * np.pi * FRF * t + 0.3) + 2e-3 * np.cos(2 * np.pi * FLO * t)
+    rf = rf_tone * np.cos(2 * np.pi * FRF * t + 0.3) + 2e-3 * np.cos(2 * np.pi * FLO * t)
     vd = gain * a * np.cos(2 * np.pi * FIF * t - 1.1) + 0.02 * np.cos(2 * np.pi * 2.5e9 * t)
     p, m = 1.4 + vd / 2, 1.4 - vd / 2
     if nan_at is not None:
@@ -199,6 +200,8 @@ def main():
     case("wrong_frequency", if_kw={"freq": 200e6})
     case("no_temperature", pin_kw={"with_temp": False})
     case("nan_gain", gain_kw={"nan_at": 60})
+    # The RF path shorted: residue at the pin, the IF output as before.
+    case("no_rf_tone", gain_kw={"rf_tone": 1e-9})
 
 
 if __name__ == "__main__":
