@@ -1,19 +1,25 @@
 # dewmix: I/Q downconversion Gilbert micromixer, IHP SG13G2.
 #   make          the whole mixer at typical: conversion gain, phase error, isolation (schematic)
+#   make mc       the same over the 20-sample mismatch set at typical (phase_err_mc, lo_rf_iso_mc)
 #   make test     measurement tests, generated-file check, and signoff run on each configuration
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
+#   make layout   the drawn core, build/layout/dewmix_core.gds, and its schematics without wire loads
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt slow_cold fast_hot
-BLOCKS  := $(wildcard benches/blocks/*.sp)
+CORNERS := tt,slow_cold,fast_hot
+BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp))
 
-.PHONY: all mixer test unit probes signoff blocks chain clean
+.PHONY: all mixer mc test unit probes signoff blocks chain layout layout-png clean
 
 all: mixer
 
 mixer:
-	signoff sim signoff/dewmix.toml conv --corner tt
+	signoff sim signoff/dewmix.toml conv --corner tt --samples 0
+
+mc:
+	signoff sim signoff/dewmix.toml conv --corner tt --samples 20
 
 test: unit probes signoff
 
@@ -29,11 +35,20 @@ signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 blocks:
-	@set -e; for d in $(BLOCKS); do for c in $(CORNERS); do \
-	  echo "== $$d at $$c"; $(PYTHON) tools/blockrun.py $$d --corner $$c; done; done
+	signoff sim signoff/dewmix.toml $(BLOCKS) --corner $(CORNERS) --out build/blocks
 
 chain:
 	$(PYTHON) tools/chain.py
+
+# The cells' estimated wire loads give way to the drawn wiring, so LVS sees them stripped.
+layout:
+	mkdir -p build/layout/schematic
+	rm -f build/layout/dewmix_core.gds
+	$(KLAYOUT_PYTHON) layout/dewmix_core.py build/layout/dewmix_core.gds
+	for c in dewmix_core dewmix_gm dewmix_quad; do sed -e '/cparasitic/d' -e '/^\.include/d' cells/$$c.sp > build/layout/schematic/$$c.sp; done
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core.gds doc/dewmix_core.png 900
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # dewmix: design failures
 
 Each failure met while designing, with its cause and fix. Figures are schematic figures; each names
-the bench and corner that showed it (block benches run by `tools/blockrun.py`, the others by
+the bench and corner that showed it (block benches as `signoff sim signoff/dewmix.toml block_NAME`, earlier through a block runner of the project's, the others by
 `signoff sim signoff/dewmix.toml BENCH`). The blocks' longer design notes are in `doc/blocks/`.
 
 ## dewmix_gm (transconductor)

@@ -1,6 +1,6 @@
 # dewmix_bias: design notes
 
-All figures are schematic figures from `benches/blocks/bias.sp` run with `tools/blockrun.py`
+All figures are schematic figures from `benches/blocks/bias.sp` run (when these notes were written) with the project's former block runner, on the same corner libraries; the bench now runs as `signoff sim signoff/dewmix.toml block_bias --corner C`
 (corner and `--at` named beside each figure), unless a note says otherwise.
 
 Design failures met on this block, each with cause and fix, are in doc/failures.md.

@@ -1,6 +1,6 @@
 # dewmix_gm: design notes
 
-All figures are schematic figures from `benches/blocks/gm.sp` run with `tools/blockrun.py`
+All figures are schematic figures from `benches/blocks/gm.sp` run (when these notes were written) with the project's former block runner, on the same corner libraries; the bench now runs as `signoff sim signoff/dewmix.toml block_gm --corner C`
 (corner named with each figure; `_hot` = tt at 3.135 V, 85 C; `_cold` = tt at 3.465 V, -40 C).
 
 Design failures met on this block, each with cause and fix, are in doc/failures.md.

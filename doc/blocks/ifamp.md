@@ -1,7 +1,7 @@
 # dewmix_ifamp: design notes
 
 All figures are schematic figures from the block benches (`benches/blocks/ifamp.sp`,
-`ifamp_loop.sp`, `ifamp_lin.sp`), run by `tools/blockrun.py`; the corner is named beside each.
+`ifamp_loop.sp`, `ifamp_lin.sp`), run (when these notes were written) with the project's former block runner; they now run as `signoff sim signoff/dewmix.toml block_ifamp --corner C` (block_ifamp_loop, block_ifamp_lin). The corner is named beside each.
 "Cold high" is `--corner tt --at vdd=3.465,temp=-40`; "slow hot" is `--corner slow_cold --at temp=85`;
 "fast cold" is `--corner fast_hot --at temp=-40`.
 
