@@ -3,8 +3,10 @@
 * RF: 30.1 GHz (100 MHz IF) and 31.5 GHz (1.5 GHz IF) at -30 dBm available each, through 50 ohm.
 * LO: 0 dBm available a side through 50 ohm and a kit MIM DC block; LO_Q lags LO_I by 90 deg.
 * Loads: 1 kOhm || 200 fF differential on each output. IREF: 100 uA from a current source.
-* The window 35 to 45 ns holds whole periods of every tone (IF 100 MHz: 1, 1.5 GHz: 15, LO: 300).
-* The IF coupling capacitors' start-up term decays with about 11 ns, so the window waits 35 ns.
+* Windows of 10 ns hold whole periods of every tone (IF 100 MHz: 1, 1.5 GHz: 15, LO: 300). The
+* IF coupling capacitors relax the step that the LO's start puts on the quads' outputs with about
+* 11 ns, so extract.py averages three windows from 25 to 45 ns, 5 ns apart (--stagger), in which
+* that term's leak alternates in sign and cancels.
 * A 2 ps step (16 points an LO period) halves the run's time against 1 ps and moves the figures by
 * under 0.01 dB and 0.12 deg (the step study is in doc/design_review.rst, finding C9).
 * Figures (measure/extract.py, the post step): cg_i_db, cg_q_db, cg_min_db, bw_dev_db,
@@ -52,7 +54,7 @@ CLQ ifqp ifqn 200f
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 45n 34n 2p
+tran 2p 45n 24n 2p
 wrdata conv.dat v(rf) v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end

@@ -196,21 +196,41 @@ def lo_rf_isolation_db(v_rf_at_flo, lo_dbm, r_source=50.0):
     return lo_dbm - 10.0 * math.log10(p_rf / 1e-3)
 
 
-def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf_dbm, rf="v(rf)",
+def settled_tone(t, x, f, t0, t1, stagger=0.0):
+    """Amplitude and phase (deg) of the tone at f over [t0, t1]: the plain tone() when stagger is 0,
+    else the 1:2:1 mean of the phasors of three windows of length t1 - t0 - 2 stagger, stepped by
+    stagger. With stagger half an IF period, a slowly decaying term under the windows (the IF
+    coupling capacitors relaxing after the LO starts) leaks into the bin with alternating sign
+    from one window to the next, and the mean leaves (1 - r)^2 / 4 of it, r being its decay
+    over one step, where the last window alone would leave r^2."""
+    if stagger == 0:
+        return tone(t, x, f, t0, t1)
+    if not stagger > 0 or t1 - t0 - 2 * stagger <= 0:
+        raise MeasureError(f"a stagger of {stagger:.4g} s leaves no window in {t0:.4g} to {t1:.4g} s")
+    length = t1 - t0 - 2 * stagger
+    value = 0j
+    for k, weight in enumerate((0.25, 0.5, 0.25)):
+        a, ph = tone(t, x, f, t0 + k * stagger, t0 + k * stagger + length)
+        value += weight * a * np.exp(1j * np.radians(ph))
+    return abs(value), math.degrees(math.atan2(value.imag, value.real))
+
+
+def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf_dbm, stagger=0.0, rf="v(rf)",
                channels=(("i", "v(ifip)", "v(ifin)"), ("q", "v(ifqp)", "v(ifqn)"))):
     """Conversion figures of the two-tone transient: RF tones frf (100 MHz IF) and fbw (bandwidth
-    tone, each offered at rf_dbm) against the LO at flo. Returns an ordered dict of named figures."""
+    tone, each offered at rf_dbm) against the LO at flo, every tone by settled_tone(). Returns an
+    ordered dict of named figures."""
     t = scale(data)
     fif, fif_bw = abs(frf - flo), abs(fbw - flo)
     v_rf = column(data, rf)
-    a_rf = pin_tone(tone(t, v_rf, frf, t0, t1)[0], rf_dbm, "the RF tone")
-    a_rf_bw = pin_tone(tone(t, v_rf, fbw, t0, t1)[0], rf_dbm, "the band-edge RF tone")
-    a_lo, _ = tone(t, v_rf, flo, t0, t1)
+    a_rf = pin_tone(settled_tone(t, v_rf, frf, t0, t1, stagger)[0], rf_dbm, "the RF tone")
+    a_rf_bw = pin_tone(settled_tone(t, v_rf, fbw, t0, t1, stagger)[0], rf_dbm, "the band-edge RF tone")
+    a_lo, _ = settled_tone(t, v_rf, flo, t0, t1, stagger)
     out, phases, gains, devs = {}, {}, {}, {}
     for name, p, n in channels:
         vd = column(data, p) - column(data, n)
-        a_if, ph = tone(t, vd, fif, t0, t1)
-        a_if_bw, _ = tone(t, vd, fif_bw, t0, t1)
+        a_if, ph = settled_tone(t, vd, fif, t0, t1, stagger)
+        a_if_bw, _ = settled_tone(t, vd, fif_bw, t0, t1, stagger)
         gains[name] = db20(a_if / a_rf)
         devs[name] = abs(db20(a_if_bw / a_rf_bw) - gains[name])
         phases[name] = ph
@@ -269,6 +289,8 @@ def main(argv=None):
     c.add_argument("--t1", type=float, required=True)
     c.add_argument("--lo-dbm", type=float, required=True, help="LO power available at one LO pin")
     c.add_argument("--rf-dbm", type=float, required=True, help="power available from the RF source, each tone")
+    c.add_argument("--stagger", type=float, default=0.0,
+                   help="three windows in [t0, t1] stepped by this, their phasors averaged 1:2:1")
     s = sub.add_parser("s11", help="largest S11 over a band from AC impedance")
     s.add_argument("file")
     s.add_argument("--v", default="v(rf)", help="pin voltage (complex)")
@@ -287,7 +309,8 @@ def main(argv=None):
     try:
         data = load(args.file)
         if args.what == "conv":
-            figures = conversion(data, args.flo, args.frf, args.fbw, args.t0, args.t1, args.lo_dbm, args.rf_dbm)
+            figures = conversion(data, args.flo, args.frf, args.fbw, args.t0, args.t1, args.lo_dbm, args.rf_dbm,
+                                 args.stagger)
         elif args.what == "s11":
             z = column(data, args.v) / column(data, args.i)
             worst, at = s11_db(scale(data), z, args.z0, args.fmin, args.fmax)

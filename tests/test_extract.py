@@ -189,3 +189,28 @@ def test_no_rf_tone_at_the_pin_fails_with_no_figure():
     assert run.returncode == 1
     assert run.stdout == ""
     assert "no signal reaches the pin" in run.stderr
+
+
+def test_staggered_windows_take_out_a_settling_offset():
+    data = extract.load(CASES / "conv_settling.dat")
+    late = extract.conversion(data, FLO, FRF, FBW, 30e-9, 40e-9, lo_dbm=0.0, rf_dbm=-30.0)
+    mean = extract.conversion(data, FLO, FRF, FBW, 20e-9, 40e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=5e-9)
+    # the last window alone reads the decaying offsets' leak, mostly in quadrature
+    assert late["phase_err_deg"] > 0.25
+    # the 1:2:1 mean leaves under a tenth of it
+    assert mean["phase_err_deg"] < 0.03
+    assert mean["cg_i_db"] == pytest.approx(20 * math.log10(2.5), abs=0.005)
+    assert mean["cg_q_db"] == pytest.approx(20 * math.log10(3.0), abs=0.005)
+    assert mean["bw_dev_db"] == pytest.approx(20 * math.log10(3.0 / 2.0), abs=0.01)
+
+
+def test_staggered_windows_keep_a_steady_tone_and_whole_periods():
+    data = extract.load(CASES / "conv_q_leads.dat")
+    one = extract.conversion(data, FLO, FRF, FBW, 10e-9, 20e-9, lo_dbm=0.0, rf_dbm=-30.0)
+    three = extract.conversion(data, FLO, FRF, FBW, 0.0, 20e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=5e-9)
+    for name in ("cg_i_db", "cg_q_db", "bw_dev_db", "phase_err_deg"):
+        assert three[name] == pytest.approx(one[name], abs=1e-3)
+    with pytest.raises(extract.MeasureError, match="whole number"):
+        extract.conversion(data, FLO, FRF, FBW, 0.0, 20e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=4e-9)
+    with pytest.raises(extract.MeasureError, match="leaves no window"):
+        extract.conversion(data, FLO, FRF, FBW, 0.0, 20e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=10e-9)

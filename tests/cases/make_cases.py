@@ -34,16 +34,19 @@ def cos(a, f, t, deg):
     return a * np.cos(2 * np.pi * f * t + np.radians(deg))
 
 
-def conv_case(name, gain_i, gain_q, gbw_i, gbw_q, q_shift_deg, a_lo=1e-4, pin=1.0):
+def conv_case(name, gain_i, gain_q, gbw_i, gbw_q, q_shift_deg, a_lo=1e-4, pin=1.0,
+              t1=T1, decay_i=0.0, decay_q=0.0, tau=11.5e-9):
     """RF pin: 10 mV tones at FRF and FBW and a small LO leak; IF outputs with the given gains
     (linear, at 100 MHz IF and at the band-edge IF) and Q shifted by q_shift_deg from I.
-    pin scales the tones at the pin alone (a shorted RF path leaves residue there)."""
-    t = uneven_time(801, T1)
+    pin scales the tones at the pin alone (a shorted RF path leaves residue there); decay_i and
+    decay_q add a differential offset decaying with tau from t = 0 (coupling capacitors settling)."""
+    t = uneven_time(round(801 * t1 / T1), t1)
     a_rf = 0.01
     rf = pin * (cos(a_rf, FRF, t, 0) + cos(a_rf, FBW, t, 25)) + cos(a_lo, FLO, t, 60)
     fi, fb = FRF - FLO, FBW - FLO
-    vi = cos(gain_i * a_rf, fi, t, 10) + cos(gbw_i * a_rf, fb, t, -40)
-    vq = cos(gain_q * a_rf, fi, t, 10 + q_shift_deg) + cos(gbw_q * a_rf, fb, t, -40 + q_shift_deg)
+    vi = cos(gain_i * a_rf, fi, t, 10) + cos(gbw_i * a_rf, fb, t, -40) + decay_i * np.exp(-t / tau)
+    vq = (cos(gain_q * a_rf, fi, t, 10 + q_shift_deg) + cos(gbw_q * a_rf, fb, t, -40 + q_shift_deg)
+          + decay_q * np.exp(-t / tau))
     cm = 2.3
     write(name, {"time": t, "v(rf)": rf,
                  "v(ifip)": cm + vi / 2, "v(ifin)": cm - vi / 2,
@@ -58,6 +61,9 @@ def main():
     conv_case("conv_q_leads.dat", gain_i=2.5, gain_q=3.0, gbw_i=2.2, gbw_q=2.0, q_shift_deg=+90)
     # The channels in the other order: Q lags I by 90 (a swapped pair); Q weaker, I droops more.
     conv_case("conv_q_lags.dat", gain_i=3.0, gain_q=2.5, gbw_i=2.0, gbw_q=2.2, q_shift_deg=-90)
+    # Settling: conv_q_leads over 40 ns with offsets of +10 and -8 mV decaying with 11.5 ns.
+    conv_case("conv_settling.dat", gain_i=2.5, gain_q=3.0, gbw_i=2.2, gbw_q=2.0, q_shift_deg=+90,
+              t1=40e-9, decay_i=0.010, decay_q=-0.008)
     # The RF path shorted: residue at the pin (1e-9 of the tones), IF outputs as in conv_q_leads.
     conv_case("conv_no_rf.dat", gain_i=2.5, gain_q=3.0, gbw_i=2.2, gbw_q=2.0, q_shift_deg=+90, pin=1e-9)
     # Garbled: the time axis steps back in the middle (a file spliced from two runs).
