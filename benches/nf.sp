@@ -7,7 +7,7 @@
 *     MIM DC block, exact quadrature, as conv) and RF at -30 dBm, 30.5 GHz (a 500 MHz IF):
 *     G = |v_d(IF, 500 MHz)| / |v(rf pin, 30.5 GHz)| over 1 to 3 ns (one IF period, after
 *     1 ns of settling).
-*  2. Noise, each LO pair held by a floating 0.6 V through 50 ohm a side (s11's hold):
+*  2. Noise, each LO pair held by a floating 1.5 V through 50 ohm a side (s11's hold):
 *     (a) .noise at 100 MHz, output v(ifip,ifin): N_IF, the output noise power of the I
 *         channel's IF-side sources (XCHI: IF amplifier and buffer; the I quad's loads
 *         XRLP/XRLN; XBIAS);
@@ -66,12 +66,12 @@ RKIP cip loip 1g
 RKIN cin loin 1g
 RKQP cqp loqp 1g
 RKQN cqn loqn 1g
-* Hold, as s11: a floating 0.6 V through 50 ohm a side; 3 mA through 200 ohm puts 0.3 V
-* base to base. Opened (1 Gohm) before the transient.
-VHOLDI hip hin dc 0.6
+* Hold, as s11: a floating 1.5 V through 50 ohm a side; 0.3 V base to base behind the quad's
+* LO attenuator. Opened (1 Gohm) before the transient.
+VHOLDI hip hin dc 1.5
 RHIP hip loip 50
 RHIN hin loin 50
-VHOLDQ hqp hqn dc 0.6
+VHOLDQ hqp hqn dc 1.5
 RHQP hqp loqp 50
 RHQN hqn loqn 50
 

@@ -1,8 +1,9 @@
 * dewmix s11: input match from AC impedance at the RF pin, 26 to 40 GHz, quads held switched
 *
-* Each LO pair is held by a floating 0.6 V source through its two 50 ohm source resistors:
-* 3 mA through 200 ohm puts 0.3 V base to base (the plan, design review R4), so each quad
-* sits in one switched state rather than balanced. The quad current split is printed beside
+* Each LO pair is held by a floating 1.5 V source through its two 50 ohm source resistors:
+* 7.5 mA through 200 ohm puts 0.75 V across the LO pins and, through the quad's LO attenuator
+* (0.4), 0.3 V base to base (design review R4), so each quad sits in one switched state
+* rather than balanced. The quad current split is printed beside
 * the figure (share of each emitter pair's current in its on device, >= 0.99 expected).
 * Figure (measure/extract.py, the post step): s11_max_db.
 .include cells/dewmix.sp
@@ -14,10 +15,10 @@ VRFS rfs 0 dc 0 ac 1
 RRF rfs rfx 50
 VRFSENSE rfx rf 0
 
-VHOLDI hip hin dc 0.6
+VHOLDI hip hin dc 1.5
 RLOIP hip loip 50
 RLOIN hin loin 50
-VHOLDQ hqp hqn dc 0.6
+VHOLDQ hqp hqn dc 1.5
 RLOQP hqp loqp 50
 RLOQN hqn loqn 50
 

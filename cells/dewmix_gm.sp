@@ -1,23 +1,25 @@
 * dewmix_gm: Gilbert micromixer transconductor, IHP SG13G2 npn13G2, 3.3 V.
 *
-* RF -> MIM DC block -> series rppd r -> node X. At X: diode Q1 (X to GND) and the emitter of
-* common-base Q3 (collector OP). Q2 mirrors Q1 (base at X); its collector current is taken
-* through cascode Q4 to ON. A rise at X pushes current into Q1 (so Q2, i.e. ON, rises) and out
-* of Q3 (OP falls): i_d = i_OP - i_ON = -(current into X), class AB, since the loop
-* V(IB) = VBE(Q1) + VBE(Q3) holds the product I(Q1) I(Q3), not the sum.
-* Z_in = r + (1/gm + re)/2 per transconductor; re = 28.5 ohm at Nx=1, so the node is about
-* 32 ohm at 1 mA and r is 74.5 ohm, not the ideal-device 87 ohm; r carries no DC.
+* RF -> MIM DC block -> series rppd r -> node X. At X: diode Q1 (X to its emitter resistor) and
+* the emitter of common-base Q3 (collector OP). Q2 mirrors Q1 (base at X, same emitter
+* resistor); its collector current is taken through cascode Q4 to ON. A rise at X pushes current
+* into Q1 (so Q2, i.e. ON, rises) and out of Q3 (OP falls): i_d = i_OP - i_ON = -(current into X),
+* class AB, since the loop V(IB) = VBE(Q1) + I(Q1) RE + VBE(Q3) holds roughly the product
+* I(Q1) I(Q3), not the sum.
+* Z_in = r + Z_X per transconductor, Z_X = (1/gm + re) || (1/gm + re + RE) = 43 ohm at 1 mA
+* (re = 28.5 ohm at Nx=1), so r is 62.4 ohm; r carries no DC.
 *
 * Bias: the 100 uA sourced into IB runs down a replica of the Q3-over-Q1 stack (Qr3 over
 * Qr1, both diode-connected, Nx=1 like the main stack); the IB pin is the base line of Q3 and
-* Q4, so the main stack runs at ten times the replica current. The ratio comes from
-* degeneration: the replica runs at 1/10 the current density and its rppd Rr supplies the
-* 2 (VT ln 10 + 0.9 mA re) = 181 mV the main stack needs on top. Rr is the same rppd as r:
-* a high-rppd corner raises r and the stack current together (more current, less 1/gm),
-* and cold raises the current while VT falls, so Z_in holds its +-10 % where a constant
-* 1 mA would not; the current moves 0.79 to 1.28 mA over the corners for it.
-* V(IB) = 2 VBE(Q3 current): Q3 VCB = VBQ - VBE(quad) - V(IB), about -0.13 V at 3.135 V,
-* -40 C, ss/wcs; Q2 VCE = V(IB) - VBE(Q4) = VBE(Q1) = Q1 VCE.
+* Q4, so the main stack runs at ten times the replica current. The replica's rppd Rr supplies
+* the 2 (VT ln 10 + 0.9 mA re) + 1 mA RE the main stack needs on top. Rr is the same rppd as r:
+* a high-rppd corner raises r and the stack current together, and cold raises the current while
+* VT falls, so Z_in holds its +-10 %; the current moves 0.86 to 1.12 mA over the corners.
+* The quad's conversion phase follows this current, so its spread over the mismatch set is what
+* RE is for: a VBE error between stack and replica moves the current by dV / (2 VT + 1 mA RE),
+* and Q1/Q2 mismatch moves the split by dV / (VT + 1 mA RE). RE costs Q3 the same 70 mV of VCB:
+* Q3 VCB = VBQ - VBE(quad) - V(IB), about -0.19 V at 3.135 V, -40 C, ss/wcs with the LO off.
+* Q2 VCE = VBE(Q1) = Q1 VCE.
 *
 * Ports: VCC GND RF OP ON IB (the plan, Blocks, ports and budgets). VCC is not used inside:
 * the stack hangs from the quad's emitters and the bias from IB; the port keeps the plan's order.
@@ -28,9 +30,9 @@
 * 1 pF would add 1.7 fF of bottom plate for 1.8 ohm less reactance, 0.5 pF costs i_d at 26 GHz.
 * Top plate (TopMetal1) on the pin, bottom plate (Metal5) on the r side.
 XCdc RF N1 cap_cmim w=22.4u l=22.4u
-* Series r: rppd 10 um wide, 2.6/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 74.5 ohm
-* (head value by simulation); sets Z_in(30 GHz) = 96-102 ohm real over the corners.
-XR N1 X GND rppd w=10u l=2.6u b=0 m=1
+* Series r: rppd 10 um wide, 2.13/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 62.4 ohm
+* (head value by simulation); sets Z_in(30 GHz) = 94-101 ohm real over the corners.
+XR N1 X GND rppd w=10u l=2.13u b=0 m=1
 * Pin-side wire loads (counted in the pin capacitance, budget 22 fF a transconductor):
 *   feed from the RF tee on TopMetal2, 50 x 6 um: 300 um2 x 3.2 aF/um2 + 112 um x 31 aF/um = 4.5 fF
 XCwrf RF GND cparasitic c=4.5f
@@ -43,8 +45,11 @@ XCwx X GND cparasitic c=4f
 * --- core -------------------------------------------------------------------------------
 * Nx=1 throughout: 1 mA sits below the fT peak (2 mA), which leaves room for the class-AB
 * peaks at -10 dBm, and keeps the capacitance at X small (about 7 fF net at 30 GHz).
-XQ1 X X GND GND npn13G2 Nx=1
-XQ2 Y X GND GND npn13G2 Nx=1
+XQ1 X X E1 GND npn13G2 Nx=1
+XQ2 Y X E2 GND npn13G2 Nx=1
+* RE: 70 ohm rppd (70 mV at 1 mA), as much as Q3's VCB allows at 3.135 V, -40 C
+XRE1 E1 GND GND rppd w=10u l=2.42u b=0 m=1
+XRE2 E2 GND GND rppd w=10u l=2.42u b=0 m=1
 XQ3 OP IB X GND npn13G2 Nx=1
 XQ4 ON IB Y GND npn13G2 Nx=1
 * Q2-Q4 node, 10 um of Metal1/Metal2: 1.5 fF
@@ -54,15 +59,15 @@ XCwop OP GND cparasitic c=5f
 XCwon ON GND cparasitic c=5f
 
 * --- bias replica ------------------------------------------------------------------------
-* IB flows down Qr3 (diode) over Qr1 (diode) and Rr. The pin sits at 2 VBE(0.1 mA) + 181 mV,
-* 1.61 to 1.91 V over the corners (inside 0.7 V ... VCC - 0.8 V).
+* IB flows down Qr3 (diode) over Qr1 (diode) and Rr. The pin sits at 2 VBE(0.1 mA) + 235 mV,
+* 1.67 to 1.98 V over the corners (inside 0.7 V ... VCC - 0.8 V).
 XQr3 IB IB MR GND npn13G2 Nx=1
 XQr1 MR MR ER GND npn13G2 Nx=1
-* Rr: 13.7/2 sq x 260 ohm + 2 x 17.5 ohm heads = 1.81 kOhm, 181 mV at 0.1 mA (tuned to
+* Rr: 19.24/2 sq x 260 ohm + 2 x 17.5 ohm heads = 2.54 kOhm, 235 mV at 93 uA (tuned to
 * 0.99 mA at tt); 2 um wide to keep the head share small.
-XRr ER GND GND rppd w=2u l=13.7u b=0 m=1
+XRr ER GND GND rppd w=2u l=19.24u b=0 m=1
 * Base-line decoupling: the bases of Q3/Q4 must be an RF ground; 2.0 pF (36.5 x 36.5 um) is
-* 2.7 ohm at 30 GHz and, with the replica's ~2 kOhm, a 40 MHz pole.
+* 2.7 ohm at 30 GHz and, with the replica's ~3 kOhm, a 27 MHz pole.
 XCib IB GND cap_cmim w=36.5u l=36.5u
 * IB line across the cell, 30 um of Metal2: 3 fF
 XCwib IB GND cparasitic c=3f

@@ -28,11 +28,11 @@ Ibq vcc bq 100u
 * LO off: both bases at VBQ (the state that binds Q3's VCB).
 * A third transconductor, K, alone on a pin of its own fed through 100 ohm (so that its pin
 * swings as the shared pin does), sees the LO peak held, the state that binds Q3's VCE: the
-* conducting device's base 0.32 V above VBQ (0 dBm into 50 ohm). The device 0.32 V below,
-* which carries nothing, is left out of its stand-in (an HBT with self-heating at zero current
-* sends ngspice into gmin stepping).
+* conducting device's base 0.126 V above VBQ (0 dBm through the quad's 8 dB attenuator). The
+* device below, which carries nothing, is left out of its stand-in (an HBT with self-heating at
+* zero current sends ngspice into gmin stepping).
 Bvbq vbq 0 V = 2.64 + 0.25*({vdd}-3.135) - 0.001*(temper-27)
-Bvlop vlop 0 V = v(vbq) + 0.32
+Bvlop vlop 0 V = v(vbq) + 0.126
 .subckt quadload VCC E LOP LON
 XQa ca LOP E 0 npn13G2 Nx=1
 XQb cb LON E 0 npn13G2 Nx=1
