@@ -4,7 +4,7 @@
 #   make test     measurement tests, generated-file check, and signoff run on each configuration
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
-#   make layout   the drawn core, build/layout/dewmix_core.gds, and its schematics without wire loads
+#   make layout   the drawn core, build/layout/dewmix_core.gds
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -40,12 +40,10 @@ blocks:
 chain:
 	$(PYTHON) tools/chain.py
 
-# The cells' estimated wire loads give way to the drawn wiring, so LVS sees them stripped.
 layout:
-	mkdir -p build/layout/schematic
+	mkdir -p build/layout
 	rm -f build/layout/dewmix_core.gds
 	$(KLAYOUT_PYTHON) layout/dewmix_core.py build/layout/dewmix_core.gds
-	for c in dewmix_core dewmix_gm dewmix_quad; do sed -e '/cparasitic/d' -e '/^\.include/d' cells/$$c.sp > build/layout/schematic/$$c.sp; done
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core.gds doc/dewmix_core.png 900

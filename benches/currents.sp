@@ -28,10 +28,11 @@ CLQ ifqp ifqn 200f
 
 .control
 op
-let quad_ip_ma = -1e3*(@q.xdut.xcore.xqdi.xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdi.xq6.qnpn13g2[ie])
-let quad_in_ma = -1e3*(@q.xdut.xcore.xqdi.xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdi.xq8.qnpn13g2[ie])
-let quad_qp_ma = -1e3*(@q.xdut.xcore.xqdq.xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdq.xq6.qnpn13g2[ie])
-let quad_qn_ma = -1e3*(@q.xdut.xcore.xqdq.xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdq.xq8.qnpn13g2[ie])
+* the core is simulated as extracted, where its inner names are flat (xqdi.xq5 as xqdi_xq5)
+let quad_ip_ma = -1e3*(@q.xdut.xcore.xqdi_xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdi_xq6.qnpn13g2[ie])
+let quad_in_ma = -1e3*(@q.xdut.xcore.xqdi_xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdi_xq8.qnpn13g2[ie])
+let quad_qp_ma = -1e3*(@q.xdut.xcore.xqdq_xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdq_xq6.qnpn13g2[ie])
+let quad_qn_ma = -1e3*(@q.xdut.xcore.xqdq_xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdq_xq8.qnpn13g2[ie])
 let sum_i_ma = quad_ip_ma + quad_in_ma
 let sum_q_ma = quad_qp_ma + quad_qn_ma
 let split_i_pct = 100*(quad_ip_ma - quad_in_ma)/sum_i_ma

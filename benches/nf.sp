@@ -12,8 +12,9 @@
 *         channel's IF-side sources (XCHI: IF amplifier and buffer; the I quad's loads
 *         XRLP/XRLN; XBIAS);
 *     (b) .noise at 30.1 GHz, output v(oip,oin), the I core's output: N_RF, the RF-side
-*         sources (XCORE.XGMI, the I quad's switches XQ5..XQ8), and N_src, the RF source
-*         resistor's share;
+*         sources (XCORE.XGMI, the I quad's switches XQ5..XQ8 and its LO attenuator
+*         XRCP/XRCN/XRAP/XRAN/XRBP/XRBN, whose noise reaches the switch bases), and N_src,
+*         the RF source resistor's share;
 *     (c) AC at 30.1 GHz: the pin transfer H = v(rf)/v(rfs), and the bench temperature.
 *  measure/noise.py (the post step) then takes, with the source referred to T0 = 290 K:
 *     F_RF  = 1 + (N_RF / N_src) (T / T0)          (one node: its transimpedance cancels;
@@ -22,9 +23,13 @@
 *     F_DSB = F_RF + N_IF / N_src,IF,   nf_dsb_db = 10 log10 F_DSB
 *  and prints nf_dsb_db, nf_rf_part_db (10 log10 F_RF), nf_if_part_db (what the IF side adds),
 *  nf_gain_db (G). The deck prints the held I quad's current split (>= 0.99 expected).
-*  The groups are instance paths (measure/noise.py names them): a device outside them is not
-*  counted, and a group that finds no noisy device fails the run.
-* Left out (an estimate): noise of the switches during the LO transitions, noise folded from the
+*  measure/noise.py names the groups. The core runs as extracted: its HBTs keep flat names
+*  (xqdi_xq5) but its resistors and MIMs are renumbered X0, X1, ... at every layout change, so
+*  the post step finds them by the nets they touch in the run's cells.spice (the I loads on
+*  OIP/OIN, the I attenuator on LOIP/LOIN/xqdi_*, the I transconductor's on xgmi_*/IGMI).
+*  A device outside the groups is not counted, and an entry with no noisy device fails the run.
+* Left out (an estimate): noise of the switches and of the LO attenuator during the LO
+* transitions (held, the pairs pass almost none of the base noise), noise folded from the
 * LO harmonics (3 LO +- IF and above), flicker noise upconverted by the switching, the Q
 * transconductor's noise that reaches the I core through the shared RF pin (about 1 % of the
 * RF part), and the IF response between 500 MHz (where G is taken) and 100 MHz.
@@ -92,10 +97,11 @@ echo "method: DSB NF estimate with the quads held switched: F = 1 + (N_RF/N_src)
 * --- 2. the quads held switched
 op
 * collector currents of the I quad's switches: Q5/Q6 share EP, Q7/Q8 share EN
-let i5 = @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
-let i6 = @q.xdut.xcore.xqdi.xq6.qnpn13g2[ic]
-let i7 = @q.xdut.xcore.xqdi.xq7.qnpn13g2[ic]
-let i8 = @q.xdut.xcore.xqdi.xq8.qnpn13g2[ic]
+* the core is simulated as extracted, where its inner names are flat (xqdi.xq5 as xqdi_xq5)
+let i5 = @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic]
+let i6 = @q.xdut.xcore.xqdi_xq6.qnpn13g2[ic]
+let i7 = @q.xdut.xcore.xqdi_xq7.qnpn13g2[ic]
+let i8 = @q.xdut.xcore.xqdi_xq8.qnpn13g2[ic]
 let split_i_ep = i5/(i5+i6)
 let split_i_en = i8/(i7+i8)
 print split_i_ep split_i_en

@@ -33,14 +33,15 @@ set wr_singlescale
 set wr_vecnames
 op
 * collector currents of the I quad's switches: Q5/Q6 share EP, Q7/Q8 share EN
-let i5 = @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
-let i6 = @q.xdut.xcore.xqdi.xq6.qnpn13g2[ic]
-let i7 = @q.xdut.xcore.xqdi.xq7.qnpn13g2[ic]
-let i8 = @q.xdut.xcore.xqdi.xq8.qnpn13g2[ic]
-let j5 = @q.xdut.xcore.xqdq.xq5.qnpn13g2[ic]
-let j6 = @q.xdut.xcore.xqdq.xq6.qnpn13g2[ic]
-let j7 = @q.xdut.xcore.xqdq.xq7.qnpn13g2[ic]
-let j8 = @q.xdut.xcore.xqdq.xq8.qnpn13g2[ic]
+* the core is simulated as extracted, where its inner names are flat (xqdi.xq5 as xqdi_xq5)
+let i5 = @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic]
+let i6 = @q.xdut.xcore.xqdi_xq6.qnpn13g2[ic]
+let i7 = @q.xdut.xcore.xqdi_xq7.qnpn13g2[ic]
+let i8 = @q.xdut.xcore.xqdi_xq8.qnpn13g2[ic]
+let j5 = @q.xdut.xcore.xqdq_xq5.qnpn13g2[ic]
+let j6 = @q.xdut.xcore.xqdq_xq6.qnpn13g2[ic]
+let j7 = @q.xdut.xcore.xqdq_xq7.qnpn13g2[ic]
+let j8 = @q.xdut.xcore.xqdq_xq8.qnpn13g2[ic]
 let split_i_ep = i5/(i5+i6)
 let split_i_en = i8/(i7+i8)
 let split_q_ep = j5/(j5+j6)

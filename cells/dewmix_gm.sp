@@ -33,14 +33,6 @@ XCdc RF N1 cap_cmim w=22.4u l=22.4u
 * Series r: rppd 10 um wide, 2.13/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 62.4 ohm
 * (head value by simulation); sets Z_in(30 GHz) = 94-101 ohm real over the corners.
 XR N1 X GND rppd w=10u l=2.13u b=0 m=1
-* Pin-side wire loads (counted in the pin capacitance, budget 22 fF a transconductor):
-*   feed from the RF tee on TopMetal2, 50 x 6 um: 300 um2 x 3.2 aF/um2 + 112 um x 31 aF/um = 4.5 fF
-XCwrf RF GND cparasitic c=4.5f
-*   DC-block bottom plate (Metal5, 23.4 x 23.4 um with enclosure) to substrate:
-*   548 um2 x 7.1 aF/um2 + 94 um x 27.5 aF/um = 6.5 fF
-XCbp N1 GND cparasitic c=6.5f
-* Node X wiring: hub joining r, Q1 c/b, Q2 b and Q3 e, about 30 um of Metal2/Metal3: 4 fF
-XCwx X GND cparasitic c=4f
 
 * --- core -------------------------------------------------------------------------------
 * Nx=1 throughout: 1 mA sits below the fT peak (2 mA), which leaves room for the class-AB
@@ -52,11 +44,6 @@ XRE1 E1 GND GND rppd w=10u l=2.42u b=0 m=1
 XRE2 E2 GND GND rppd w=10u l=2.42u b=0 m=1
 XQ3 OP IB X GND npn13G2 Nx=1
 XQ4 ON IB Y GND npn13G2 Nx=1
-* Q2-Q4 node, 10 um of Metal1/Metal2: 1.5 fF
-XCwy Y GND cparasitic c=1.5f
-* Output runs to the quad's emitter pair, about 40 um of Metal3 each: 5 fF
-XCwop OP GND cparasitic c=5f
-XCwon ON GND cparasitic c=5f
 
 * --- bias replica ------------------------------------------------------------------------
 * IB flows down Qr3 (diode) over Qr1 (diode) and Rr. The pin sits at 2 VBE(0.1 mA) + 235 mV,
@@ -69,6 +56,4 @@ XRr ER GND GND rppd w=2u l=19.24u b=0 m=1
 * Base-line decoupling: the bases of Q3/Q4 must be an RF ground; 2.0 pF (36.5 x 36.5 um) is
 * 2.7 ohm at 30 GHz and, with the replica's ~3 kOhm, a 27 MHz pole.
 XCib IB GND cap_cmim w=36.5u l=36.5u
-* IB line across the cell, 30 um of Metal2: 3 fF
-XCwib IB GND cparasitic c=3f
 .ends dewmix_gm

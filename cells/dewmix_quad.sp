@@ -37,16 +37,4 @@ XRBN BN VBQ GND rppd w=10u l=0.885u b=0 m=1
 * VBQ decoupling: 2 pF MIM (37 x 37 um) puts VBQ's 30 GHz impedance at 2.7 ohm,
 * so the two LO attenuators of a pair see a solid return.
 XCVBQ VBQ GND cap_cmim w=36.5u l=36.5u
-
-* Estimated wire loads (until the core is drawn and extracted):
-* LO feed from the pad side to the attenuator, ~60 um of TopMetal2 over substrate each
-XCWLP LOP GND cparasitic c=8f
-XCWLN LON GND cparasitic c=8f
-* attenuator to the two bases, ~15 um of Metal2 each
-XCWBP BP GND cparasitic c=2f
-XCWBN BN GND cparasitic c=2f
-* (the emitter pair nodes' wiring is counted once, in dewmix_gm on its OP/ON)
-* output nets from the cross-coupled collectors to the IF amplifier, ~50 um each
-XCWOP OP GND cparasitic c=6f
-XCWON ON GND cparasitic c=6f
 .ends dewmix_quad

@@ -8,8 +8,9 @@ noise in two parts (the plan, Noise (stretch); design review R12):
                noise power N_IF (the I channel's IF amplifier and buffer, the I quad's loads and
                the bias);
   nf_rf.raw    .noise at the RF (30.1 GHz), output the I core's v(oip,oin): the RF-side sources'
-               power N_RF (the I transconductor and the I quad's switches) and the RF source
-               resistor's N_src, at one node, so the node's transimpedance cancels;
+               power N_RF (the I transconductor, the I quad's switches and its LO attenuator,
+               whose noise reaches the switch bases) and the RF source resistor's N_src, at one
+               node, so the node's transimpedance cancels;
   nf_pin.dat   AC at the RF: the pin transfer H = v(rf)/v(rfs) and the bench temperature T;
   nf_gain.dat  a transient with the LO running: G = |v_d(IF)| / |v(rf)| at one RF tone.
 
@@ -25,17 +26,34 @@ that the IF side adds (the two parts sum to nf_dsb_db) and nf_gain_db = 20 log10
 
 The .noise files are ngspice ascii raw files of the whole noise plot at one frequency: every
 device's output noise density (V/rtHz) as onoise_<device>, its sub-sources as
-onoise_<device>_<source> (some names hold spaces) and the total as onoise_spectrum. A group
-of sources is a list of instance paths (xdut.xchi); a device counts in it when one of those
-paths is its own or one of its parents'.
+onoise_<device>_<source> (some names hold spaces) and the total as onoise_spectrum.
+
+A group of sources is a list of entries of two kinds:
+
+  xdut.xchi                          an instance path: the devices at or under it. The extractor
+                                     flattens a cell's hierarchy with '_' (xqdi.xq5 becomes
+                                     xqdi_xq5), so '.' and '_' both end a name here: xdut.xcore.xgmi
+                                     holds xdut.xcore.xgmi_xq1, and xdut.xcore.xqdi_xq5 is not
+                                     xdut.xcore.xqdi_xq50.
+  xdut.xcore(dewmix_core)[OIP,OIN]   the devices the extractor numbered (X0, X1, ...) directly under
+                                     xdut.xcore, found in subcircuit dewmix_core of the run's netlist
+                                     (cells.spice) by a signal terminal on one of the nets (globs
+                                     allowed, xgmi_*). The body terminal (bn) does not count.
+
+The numbered devices are resistors and MIMs whose numbers move whenever the layout changes, so
+they are named by what they connect to. Every entry must hold a noisy device, and a device that
+two entries of one group would hold fails the run.
 
 Every check that cannot be made fails (exit 1, no figure printed): a missing file, vector or
-device group, a group with no noise, a NaN, a negative density, a raw file that is not a
-noise plot at the frequency asked, or device contributions that do not add up to the total
-(a negative power hidden in the total, or a name read wrongly).
+device group, a group with no noise, a device in two entries of a group, a netlist that an
+entry needs and that is missing or does not describe the run, a NaN, a negative density, a
+raw file that is not a noise plot at the frequency asked, or device contributions that do not
+add up to the total (a negative power hidden in the total, or a name read wrongly).
 """
 import argparse
+import fnmatch
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -48,15 +66,22 @@ K_BOLTZMANN = 1.380649e-23
 T0 = 290.0                       # the standard noise temperature of the source, K
 R_SOURCE = 50.0
 
-# The nf bench's groups (instance paths in benches/nf.sp, lower case as ngspice gives them)
-IF_GROUP = ("xdut.xchi", "xdut.xcore.xqdi.xrlp", "xdut.xcore.xqdi.xrln", "xdut.xbias")
-RF_GROUP = ("xdut.xcore.xgmi", "xdut.xcore.xqdi.xq5", "xdut.xcore.xqdi.xq6",
-            "xdut.xcore.xqdi.xq7", "xdut.xcore.xqdi.xq8")
+# The nf bench's groups, for the core as extracted (lower case, as ngspice names devices)
+IF_GROUP = ("xdut.xchi", "xdut.xcore(dewmix_core)[oip,oin]", "xdut.xbias")
+RF_GROUP = ("xdut.xcore.xgmi", "xdut.xcore(dewmix_core)[xgmi_*,igmi]",
+            "xdut.xcore.xqdi_xq5", "xdut.xcore.xqdi_xq6", "xdut.xcore.xqdi_xq7", "xdut.xcore.xqdi_xq8",
+            "xdut.xcore(dewmix_core)[loip,loin,xqdi_*]")
 SOURCE = "rrf"
 
 PLOTNAME = "Noise Spectral Density Curves"
 TOTAL = "onoise_spectrum"
 ADD_UP = 1e-3                    # relative: sum of device powers against the total's power
+NETLIST = "cells.spice"          # the run folder's netlist, as sign-off writes it
+
+# Kit devices the extractor numbers, and how many of their terminals carry signal (the next is bn)
+SIGNAL_TERMINALS = {"rsil": 2, "rppd": 2, "rhigh": 2, "cap_cmim": 2, "cap_rfcmim": 2}
+NUMBERED = re.compile(r"x\d+")
+BY_NETS = re.compile(r"([^()\[\],]+)\(([^()\[\],]+)\)\[([^()\[\]]+)\]")
 
 
 # ---------------------------------------------------------------- raw files
@@ -115,6 +140,144 @@ def device_path(device):
     return rest if dot and len(kind) == 1 else device
 
 
+# ---------------------------------------------------------------- netlist and group entries
+
+class Netlist:
+    """The subcircuits of a SPICE netlist: {name: [(instance, nets, model)]} and their nets, lower case."""
+
+    def __init__(self, path):
+        path = Path(path)
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such netlist")
+        lines = []
+        for line in path.read_text(errors="replace").lower().splitlines():
+            line = line.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                lines.append(line.strip())
+        self.path, self.subckts, self.nets = path, {}, {}
+        current = None
+        for line in lines:
+            words = re.sub(r"\s*=\s*", "=", line).split()
+            if words[0] == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise MeasureError(f"{path}: garbled .subckt line ({line!r})")
+                current = words[1]
+                self.subckts[current] = []
+                self.nets[current] = {w for w in words[2:] if "=" not in w}
+            elif words[0] == ".ends":
+                if current is None:
+                    raise MeasureError(f"{path}: .ends outside a subcircuit")
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                positional = [w for w in words if "=" not in w]
+                if len(positional) < 3:
+                    raise MeasureError(f"{path}: garbled instance line ({line!r})")
+                self.subckts[current].append((positional[0], positional[1:-1], positional[-1]))
+                self.nets[current].update(positional[1:-1])
+            elif current is not None:
+                self.nets[current].update(w for w in words[1:3] if "=" not in w)
+        if current is not None:
+            raise MeasureError(f"{path}: subcircuit {current} has no .ends")
+
+    def numbered(self, subckt):
+        """The numbered instances of a subcircuit with their signal nets."""
+        if subckt not in self.subckts:
+            raise MeasureError(f"{self.path}: no subcircuit {subckt}")
+        found = {}
+        for name, nets, model in self.subckts[subckt]:
+            if not NUMBERED.fullmatch(name):
+                continue
+            if model not in SIGNAL_TERMINALS or len(nets) < SIGNAL_TERMINALS[model]:
+                raise MeasureError(f"{self.path}: {subckt}.{name} is a {model} with {len(nets)} nets, "
+                                   f"its signal terminals are not known")
+            found[name] = nets[:SIGNAL_TERMINALS[model]]
+        return found
+
+
+def split_entries(text):
+    """A comma-separated group; commas inside [...] belong to the entry."""
+    entries, depth, word = [], 0, ""
+    for char in text:
+        depth += {"[": 1, "]": -1}.get(char, 0)
+        if depth < 0 or depth > 1:
+            raise MeasureError(f"unbalanced brackets in the group {text!r}")
+        if char == "," and depth == 0:
+            entries.append(word.strip())
+            word = ""
+        else:
+            word += char
+    if depth:
+        raise MeasureError(f"unbalanced brackets in the group {text!r}")
+    return [e for e in entries + [word.strip()] if e]
+
+
+def path_names(path):
+    """A path's names, split where '.' or '_' ends one."""
+    return re.split(r"[._]", path)
+
+
+class Entry:
+    """One group entry: an instance path, or numbered devices picked by their nets."""
+
+    def __init__(self, text):
+        self.text = text.strip().lower()
+        by_nets = BY_NETS.fullmatch(self.text)
+        if by_nets:
+            self.scope, self.subckt = by_nets.group(1).strip(), by_nets.group(2).strip()
+            self.patterns = [n.strip() for n in by_nets.group(3).split(",") if n.strip()]
+            if not self.patterns:
+                raise MeasureError(f"group entry {text!r} names no net")
+        elif set("()[],") & set(self.text) or not self.text:
+            raise MeasureError(f"group entry {text!r} is neither an instance path nor "
+                               f"path(subcircuit)[net,...]")
+        else:
+            self.scope, self.subckt, self.patterns = self.text, None, None
+        self.instances = None
+
+    @property
+    def needs_netlist(self):
+        return self.subckt is not None
+
+    def resolve(self, netlist, run_paths):
+        """Pick the numbered devices on the entry's nets; the run's numbered devices under the scope
+        must all be in the netlist's subcircuit, or the netlist is not the run's."""
+        if netlist is None:
+            raise MeasureError(f"group entry {self.text} names devices by their nets and needs the netlist")
+        numbered = netlist.numbered(self.subckt)
+        nets = netlist.nets[self.subckt]
+        for pattern in self.patterns:
+            if not any(fnmatch.fnmatchcase(net, pattern) for net in nets):
+                raise MeasureError(f"{netlist.path}: no net {pattern} in {self.subckt} (group entry {self.text})")
+        below = re.compile(re.escape(self.scope) + r"\.(x\d+)\.")
+        unknown = sorted({m.group(1) for m in map(below.match, run_paths) if m} - set(numbered))
+        if unknown:
+            raise MeasureError(f"{netlist.path}: {self.subckt} has no {', '.join(unknown[:3])}, which the run "
+                               f"holds under {self.scope}: the netlist is not the run's")
+        self.instances = {f"{self.scope}.{name}" for name, terminals in numbered.items()
+                          if any(fnmatch.fnmatchcase(net, pattern) for net in terminals for pattern in self.patterns)}
+        if not self.instances:
+            raise MeasureError(f"{netlist.path}: no numbered device of {self.subckt} has a signal terminal on "
+                               f"{', '.join(self.patterns)} (group entry {self.text})")
+
+    def holds(self, path):
+        if self.subckt is None:
+            own = path_names(self.scope)
+            return path_names(path)[:len(own)] == own
+        return any(path.startswith(instance + ".") for instance in self.instances)
+
+
+def read_netlist(entries, path):
+    """The netlist, read only when an entry needs it."""
+    needy = [e.text for e in entries if e.needs_netlist]
+    if not needy:
+        return None
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no such netlist, and group entry {needy[0]} needs it")
+    return Netlist(path)
+
+
 class NoiseRun:
     """One .noise point: output noise power (V^2/Hz) of every device and of the total."""
 
@@ -157,24 +320,32 @@ class NoiseRun:
             raise MeasureError(f"{path}: the devices' noise powers add up to {summed:.6g} V^2/Hz, the total is "
                                f"{self.total:.6g}: a negative or unread contribution")
 
-    def group(self, prefixes, name):
-        """Summed power of the devices under each instance path; every path must hold a noisy device."""
-        prefixes = [p.lower() for p in prefixes]
-        if not prefixes:
+    def members(self, entries, name, netlist=None):
+        """{entry: [devices]}: every entry must hold a device, and no device two entries."""
+        if not entries:
             raise MeasureError(f"the {name} group lists no instance")
-        shares = {p: 0.0 for p in prefixes}
-        found = {p: 0 for p in prefixes}
-        for device, power in self.power.items():
-            path = device_path(device)
-            for p in prefixes:
-                if path == p or path.startswith(p + "."):
-                    shares[p] += power
-                    found[p] += 1
-                    break
-        missing = [p for p in prefixes if not found[p]]
+        entries = [e if isinstance(e, Entry) else Entry(e) for e in entries]
+        paths = {device: device_path(device) for device in self.power}
+        for entry in entries:
+            if entry.needs_netlist:
+                entry.resolve(netlist, paths.values())
+        held = {entry.text: [] for entry in entries}
+        for device, path in paths.items():
+            hits = [entry.text for entry in entries if entry.holds(path)]
+            if len(hits) > 1:
+                raise MeasureError(f"{self.path}: {device} is in both {hits[0]} and {hits[1]} ({name} group)")
+            if hits:
+                held[hits[0]].append(device)
+        missing = [e for e, devices in held.items() if not devices]
         if missing:
             raise MeasureError(f"{self.path}: no device under {', '.join(missing)} ({name} group)")
-        silent = [p for p in prefixes if not shares[p] > 0]
+        return held
+
+    def group(self, entries, name, netlist=None):
+        """Summed power of the group's devices, and each entry's share; every entry must hold noise."""
+        held = self.members(entries, name, netlist)
+        shares = {e: sum(self.power[d] for d in devices) for e, devices in held.items()}
+        silent = [e for e, share in shares.items() if not share > 0]
         if silent:
             raise MeasureError(f"{self.path}: no noise from {', '.join(silent)} ({name} group)")
         return sum(shares.values()), shares
@@ -229,15 +400,17 @@ def nf_dsb(n_if, n_rf, n_src, h2, g, t_bench, t0=T0, r_source=R_SOURCE):
 
 
 def nf(folder, rf_dbm, f_if=100e6, f_rf=30.1e9, frf_gain=30.5e9, fif_gain=500e6, t0=1e-9, t1=3e-9,
-       if_group=IF_GROUP, rf_group=RF_GROUP, source=SOURCE):
+       if_group=IF_GROUP, rf_group=RF_GROUP, source=SOURCE, netlist=None):
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such run folder")
     run_if = NoiseRun(folder / "nf_if.raw", f_if)
     run_rf = NoiseRun(folder / "nf_rf.raw", f_rf)
-    n_if, _ = run_if.group(if_group, "IF-side")
-    n_rf, _ = run_rf.group(rf_group, "RF-side")
-    n_src, _ = run_rf.group([source], "source")
+    groups = [[Entry(e) for e in group] for group in (if_group, rf_group, [source])]
+    cells = read_netlist(sum(groups, []), folder / NETLIST if netlist is None else netlist)
+    n_if, _ = run_if.group(groups[0], "IF-side", cells)
+    n_rf, _ = run_rf.group(groups[1], "RF-side", cells)
+    n_src, _ = run_rf.group(groups[2], "source", cells)
     h2, t_bench = pin(load(folder / "nf_pin.dat"), f_rf)
     g = gain(load(folder / "nf_gain.dat"), frf_gain, fif_gain, t0, t1, rf_dbm)
     return nf_dsb(n_if, n_rf, n_src, h2, g, t_bench)
@@ -257,14 +430,15 @@ def main(argv=None):
     c.add_argument("--t0", type=float, default=1e-9)
     c.add_argument("--t1", type=float, default=3e-9)
     c.add_argument("--rf-dbm", type=float, required=True, help="power available from the RF source in the gain run")
-    c.add_argument("--if-group", default=",".join(IF_GROUP), help="instance paths, comma-separated")
-    c.add_argument("--rf-group", default=",".join(RF_GROUP), help="instance paths, comma-separated")
+    c.add_argument("--if-group", default=",".join(IF_GROUP),
+                   help="entries, comma-separated: instance paths or path(subcircuit)[net,...]")
+    c.add_argument("--rf-group", default=",".join(RF_GROUP), help="as --if-group")
     c.add_argument("--source", default=SOURCE, help="the RF source resistor")
+    c.add_argument("--netlist", help=f"the run's netlist, for entries that name nets (default FOLDER/{NETLIST})")
     args = ap.parse_args(argv)
     try:
         figures = nf(args.folder, args.rf_dbm, args.f_if, args.f_rf, args.frf_gain, args.fif_gain, args.t0, args.t1,
-                     [p for p in args.if_group.split(",") if p], [p for p in args.rf_group.split(",") if p],
-                     args.source)
+                     split_entries(args.if_group), split_entries(args.rf_group), args.source, args.netlist)
         if not all(math.isfinite(v) for v in figures.values()):
             raise MeasureError("a figure is not a finite number")
     except MeasureError as err:

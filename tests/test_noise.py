@@ -7,6 +7,7 @@ temperature left out, a group read from the wrong file or a device counted outsi
 would fail. Every missing or garbled input must fail with no figure printed.
 """
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,9 +27,20 @@ SCALED_ARGS = ["--rf-dbm", "-30", "--frf-gain", "1.5e9", "--fif-gain", "5e8", "-
 
 K, T0 = 1.380649e-23, 290.0
 
+# The groups as they were for the core from its schematic (the cases without a netlist)
+SCHEMATIC = dict(if_group=("xdut.xchi", "xdut.xcore.xqdi.xrlp", "xdut.xcore.xqdi.xrln", "xdut.xbias"),
+                 rf_group=("xdut.xcore.xgmi", "xdut.xcore.xqdi.xq5", "xdut.xcore.xqdi.xq6",
+                           "xdut.xcore.xqdi.xq7", "xdut.xcore.xqdi.xq8"))
+SCHEMATIC_ARGS = ["--if-group", ",".join(SCHEMATIC["if_group"]), "--rf-group", ",".join(SCHEMATIC["rf_group"])]
+
 
 def figures(name):
-    return noise.nf(CASES / name, **SCALED)
+    return noise.nf(CASES / name, **SCALED, **SCHEMATIC)
+
+
+def command(*args):
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "noise.py"), "nf", *map(str, args)],
+                          capture_output=True, text=True)
 
 
 def by_hand(n_if_u, n_rf_s, t_bench=300.0, gain=4.0):
@@ -71,7 +83,7 @@ def test_known_answer_catches_the_usual_slips():
 
 def test_group_shares():
     run = noise.NoiseRun(CASES / "known" / "nf_rf.raw", 30.1e9)
-    total, shares = run.group(noise.RF_GROUP, "RF-side")
+    total, shares = run.group(SCHEMATIC["rf_group"], "RF-side")
     s = noise.NoiseRun(CASES / "known" / "nf_rf.raw", 30.1e9).group(["rrf"], "source")[0]
     assert total / s == pytest.approx(7.04, rel=1e-9)
     assert shares["xdut.xcore.xqdi.xq5"] / s == pytest.approx(0.25, rel=1e-9)    # xq50 not in it
@@ -133,28 +145,25 @@ def test_bad_input_raises(name):
 
 @pytest.mark.parametrize("name", sorted(BAD))
 def test_bad_input_fails_the_command(name):
-    out = subprocess.run([sys.executable, str(ROOT / "measure" / "noise.py"), "nf", str(CASES / name),
-                          *SCALED_ARGS], capture_output=True, text=True)
+    out = command(CASES / name, *SCALED_ARGS, *SCHEMATIC_ARGS)
     assert out.returncode == 1
     assert "=" not in out.stdout
     assert BAD[name].split("'")[0] in out.stderr
 
 
 def test_empty_group_fails_the_command():
-    out = subprocess.run([sys.executable, str(ROOT / "measure" / "noise.py"), "nf", str(CASES / "known"),
-                          *SCALED_ARGS, "--if-group", ""], capture_output=True, text=True)
+    out = command(CASES / "known", *SCALED_ARGS, *SCHEMATIC_ARGS, "--if-group", "")
     assert out.returncode == 1 and out.stdout == ""
     assert "lists no instance" in out.stderr
 
 
 def test_missing_folder_fails():
     with pytest.raises(MeasureError, match="no such run folder"):
-        noise.nf(CASES / "no_such_case", **SCALED)
+        noise.nf(CASES / "no_such_case", **SCALED, **SCHEMATIC)
 
 
 def test_good_case_prints_the_figures():
-    out = subprocess.run([sys.executable, str(ROOT / "measure" / "noise.py"), "nf", str(CASES / "known"),
-                          *SCALED_ARGS], capture_output=True, text=True)
+    out = command(CASES / "known", *SCALED_ARGS, *SCHEMATIC_ARGS)
     assert out.returncode == 0, out.stderr
     lines = dict(l.split(" = ") for l in out.stdout.splitlines())
     assert list(lines) == ["nf_dsb_db", "nf_rf_part_db", "nf_if_part_db", "nf_gain_db"]
@@ -170,6 +179,145 @@ def test_nf_rejects_non_positive_inputs():
 
 def test_gain_run_rf_tone_floor():
     # The case's 10 mV tone: 18 dB under a -12 dBm offer still counts, 22 dB under a -8 dBm one does not.
-    noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -12.0})
+    noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -12.0}, **SCHEMATIC)
     with pytest.raises(MeasureError, match="22.0 dB under"):
-        noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -8.0})
+        noise.nf(CASES / "known", **{**SCALED, "rf_dbm": -8.0}, **SCHEMATIC)
+
+
+# ---------------------------------------------------------------- the extracted core, by nets
+
+# The parts of each numbering (tests/cases/noise/make_noise_cases.py, PARTS, first and reversed)
+NUMBERS = {
+    "extracted": {"loads": {0, 1}, "gm": {4, 5, 6, 7, 8}, "attenuator": {10, 11, 12, 13, 14, 15}},
+    "extracted_renumbered": {"loads": {19, 18}, "gm": {15, 14, 13, 12, 11}, "attenuator": {9, 8, 7, 6, 5, 4}},
+}
+LOADS = "xdut.xcore(dewmix_core)[oip,oin]"
+GM_PARTS = "xdut.xcore(dewmix_core)[xgmi_*,igmi]"
+ATTENUATOR = "xdut.xcore(dewmix_core)[loip,loin,xqdi_*]"
+
+
+def numbered(devices):
+    return {int(d.split(".")[3][1:]) for d in devices}
+
+
+def extracted_members(name, group, freq, raw):
+    run = noise.NoiseRun(CASES / name / raw, freq)
+    return run.members(group, "test", noise.Netlist(CASES / name / "cells.spice"))
+
+
+@pytest.mark.parametrize("name", sorted(NUMBERS))
+def test_extracted_known_answer(name):
+    # IF side 3.0 u with the numbered loads; RF side: gm 6.2 + switches 0.54 + LO attenuator 1.7 = 8.44 s.
+    # F = 1 + 8.44 x 300/290 + 3.0 = 12.731, 11.049 dB, in either numbering.
+    f = noise.nf(CASES / name, **SCALED)
+    assert f["nf_dsb_db"] == pytest.approx(11.0486, abs=1e-3)
+    for key, value in by_hand(3.0, 8.44).items():
+        assert f[key] == pytest.approx(value, abs=2e-3), key
+
+
+def test_extracted_known_answer_catches_the_usual_slips():
+    f = noise.nf(CASES / "extracted", **SCALED)["nf_dsb_db"]
+    slips = {
+        "the attenuator left out": 10 * math.log10(1 + (8.44 - 1.7) * 300 / T0 + 3.0),
+        "VBQ taken for an I net (Q shunt, Q base, VBQ MIM)": 10 * math.log10(1 + (8.44 + 0.7) * 300 / T0 + 3.0),
+        "the loads left out": 10 * math.log10(1 + 8.44 * 300 / T0 + 2.0),
+        "the Q loads counted": 10 * math.log10(1 + 8.44 * 300 / T0 + 3.6),
+        "xqdi_xq50 counted as xqdi_xq5": 10 * math.log10(1 + (8.44 + 5.0) * 300 / T0 + 3.0),
+    }
+    for slip, wrong in slips.items():
+        assert abs(f - wrong) > 0.05, slip
+
+
+@pytest.mark.parametrize("name", sorted(NUMBERS))
+def test_extracted_members(name):
+    held_if = extracted_members(name, noise.IF_GROUP, 100e6, "nf_if.raw")
+    held_rf = extracted_members(name, noise.RF_GROUP, 30.1e9, "nf_rf.raw")
+    assert numbered(held_if[LOADS]) == NUMBERS[name]["loads"]
+    assert numbered(held_rf[GM_PARTS]) == NUMBERS[name]["gm"]
+    assert numbered(held_rf[ATTENUATOR]) == NUMBERS[name]["attenuator"]
+    assert held_rf["xdut.xcore.xqdi_xq5"] == ["q.xdut.xcore.xqdi_xq5.qnpn13g2"]
+    assert sorted(held_rf["xdut.xcore.xgmi"]) == ["q.xdut.xcore.xgmi_xq1.qnpn13g2", "q.xdut.xcore.xgmi_xq2.qnpn13g2"]
+
+
+def test_extracted_shares():
+    run = noise.NoiseRun(CASES / "extracted" / "nf_rf.raw", 30.1e9)
+    cells = noise.Netlist(CASES / "extracted" / "cells.spice")
+    s = run.group(["rrf"], "source")[0]
+    total, shares = run.group(noise.RF_GROUP, "RF-side", cells)
+    assert total / s == pytest.approx(8.44, rel=1e-9)
+    assert shares[ATTENUATOR] / s == pytest.approx(1.7, rel=1e-9)
+    assert shares[GM_PARTS] / s == pytest.approx(1.2, rel=1e-9)
+
+
+def test_path_entries_read_flattened_names():
+    assert noise.Entry("xdut.xcore.xgmi").holds("xdut.xcore.xgmi_xq1.qnpn13g2")
+    assert noise.Entry("xdut.xcore.xqdi_xq5").holds("xdut.xcore.xqdi_xq5.qnpn13g2")
+    assert not noise.Entry("xdut.xcore.xqdi_xq5").holds("xdut.xcore.xqdi_xq50.qnpn13g2")
+    assert noise.Entry("xdut.xcore.xqdi.xq5").holds("xdut.xcore.xqdi_xq5.qnpn13g2")
+    assert not noise.Entry("xdut.xcore.xqdi").holds("xdut.xcore.xqdq_xq5.qnpn13g2")
+
+
+def test_group_lists_split_outside_brackets():
+    assert noise.split_entries("xdut.xchi,XDUT.XCORE(dewmix_core)[OIP,OIN],xdut.xbias") == \
+        ["xdut.xchi", "XDUT.XCORE(dewmix_core)[OIP,OIN]", "xdut.xbias"]
+    for bad in ("xdut.xcore(dewmix_core)[oip,oin", "xdut.xcore(dewmix_core)]oip["):
+        with pytest.raises(MeasureError, match="unbalanced"):
+            noise.split_entries(bad)
+
+
+@pytest.mark.parametrize("text", ["xdut.xcore[oip]", "xdut.xcore(dewmix_core)", "xdut.xcore(dewmix_core)[ , ]"])
+def test_garbled_entry_fails(text):
+    with pytest.raises(MeasureError, match="group entry"):
+        noise.Entry(text)
+
+
+EXTRACTED_BAD = {
+    # name: (case, IF group or None for the default, message)
+    "no netlist": ("extracted_no_netlist", None, "no such netlist, and group entry xdut.xcore"),
+    "no .ends": ("extracted_unended_netlist", None, "has no .ends"),
+    "netlist not the run's": ("extracted_stale_netlist", None, "has no x20"),
+    "unknown kind": ("extracted_unknown_kind", None, "signal terminals are not known"),
+    "net only HBTs touch": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[epi]"], "no numbered device"),
+    "net only a body touches": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[sub]"], "no numbered device"),
+    "no such net": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[oip,ifip]"], "no net ifip"),
+    "no such subcircuit": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_kore)[oip]"], "no subcircuit dewmix_kore"),
+    "loads twice": ("extracted", ["xdut.xcore(dewmix_core)[oip,oin]", "xdut.xcore(dewmix_core)[vcc]"],
+                    "is in both"),
+    "loads twice, other order": ("extracted", ["xdut.xcore(dewmix_core)[vcc]", "xdut.xcore(dewmix_core)[o?p]"],
+                                 "is in both"),
+    "a path inside another": ("extracted", ["xdut.xchi.xif.xq1p", "xdut.xchi", "xdut.xbias"], "is in both"),
+}
+
+
+@pytest.mark.parametrize("slip", sorted(EXTRACTED_BAD))
+def test_extracted_bad_input_fails(slip):
+    name, if_group, message = EXTRACTED_BAD[slip]
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        noise.nf(CASES / name, **SCALED, **({"if_group": if_group} if if_group else {}))
+    out = command(CASES / name, *SCALED_ARGS, *(["--if-group", ",".join(if_group)] if if_group else []))
+    assert out.returncode == 1 and out.stdout == ""
+    assert message in out.stderr
+
+
+def test_gm_counted_twice_fails():
+    for group in (("xdut.xcore.xgmi", "xdut.xcore.xgmi_xq1"), ("xdut.xcore.xgmi_xq1", "xdut.xcore.xgmi")):
+        with pytest.raises(MeasureError, match="q.xdut.xcore.xgmi_xq1.qnpn13g2 is in both"):
+            noise.nf(CASES / "extracted", **SCALED, rf_group=group)
+
+
+def test_netlist_needed_only_by_net_entries():
+    f = noise.nf(CASES / "extracted_no_netlist", **SCALED,
+                 if_group=("xdut.xchi", "xdut.xcore.x0", "xdut.xcore.x1", "xdut.xbias"),
+                 rf_group=("xdut.xcore.xgmi", "xdut.xcore.xqdi_xq5", "xdut.xcore.xqdi_xq6",
+                           "xdut.xcore.xqdi_xq7", "xdut.xcore.xqdi_xq8"))
+    # the gm's HBTs 5.0 and the switches 0.54: the parts found by nets are left out
+    for key, value in by_hand(3.0, 5.54).items():
+        assert f[key] == pytest.approx(value, abs=2e-3), key
+
+
+def test_extracted_command_line():
+    out = command(CASES / "extracted", *SCALED_ARGS)
+    assert out.returncode == 0, out.stderr
+    assert float(dict(l.split(" = ") for l in out.stdout.splitlines())["nf_dsb_db"]) == pytest.approx(11.0486, abs=1e-3)
+    out = command(CASES / "extracted_no_netlist", *SCALED_ARGS, "--netlist", CASES / "extracted" / "cells.spice")
+    assert out.returncode == 0, out.stderr

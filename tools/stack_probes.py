@@ -11,6 +11,8 @@ bench's transient and takes, over every time point of it,
     vce_max_v = max over devices of vecmax(v(c) - v(e))
 
 reading each device's terminals by its hierarchical node names, and echoes which device binds.
+A cell in DRAWN is simulated from its extracted layout, whose netlist is flat: below its
+instance a name joins the levels with '_' (xdut.xcore.xgmi.x is xdut.xcore.xgmi_x).
 The bench includes the file after its own control block, so that the transient has run.
 The output is generated: run `python3 tools/stack_probes.py` after a cell changes;
 `--check` fails when the committed file is not what the cells give now.
@@ -25,6 +27,7 @@ OUT = ROOT / "benches" / "stack_probes.inc"
 TOP, INSTANCE = "dewmix", "xdut"
 TOP_NODES = "vcc 0 rf loip loin loqp loqn iref ifip ifin ifqp ifqn".split()
 HEADROOM_CELLS = {"dewmix_gm", "dewmix_quad"}
+DRAWN = {"dewmix_core"}          # drawn cells in signoff/dewmix.toml
 
 
 def read_cells():
@@ -49,25 +52,28 @@ def read_cells():
     return cells
 
 
-def hbts(cells, cell, path, nodes, inside):
-    """(cell, hierarchical name, c, b, e) for every npn13G2 below `cell`."""
+def hbts(cells, cell, path, nodes, inside, drawn=None):
+    """(cell, hierarchical name, c, b, e) for every npn13G2 below `cell`; drawn is None outside a
+    drawn cell, 0 in the drawn cell itself and 1 below it, where names are flat."""
     ports = cells[cell]["ports"]
     if len(ports) != len(nodes):
         sys.exit(f"stack_probes: {cell} has {len(ports)} ports, instance {path} gives {len(nodes)}")
     where = dict(zip(ports, nodes))
+    join = "_" if drawn else "."
 
     def node(name):
         if name in ("0", "gnd") and name not in where:
             return "0"
-        return where.get(name, f"{path}.{name}")
+        return where.get(name, f"{path}{join}{name}")
 
     found = []
     for inst, inodes, sub in cells[cell]["inst"]:
         if sub == "npn13g2":
             c, b, e = (node(n) for n in inodes[:3])
-            found.append((cell, f"{path}.{inst}", c, b, e))
+            found.append((cell, f"{path}{join}{inst}", c, b, e))
         elif sub in cells:
-            found += hbts(cells, sub, f"{path}.{inst}", [node(n) for n in inodes], inside)
+            below = 0 if drawn is None and sub in DRAWN else (None if drawn is None else 1)
+            found += hbts(cells, sub, f"{path}{join}{inst}", [node(n) for n in inodes], inside, below)
     return found
 
 

@@ -15,6 +15,11 @@ with |H|^2 = 0.25 (v(rf) = 0.4 + 0.3j for v(rfs) = 1), G = 4 and the bench at 30
 outside the groups (the I transconductor at the IF, the Q channel, an LO termination, a bench
 resistor, a device whose name only begins like a group's, xq50 against xq5) carry noise that
 must not be counted.
+
+The cases named extracted* hold the core as the extractor writes it: flattened HBT names
+(xqdi_xq5) and numbered resistors and MIMs (n.xdut.xcore.x29.nr1), with the core's netlist
+beside the raw files as cells.spice, so the groups find the loads and the LO attenuator by
+their nets. Two numberings of the same devices give the same answer.
 """
 import math
 import shutil
@@ -67,6 +72,113 @@ RF_OTHERS = {
     "q.xdut.xcore.xgmq.xq2.qnpn13g2": 0.5,
 }
 SOURCE = {"rrf": 1.0}
+
+# The extracted core: numbered parts by role (nets as the extractor writes them, model), the
+# loads' body on its own net sub; and the flattened HBTs, which keep their names
+PARTS = {
+    "load_ip": ("VCC OIP sub", "rsil"),
+    "load_in": ("VCC OIN sub", "rsil"),
+    "load_qp": ("VCC OQP sub", "rsil"),
+    "load_qn": ("VCC OQN sub", "rsil"),
+    "dc_block_i": ("RF xgmi_n1", "cap_cmim"),
+    "series_i": ("xgmi_x xgmi_n1 GND", "rppd"),
+    "re1_i": ("xgmi_e1 GND GND", "rppd"),
+    "rr_i": ("xgmi_er GND GND", "rppd"),
+    "cib_i": ("IGMI GND", "cap_cmim"),
+    "series_q": ("xgmq_x xgmq_n1 GND", "rppd"),
+    "shunt_ip": ("VBQ LOIP GND", "rppd"),
+    "shunt_in": ("VBQ LOIN GND", "rppd"),
+    "series_ip": ("xqdi_bp LOIP GND", "rppd"),
+    "series_in": ("xqdi_bn LOIN GND", "rppd"),
+    "base_ip": ("VBQ xqdi_bp GND", "rppd"),
+    "base_in": ("VBQ xqdi_bn GND", "rppd"),
+    "shunt_qp": ("VBQ LOQP GND", "rppd"),
+    "series_qp": ("xqdq_bp LOQP GND", "rppd"),
+    "base_qp": ("VBQ xqdq_bp GND", "rppd"),
+    "vbq_cap": ("VBQ GND", "cap_cmim"),
+}
+HBTS = {
+    "XGMI_XQ1": "xgmi_x xgmi_x xgmi_e1 GND",
+    "XGMI_XQ2": "xgmi_y xgmi_x xgmi_e2 GND",
+    "XGMQ_XQ2": "xgmq_y xgmq_x xgmq_e2 GND",
+    "XQDI_XQ5": "OIP xqdi_bp epi GND",
+    "XQDI_XQ6": "OIN xqdi_bn epi GND",
+    "XQDI_XQ7": "OIP xqdi_bn eni GND",
+    "XQDI_XQ8": "OIN xqdi_bp eni GND",
+}
+NUMBERING = {"first": list(PARTS), "second": list(reversed(PARTS))}
+
+
+def part(role, numbering):
+    """The noise device of a numbered part: rppd and rsil hold nr1, a MIM its r1."""
+    k = NUMBERING[numbering].index(role)
+    return f"r.xdut.xcore.x{k}.r1" if PARTS[role][1] == "cap_cmim" else f"n.xdut.xcore.x{k}.nr1"
+
+
+def extracted_groups(numbering):
+    """IF_COUNTED, IF_OTHERS, RF_COUNTED, RF_OTHERS for the extracted core, in units."""
+    def x(role):
+        return part(role, numbering)
+    if_counted = {**{d: v for d, v in IF_COUNTED.items() if ".xcore." not in d},
+                  x("load_ip"): 0.5, x("load_in"): 0.5}
+    if_others = {
+        "q.xdut.xcore.xgmi_xq2.qnpn13g2": 20.0,
+        "q.xdut.xchq.xif.xq1p.qnpn13g2": 1.0,
+        x("load_qp"): 0.3,                         # the Q quad's loads
+        x("load_qn"): 0.3,
+        x("shunt_ip"): 0.2,                        # the LO attenuator, RF-side
+        "r.xdut.xcore.rfloat0": 0.1,               # a floating net's tie
+        "rhip": 0.1,
+        "rrf": 1e-6,
+    }
+    rf_counted = {
+        "q.xdut.xcore.xgmi_xq1.qnpn13g2": 2.0,
+        "q.xdut.xcore.xgmi_xq2.qnpn13g2": 3.0,
+        x("series_i"): 1.0,
+        x("re1_i"): 0.1,
+        x("rr_i"): 0.05,
+        x("dc_block_i"): 0.05,
+        x("cib_i"): 0.0,                           # a MIM that may add nothing
+        "q.xdut.xcore.xqdi_xq5.qnpn13g2": 0.25,
+        "q.xdut.xcore.xqdi_xq6.qnpn13g2": 0.02,
+        "q.xdut.xcore.xqdi_xq7.qnpn13g2": 0.02,
+        "q.xdut.xcore.xqdi_xq8.qnpn13g2": 0.25,
+        x("shunt_ip"): 0.4,
+        x("shunt_in"): 0.4,
+        x("series_ip"): 0.3,
+        x("series_in"): 0.3,
+        x("base_ip"): 0.15,
+        x("base_in"): 0.15,
+    }
+    rf_others = {
+        "q.xdut.xcore.xqdi_xq50.qnpn13g2": 5.0,     # a name that only begins like xqdi_xq5
+        "q.xdut.xchi.xif.xq1p.qnpn13g2": 4.0,
+        x("load_ip"): 0.5,                         # IF-side, counted at the IF only
+        x("load_in"): 0.5,
+        "q.xdut.xcore.xgmq_xq2.qnpn13g2": 0.5,     # the Q transconductor and attenuator
+        x("series_q"): 0.2,
+        x("shunt_qp"): 0.2,
+        x("series_qp"): 0.2,
+        x("base_qp"): 0.2,
+        x("vbq_cap"): 0.3,                         # on VBQ alone, which I and Q share
+    }
+    return if_counted, if_others, rf_counted, rf_others
+
+
+def netlist(numbering, unended=False, extra=""):
+    """cells.spice as sign-off writes it: the extracted dewmix_core, HBTs and numbered parts."""
+    lines = ["* The cells of bench nf", "* dewmix_core, extracted by Magic",
+             ".subckt dewmix_core VCC GND RF LOIP LOIN LOQP LOQN VBQ IGMI IGMQ OIP OIN OQP OQN"]
+    for k, role in enumerate(NUMBERING[numbering]):
+        nets, model = PARTS[role]
+        size = {"cap_cmim": "l=36.5u w=36.5u", "rsil": "l=96.9u w=2u", "rppd": "l=2.42u w=10u b=0"}[model]
+        lines.append(f"X{k} {nets} {model} {size}")
+    lines += [f"{name} {nets} npn13g2 nx=1" for name, nets in HBTS.items()]
+    lines += ["Cw0 GND OIP 9.69e-15", "Rfloat0 net_9_29 0 1e15", extra]
+    if not unended:
+        lines.append(".ends dewmix_core")
+    return "\n".join(l for l in lines if l) + "\n"
+
 
 # Sub-sources written under each device, as shares of its power (names as ngspice gives them)
 SUBS = {
@@ -146,19 +258,22 @@ def gain_file(path, gain=G, nan_at=None, rf_tone=0.01):
     wrdata(path, [("time", t), ("v(rf)", rf), ("v(ifip)", p), ("v(ifin)", m)])
 
 
-def case(name, n_if=None, n_rf=None, if_kw=None, rf_kw=None, pin_kw=None, gain_kw=None, drop=()):
-    """A run folder; n_if and n_rf (V^2/Hz) rescale the counted groups, shares kept."""
+def case(name, n_if=None, n_rf=None, if_kw=None, rf_kw=None, pin_kw=None, gain_kw=None, drop=(),
+         groups=(IF_COUNTED, IF_OTHERS, RF_COUNTED, RF_OTHERS), cells=None):
+    """A run folder; n_if and n_rf (V^2/Hz) rescale the counted groups, shares kept; cells is the
+    netlist's text, if the case has one."""
+    if_counted, if_others, rf_counted, rf_others = groups
     folder = HERE / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir()
     if n_if is None:
-        n_if = sum(IF_COUNTED.values()) * U
+        n_if = sum(if_counted.values()) * U
     if n_rf is None:
-        n_rf = sum(RF_COUNTED.values()) * S
-    if_p = {d: x / sum(IF_COUNTED.values()) * n_if for d, x in IF_COUNTED.items()}
-    if_p.update({d: x * U for d, x in IF_OTHERS.items()})
-    rf_p = {d: x / sum(RF_COUNTED.values()) * n_rf for d, x in RF_COUNTED.items()}
-    rf_p.update({d: x * S for d, x in {**RF_OTHERS, **SOURCE}.items()})
+        n_rf = sum(rf_counted.values()) * S
+    if_p = {d: x / sum(if_counted.values()) * n_if for d, x in if_counted.items()}
+    if_p.update({d: x * U for d, x in if_others.items()})
+    rf_p = {d: x / sum(rf_counted.values()) * n_rf for d, x in rf_counted.items()}
+    rf_p.update({d: x * S for d, x in {**rf_others, **SOURCE}.items()})
     if_kw, rf_kw = dict(if_kw or {}), dict(rf_kw or {})
     for key, p in (("if", if_p), ("rf", rf_p)):
         kw = if_kw if key == "if" else rf_kw
@@ -170,6 +285,8 @@ def case(name, n_if=None, n_rf=None, if_kw=None, rf_kw=None, pin_kw=None, gain_k
     raw(folder / "nf_rf.raw", rf_kw.pop("freq", F_RF), rf_p, **rf_kw)
     pin_file(folder / "nf_pin.dat", **(pin_kw or {}))
     gain_file(folder / "nf_gain.dat", **(gain_kw or {}))
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
     for f in drop:
         (folder / f).unlink()
 
@@ -202,6 +319,19 @@ def main():
     case("nan_gain", gain_kw={"nan_at": 60})
     # The RF path shorted: residue at the pin, the IF output as before.
     case("no_rf_tone", gain_kw={"rf_tone": 1e-9})
+
+    # The extracted core, known answer: N_IF = 3.0 u (the numbered loads 2 x 0.5), N_RF = 8.44 s
+    # (the gm 6.2, the switches 0.54, the LO attenuator 1.7); both numberings.
+    for numbering, name in (("first", "extracted"), ("second", "extracted_renumbered")):
+        case(name, groups=extracted_groups(numbering), cells=netlist(numbering))
+    # Must fail: no netlist; a netlist with no .ends; a netlist that lacks a numbered device the
+    # run holds (x20, an extra resistor on the I load's net); a numbered device of unknown kind.
+    extracted = extracted_groups("first")
+    case("extracted_no_netlist", groups=extracted)
+    case("extracted_unended_netlist", groups=extracted, cells=netlist("first", unended=True))
+    stale = (extracted[0], {**extracted[1], "n.xdut.xcore.x20.nr1": 0.1}, extracted[2], extracted[3])
+    case("extracted_stale_netlist", groups=stale, cells=netlist("first"))
+    case("extracted_unknown_kind", groups=extracted, cells=netlist("first", extra="X20 OIP VCC GND rfoo l=1u"))
 
 
 if __name__ == "__main__":
