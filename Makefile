@@ -4,6 +4,7 @@
 #   make test     measurement tests, generated-file check, and signoff run on each configuration
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
+#   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
 #   make layout   the drawn core, build/layout/dewmix_core.gds
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp))
 
-.PHONY: all mixer mc test unit probes signoff blocks chain layout layout-png clean
+.PHONY: all mixer mc test unit probes signoff blocks chain crossings layout layout-png clean
 
 all: mixer
 
@@ -39,6 +40,9 @@ blocks:
 
 chain:
 	$(PYTHON) tools/chain.py
+
+crossings: layout
+	bash crossings/run.sh 2
 
 layout:
 	mkdir -p build/layout

@@ -12,7 +12,12 @@
 * channels are probed at once, with the same drive: they share only the bias and the RF pin.
 * A common-mode loop gain that never reaches 1 has no crossover; its margin is printed as
 * 180 deg with its gain margin beside it. pm_deg: the least of the four margins.
-* The bias lines' estimated wire loads of dewmix are left out here (they carry no loop signal).
+* The VBQ regulator's loop is broken the same way between VBQ and the bias block's sense port VS,
+* with both quads (their 2 pF decoupling, LO terminations and switch bases) and VBQ's wire as load:
+* vbq_pm_deg, vbq_fu_mhz (crossover) and vbq_gm_db (gain margin, taken at the first frequency above
+* the crossover where the phase has turned 180 deg, or at 20 GHz if it never does) and vbq_t0
+* (the loop gain at 1 kHz).
+* The other bias lines' estimated wire loads are left out here (they carry no loop signal).
 .include cells/dewmix_core.sp
 .include cells/dewmix_ifch.sp
 .include cells/dewmix_bias.sp
@@ -31,7 +36,8 @@ XCLOIN loin_s loin cap_cmim w=36.5u l=36.5u
 XCLOQP loqp_s loqp cap_cmim w=36.5u l=36.5u
 XCLOQN loqn_s loqn cap_cmim w=36.5u l=36.5u
 
-XBIAS vcc 0 iref vbq igmi igmq iifi iifq ibufi ibufq dewmix_bias
+XBIAS vcc 0 iref vbq vs igmi igmq iifi iifq ibufi ibufq dewmix_bias
+XCWVBQ vbq 0 cparasitic c=20f
 XCORE vcc 0 rf loip loin loqp loqn vbq igmi igmq oip oin oqp oqn dewmix_core
 XCHI vcc 0 oip oin fip fin aip ain ifip ifin iifi ibufi dewmix_ifch
 XCHQ vcc 0 oqp oqn fqp fqn aqp aqn ifqp ifqn iifq ibufq dewmix_ifch
@@ -50,6 +56,9 @@ VZQP fqp aqp dc 0 ac 1
 VZQN fqn aqn dc 0 ac 1 180
 IZQP 0 aqp dc 0 ac 0
 IZQN 0 aqn dc 0 ac 0 180
+* probes: VBQ regulator, VS = VBQ + vz
+VZB vs vbq dc 0 ac 0
+IZB 0 vbq dc 0 ac 0
 
 .control
 save v(aip) v(fip) i(vzip) v(aqp) v(fqp) i(vzqp)
@@ -153,5 +162,41 @@ foreach m $pm2 $pm3 $pm4
   end
 end
 print pm_deg
+* ---------------- VBQ regulator
+alter @vzip[acmag]=0
+alter @vzin[acmag]=0
+alter @vzqp[acmag]=0
+alter @vzqn[acmag]=0
+alter @vzb[acmag]=1
+save v(vbq) v(vs) i(vzb)
+ac dec 50 1e3 20e9
+let tvb = -v(vbq)/v(vs)
+alter @vzb[acmag]=0
+alter @izb[acmag]=1
+ac dec 50 1e3 20e9
+let tib = (1 + i(vzb))/(-i(vzb))
+let tvb2 = ac5.tvb
+let tb = (tvb2*tib - 1)/(tvb2 + tib + 2)
+let mb = abs(tb)
+let pb = 180/pi*cph(tb)
+let fb = real(frequency)
+meas ac vbq_t0 find mb at=1e3
+meas ac vbq_fu when mb=1 fall=last
+meas ac vbq_ph find pb at=vbq_fu
+let vbq_pm_deg = 180 + vbq_ph
+let vbq_fu_mhz = vbq_fu/1e6
+* gain margin: |T| where the phase first passes -180 deg above the crossover
+let past = (fb gt vbq_fu)*(pb le -180)
+let k = 0
+let kend = length(fb) - 1
+while k < kend
+  if past[k] > 0
+    break
+  end
+  let k = k + 1
+end
+let vbq_gm_db = -20*log10(mb[k])
+let vbq_f180_ghz = fb[k]/1e9
+print vbq_pm_deg vbq_fu_mhz vbq_gm_db vbq_f180_ghz vbq_t0
 .endc
 .end

@@ -6,12 +6,20 @@
 .include cells/dewmix_ifch.sp
 .include cells/dewmix_bias.sp
 .subckt dewmix VCC GND RF LOIP LOIN LOQP LOQN IREF IFIP IFIN IFQP IFQN
-XBIAS VCC GND IREF VBQ IGMI IGMQ IIFI IIFQ IBUFI IBUFQ dewmix_bias
+* the regulator's sense port VS on VBQ closes its loop (the loop bench breaks it there)
+XBIAS VCC GND IREF VBQ VBQ IGMI IGMQ IIFI IIFQ IBUFI IBUFQ dewmix_bias
 XCORE VCC GND RF LOIP LOIN LOQP LOQN VBQ IGMI IGMQ OIP OIN OQP OQN dewmix_core
 * I channel: FBP/FBN on the amplifier outputs AIP/AIN close the shunt-shunt loop
 XCHI VCC GND OIP OIN AIP AIN AIP AIN IFIP IFIN IIFI IBUFI dewmix_ifch
 * Q channel, identical
 XCHQ VCC GND OQP OQN AQP AQN AQP AQN IFQP IFQN IIFQ IBUFQ dewmix_ifch
+* Estimated wire loads of the feeds from the pads to the drawn core's edge, not drawn:
+* RF ~80 um of TopMetal2 (its inductance is not simulated), each LO ~40 um
+XCWRF RF GND cparasitic c=8f
+XCWLIP LOIP GND cparasitic c=4f
+XCWLIN LOIN GND cparasitic c=4f
+XCWLQP LOQP GND cparasitic c=4f
+XCWLQN LOQN GND cparasitic c=4f
 * Estimated wire loads of the bias lines, ~300 um of Metal2 each across the die
 XCWVBQ VBQ GND cparasitic c=20f
 XCWGI IGMI GND cparasitic c=15f

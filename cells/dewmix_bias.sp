@@ -6,18 +6,19 @@
 *    feeds the VBQ output stage.
 * 2. VBQ generator: a Brokaw pair (Nx=1 / Nx=8) is the error amplifier and the reference
 *    at once; it regulates its base node F to VBE + E, with E = 2 (R2||Rd)/R1 * dVBE
-*    (PTAT) + VCC (R2||Rd)/Rd. F = 0.490 VBQ through the feedback divider, so
-*      VBQ = 2.04 (VBE + PTAT part) + 0.25 VCC
-*    = 2.68 V at 3.3 V and 27 C, +0.25 V/V, about -1.04 mV/K.
+*    (PTAT) + VCC (R2||Rd)/Rd. F = 0.490 VS through the feedback divider, so
+*      VBQ = 2.04 (VBE + PTAT part) + 0.246 VCC
+*    = 2.64 V at 3.3 V and 27 C, +0.246 V/V, about -1.03 mV/K.
 *    Output stage: HV PMOS pull-up, Miller compensated, with a replica-controlled HV NMOS
 *    pull-down (class AB): idle 0.3 mA, sources over 1 mA and sinks up to about 1.1 mA.
-*    Stable with the 2 pF MIM that dewmix_quad puts on VBQ.
+*    The divider's top is the sense port VS, which the parent wires to VBQ, so that the loop
+*    can be broken in place. Stable with both quads on VBQ (4 pF, four LO terminations).
 *
 * Resistors are rppd w=1u: R = 70 + 257 * l[um] ohm at 27 C (heads included).
 * Every HBT keeps VCE <= 1.5 V at 3.465 V, -40 and 85 C; every MOS stays within VCC.
 * Matched devices are separate instances.
 
-.subckt dewmix_bias VCC GND IREF VBQ IGMI IGMQ IIFI IIFQ IBUFI IBUFQ
+.subckt dewmix_bias VCC GND IREF VBQ VS IGMI IGMQ IIFI IIFQ IBUFI IBUFQ
 
 * ---------------------------------------------------------------- reference mirror
 * helper: supplies the mirror's base currents plus a 20 uA bleed (fast, beta-free);
@@ -73,10 +74,10 @@ XQca XA T ca GND npn13G2 Nx=1
 XQcb X T cb GND npn13G2 Nx=1
 XMla XA XA VCC VCC sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMlb X XA VCC VCC sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* feedback divider, 30k (89 uA bleed, the pull-up's minimum load): F = 0.490 VBQ
+* feedback divider from the sense port, 30k (89 uA bleed, the pull-up's minimum load): F = 0.490 VS
 * (0.490 rather than 0.483: VBQ sits 1.5 % (40 mV) under the plan's line, the quad's VCB at the
 * LO peak at 3.135 V, -40 C, ss/wcs having read -0.306 V against -0.3 V on the line itself)
-XRa1 VBQ T GND rppd w=1u l=28.92u b=0 m=1       ; 7.5k
+XRa1 VS T GND rppd w=1u l=28.92u b=0 m=1       ; 7.5k
 XRa2 T F GND rppd w=1u l=31.14u b=0 m=1         ; 8.07k
 XRb  F GND GND rppd w=1u l=58.03u b=0 m=1       ; 14.98k
 * start-up: while F < V(IREF) - VBE (about 1.0-1.1 V) the pair is starved and X floats;
@@ -95,8 +96,8 @@ XQr2 D r1 GND GND npn13G2 Nx=4
 * HV NMOS pull-down 1:11 (VDS = VBQ is too much for an HBT without a cascode)
 XMnd D D GND GND sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdn VBQ D GND GND sg13_hv_nmos w=44u l=1u ng=4 as=11.66p ad=8.36p ps=68.12u pd=45.52u
-* Miller compensation: 1.0 pF with 330 ohm in series; loop unity gain 4-10 MHz, phase
-* margin 80-86 deg with 2 pF on VBQ; a larger Cc keeps VBQ stiff above the loop bandwidth
+* Miller compensation: 1.0 pF with 330 ohm in series; loop unity gain 6.7-9.6 MHz, phase
+* margin 71-80 deg with both quads on VBQ; a larger Cc keeps VBQ stiff above the loop bandwidth
 XCc  X cz cap_cmim w=26u l=26u
 XRz  cz VBQ GND rppd w=1u l=1u b=0 m=1          ; 330 ohm
 

@@ -2,10 +2,10 @@
 * Prints (name = number): bias_iout_nom_ua (mean of the six outputs at 1.5 V),
 * bias_iout_min_ua / bias_iout_max_ua (all six over 0.7 V .. VCC - 0.8 V),
 * bias_iout_interact_pct (largest change of outputs 2-6 while output 1 goes 0 V .. VCC),
-* bias_vbq_v, bias_vbq_err_mv (against 2.68 V + 0.25 (VCC - 3.3 V) - 1.04 mV/K (T - 27 C)),
+* bias_vbq_v, bias_vbq_err_mv (against the design line, 2.642 V + 0.2464 (VCC - 3.3 V) - 1.025 mV/K (T - 27 C)),
 * bias_i_own_ma (cell supply current less the 600 uA it sources), bias_vce_max_v,
 * bias_vbq_step_mv (settled VBQ change for a +1 mA and a -1 mA load step),
-* bias_vbq_step_peak_mv (transient excursion of that step, 2 pF on VBQ),
+* bias_vbq_step_peak_mv (transient excursion of that step, with both quads' VBQ load),
 * bias_vbq_dip_100u_mv and bias_vbq_ring_pct (100 uA step: dip, and swing past the settled
 * value relative to the dip), bias_startup_err_pct, bias_startup_t_us (from the start of a
 * 1 us ramp of supply, reference and loads until all are within 2 %), bias_startup_ok.
@@ -18,7 +18,7 @@ Vdd vdd 0 DC {vdd} PWL(0 {vdd} 1 {vdd})
 Vpin vdd vcc DC 0
 * bench reference: 100 uA from the supply into IREF
 Iref vdd iref DC 100u PWL(0 100u 1 100u)
-X1 vcc 0 iref vbq o1 o2 o3 o4 o5 o6 dewmix_bias
+X1 vcc 0 iref vbq vbq o1 o2 o3 o4 o5 o6 dewmix_bias
 * outputs loaded by DC sources: Vsw moves all six, Vsw1 offsets output 1 alone
 Vsw sw 0 DC 1.5 PWL(0 1.5 1 1.5)
 Vsw1 sw1 sw DC 0
@@ -28,8 +28,22 @@ Vo3 o3 sw DC 0
 Vo4 o4 sw DC 0
 Vo5 o5 sw DC 0
 Vo6 o6 sw DC 0
-* VBQ: decoupling of dewmix_quad (2 pF MIM) and a +-1 mA load step with 1 ns edges
-XCq vbq 0 cap_cmim w=36.5u l=36.5u
+* VBQ: what the two quads put on it (a 2 pF MIM each, and four 50 ohm LO terminations into the
+* LO sources' 50 ohm through 2 pF DC blocks), and a +-1 mA load step with 1 ns edges
+XCqi vbq 0 cap_cmim w=36.5u l=36.5u
+XCqq vbq 0 cap_cmim w=36.5u l=36.5u
+XRt1 vbq l1 0 rppd w=10u l=1.66u b=0 m=1
+XRt2 vbq l2 0 rppd w=10u l=1.66u b=0 m=1
+XRt3 vbq l3 0 rppd w=10u l=1.66u b=0 m=1
+XRt4 vbq l4 0 rppd w=10u l=1.66u b=0 m=1
+XCb1 l1 s1 cap_cmim w=36.5u l=36.5u
+XCb2 l2 s2 cap_cmim w=36.5u l=36.5u
+XCb3 l3 s3 cap_cmim w=36.5u l=36.5u
+XCb4 l4 s4 cap_cmim w=36.5u l=36.5u
+Rs1 s1 0 50
+Rs2 s2 0 50
+Rs3 s3 0 50
+Rs4 s4 0 50
 Ild vbq 0 DC 0 PWL(0 0 2u 0 2.001u 1m 4u 1m 4.001u 0 6u 0 6.001u -1m 8u -1m 8.001u 0)
 * temperature as a voltage for the target line
 Btemp tk 0 V=temper
@@ -37,7 +51,7 @@ Btemp tk 0 V=temper
 .control
 * ---------------- operating point, outputs at 1.5 V
 op
-let vbq_t = 2.68 + 0.25*(vddp - 3.3) - 1.04e-3*(v(tk) - 27)
+let vbq_t = 2.642 + 0.2464*(vddp - 3.3) - 1.025e-3*(v(tk) - 27)
 let err = (v(vbq) - vbq_t)*1e3
 let isrc = i(vo1)+i(vo2)+i(vo3)+i(vo4)+i(vo5)+i(vo6)
 let inom = isrc/6*1e6

@@ -20,6 +20,11 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   self-heating nodes; a stand-in device carrying no current stalls the kit's thermal model. Fix:
   `.nodeset` on the bench's terminal and thermal nodes; the stand-in keeps only its conducting device.
 
+- **Sum spread 8.6 % and split 7.2 % over the mismatch set** (currents, tt, 20 samples, with the
+  first circuit's cells). Cause: the stack current was set by an undegenerated VBE loop against
+  the replica and the Q1/Q2 mirror by VBE alone. Fix: 70 ohm rppd in the emitters of Q1 and Q2
+  (70 mV, all that Q3's VCB allows at slow_cold), Rr and r retuned: 5.1 % and 3.2 %.
+
 ## dewmix_quad (switching quad)
 
 - **Stack headroom read -0.55 V at 3.135 V, -40 C** (bias, tt). Cause: the bench, not the quad: each
@@ -34,6 +39,17 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   the lower VBQ costs, keeps -0.17 V or better.
 - **Emitter-node wiring counted twice** (the transconductor's OP/ON and the quad's EP/EN are one
   net). Fix: counted once, in dewmix_gm.
+
+- **Conversion phase followed the quad's current** (-16.2 deg for -30 % of the sum, quad_phase,
+  tt, with the first circuit's cells), which turned 20 % of the mismatch samples past 3 deg of
+  phase error. Cause: at 0.32 V pk on the bases the emitter pair must follow the rectified LO at
+  about 60 V/ns, more than 1 mA can drive into its capacitance, so the pair starved at every LO
+  crossing and its delay depended on the current. Fix: an 8 dB resistive LO attenuator in the
+  quad (the pin still sees 50 ohm): -3.6 deg for -30 %.
+- **A 6 dB attenuator with 50 mV of mirror degeneration missed phase_err_mc** (3.55 deg, sample
+  12, conv, tt, 20 samples, schematic; the first of the recorded attempts). Cause: too little of
+  both, and the conv reading then still carried a settling term (see Benches and measurement).
+  Fix: 8 dB and 70 mV (the second attempt).
 
 ## dewmix_ifamp (IF amplifier)
 
@@ -133,3 +149,41 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   finds a noisy device caught it, and stays.
 - **Method line cut short** (nf, tt). Cause: the control language reads commas and semicolons in an
   unquoted echo as separators. Fix: the line is quoted.
+- **conv's phase error carried a settling term on mismatch samples** (conv, tt, 20 samples,
+  schematic): a single window at 35 to 45 ns read sample 3 at -2.49 deg where the settled circuit
+  gives -1.00 deg (a window at 75 to 85 ns of an 85 ns run). Cause: the LO's start moves the quads'
+  differential output by tens of mV on a mismatched sample, and the IF coupling capacitors relax
+  that step with about 11.5 ns; the decaying offset leaks into the 100 MHz bin. Fix: three windows
+  from 25 to 45 ns, 5 ns apart, averaged 1:2:1 (measure/extract.py, --stagger), where the leak
+  alternates in sign: within 0.09 deg and 0.01 dB of the settled figures on every sample.
+- **A least-squares fit of the tone with a polynomial trend read the phase 3 to 39 deg wrong**
+  (a conv record, tt, while choosing the fix above). Cause: over one IF period the polynomial and
+  the window's own harmonics are nearly the same functions, so the fit was ill-conditioned and the
+  other IF products leaked through it. Fix: dropped for the staggered windows.
+- **The s11 and nf hold left the quads 2.7 % unswitched** (split 0.973, s11, tt) once the LO
+  attenuator was in. Cause: the 0.6 V hold gave 0.12 V base to base behind the attenuator. Fix:
+  1.5 V, which gives 0.3 V base to base again (split 0.99997, nf, tt, extracted core).
+- **The nf estimate lost its groups on the extracted core** (nf, tt). Cause: the extracted netlist
+  is flat and renumbers resistors and MIMs (X0 to X29), so `xdut.xcore.xqdi.xrlp` and the
+  transconductor's resistors had no name. Fix: measure/noise.py reads the netlist in the run folder
+  and takes a renumbered device into a group by the nets it touches (`xdut.xcore(dewmix_core)[oip,oin]`
+  for the I loads); flattened HBT names match with '_'. The check that every entry finds a noisy
+  device caught it, and stays.
+- **quad_phase stepped the wrong currents on its first run** (quad_phase, tt). Cause: ngspice's
+  `vector(7)` holds 0 to 6, not zeros. Fix: `0*vector(7)`.
+
+## Layout (layout/dewmix_core.py)
+
+- **LVS refused the schematic: dewmix_gm defined twice, in different ways.** Cause: sign-off
+  follows `.include` lines in schematic files, and copies of the cells stripped of their wire loads
+  pulled in the unstripped ones. Fix: the wire loads left the core's cells once the core was drawn,
+  and the schematic key is the cells themselves.
+- **`make layout` said the target was up to date.** Cause: the target shares its name with the
+  folder layout/. Fix: `layout` and `layout-png` are phony.
+- **A stale GDS could be judged.** Cause: when the script stops on an error the last GDS stays.
+  Fix: `make layout` deletes it first.
+- **The script met devices it had no place for** after the transconductor and quad gained the
+  emitter resistors and the LO attenuator. Fix: table rows for them; sizes and `.subckt` parameter
+  defaults are read from the cells, and the script stops on a device, size or `m` it does not know.
+- **The PNG showed the devices' own texts over the plan.** Fix: texts below the top cell are
+  dropped before rendering (layout/png.py).
