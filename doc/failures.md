@@ -109,6 +109,21 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   against the pair's VBE slope at 20 uA. Fix: divider gain 2.00 to 2.07, R2 || Rd 4.35 to 3.6 k.
 
 ## Benches and measurement
+- **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
+  block's helper Qh, startup, tt). Cause: the ramp's sharp corner. Fix: the supply source works
+  through 0.1 ohm into 100 nF of board decoupling, which rounds it.
+- **startup stalled in the bench's reference source** (startup, slow_cold). Cause: a hard min/max
+  limit on the 100 uA source, then an exponential limiter that overflowed on wild Newton trials.
+  Fix: a bounded tanh compliance (the source gives out as IREF nears VCC).
+- **startup stalled on the slow ramp near 2.45 V, hot** (startup, tt at 85 C), where the regulator
+  snaps into regulation and Qh leaves saturation. Fix: a 10 ns maximum step, not 50 ns.
+- **Further stalls where VBQ enters regulation at 85 C** (startup, tt and two crossings).
+  itl4 = 100 and maxord = 2 did not help. Fix: abstol 1e-11 and vntol 1e-5: 33 of 33 runs complete.
+- **An aborted transient still printed a figure** (216.5 mV, startup, fast HBTs with slow passives
+  at 3.135 V, 85 C; sign-off voided the run). Fix: vbq_err_mv is printed only when both transients
+  reach their end time.
+- **The design line taken from v(vcc) = 0** when a failed operating point fell back to a transient
+  one (startup). Fix: the line uses the vdd parameter.
 
 - **Gain and phase read through a settling transient** (conv, tt mismatch samples: gains 9 to
   16 dB, phase error up to 26.5 deg; nominal 0.8 deg). Cause: the window began 5 ns after the
