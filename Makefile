@@ -16,10 +16,10 @@ BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp
 
 all: mixer
 
-mixer:
+mixer: layout
 	signoff sim signoff/dewmix.toml conv --corner tt --samples 0
 
-mc:
+mc: layout
 	signoff sim signoff/dewmix.toml conv --corner tt --samples 20
 
 test: unit probes signoff
@@ -31,14 +31,14 @@ probes:
 	$(PYTHON) tools/stack_probes.py --check
 
 # Every configuration, whole; the pending list is printed; SIGNOFF FAIL or ERROR fails the target.
-signoff:
+signoff: layout
 	@echo "== signoff/pending (open items, printed by CI):"; cat signoff/pending; echo
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-blocks:
+blocks: layout
 	signoff sim signoff/dewmix.toml $(BLOCKS) --corner $(CORNERS) --out build/blocks
 
-chain:
+chain: layout
 	$(PYTHON) tools/chain.py
 
 crossings: layout

@@ -104,14 +104,13 @@ let vcek[1] = v(onk) - v(xgmk.y)
 let vcbkmin = vecmin(vcbk)
 let vcekmax = vecmax(vcek)
 let gm_vce_max_dc_v = vecmax(vcedc)
-* drawn capacitance on the pin side of r, per transconductor: RF feed wire load, DC-block
-* bottom plate (both cparasitic, read from the instances, so the cap corner applies) and the
-* pin-end share of the rppd r (its own model: end area a1 x 0.09 fF/um2 + perimeter p1 x 0.025 fF/um)
+* capacitance on the pin side of r in the schematic, per transconductor: the pin-end share of the
+* rppd r (its own model: end area a1 x 0.09 fF/um2 + perimeter p1 x 0.025 fF/um). The wiring is
+* drawn, so it is in the extracted core (benches core_gm and s11), not here.
 let c_r_pin = @n.xgmi.xr.nr1[a1]*1e12*0.09e-15 + @n.xgmi.xr.nr1[p1]*1e6*0.025e-15
-let gm_c_pin_ff = 1e15*(@c.xgmi.xcwrf.c1[capacitance] + @c.xgmi.xcbp.c1[capacitance] + c_r_pin)
-let gm_c_node_drawn_ff = 1e15*(@c.xgmi.xcwx.c1[capacitance] + c_r_pin)
+let gm_c_pin_ff = 1e15*c_r_pin
 print gm_i_q3_ma gm_i_q4_ma gm_v_ib_v gm_vcb_min_dc_v gm_vce_max_dc_v
-print gm_c_pin_ff gm_c_node_drawn_ff
+print gm_c_pin_ff
 * carried into the transient's plot
 set vcbdc = "$&gm_vcb_min_dc_v"
 set vcedc = "$&gm_vce_max_dc_v"
@@ -136,9 +135,7 @@ let gm_s11_pin_db = max(gm_s11_pin_26g_db, gm_s11_pin_40g_db)
 * through r is the instance's share of the pin current less what its pin-side loads take
 let w = 2*pi*frequency
 let c_r_pin = @n.xgmi.xr.nr1[a1]*1e12*0.09e-15 + @n.xgmi.xr.nr1[p1]*1e6*0.025e-15
-let cps = @c.xgmi.xcwrf.c1[capacitance]
-let cbp = @c.xgmi.xcbp.c1[capacitance] + c_r_pin
-let ir = ipin/2 - j(w)*cps*v(pin) - j(w)*cbp*v(xgmi.n1)
+let ir = ipin/2 - j(w)*c_r_pin*v(xgmi.n1)
 let yx = ir/v(xgmi.x)
 let gm_c_node_ff = 1e15*imag(yx[4])/real(w[4])
 let gm_r_node_ohm = 1/real(yx[4])

@@ -11,67 +11,104 @@ micromixer (a common-base HBT drives one phase, a diode-connected HBT and its ca
 other), whose input resistance r + (1/gm + re)/2 matches the line, with the series r after the DC
 block carrying no DC, so the 3.3 V stack loses nothing to it. The quad bias VBQ is generated to
 track the supply (+0.25 V/V) and fall about 1 mV/K, which keeps the micromixer, quad and load stack
-biased at 3.135 V cold and every HBT under 1.5 V of collector-emitter stress at 3.465 V.
+biased at 3.135 V cold and every HBT under 1.5 V of collector-emitter stress at 3.465 V. Each quad
+takes its LO through an 8 dB resistive attenuator (50 ohm at the pin): at full swing the emitter
+pair slews at every LO crossing and the conversion phase follows the pair's current, which
+mismatch spreads, so the attenuated LO is what holds the I/Q phase error over the mismatch set.
 
 ```
             IREF (bench, 100 uA)
-        +-----v------+   IGMI IGMQ   VBQ   IIFI IIFQ   IBUFI IBUFQ
-        | dewmix_bias |---------------+-----------+----------+
-        +------------+                |           |          |
+        +-----v------+   IGMI IGMQ   VBQ (sense VS)   IIFI IIFQ   IBUFI IBUFQ
+        | dewmix_bias |---------------+-----------------+----------+
+        +------------+                |                 |          |
  RF --+-||-r-[dewmix_gm I]--i_d--[dewmix_quad I]--OI--[dewmix_ifamp I]--[dewmix_buf I]--IFI -> 1k||200f
- 50R  |                                ^ LOI (DC-coupled, 50 ohm to VBQ)    ^FBI (feedback break)
+ 50R  |                                ^ LOI (DC-coupled, 8 dB attenuator to VBQ)  ^FBI (feedback break)
       +-||-r-[dewmix_gm Q]--i_d--[dewmix_quad Q]--OQ--[dewmix_ifamp Q]--[dewmix_buf Q]--IFQ -> 1k||200f
-                                       ^ LOQ                                ^FBQ
-        '----------- dewmix_core (to be drawn) -----------'
+                                       ^ LOQ                                       ^FBQ
+        '------------- dewmix_core (drawn) ------------'
 ```
+
+The core, drawn by `layout/dewmix_core.py` (243 x 192 um; I and Q mirrored about the RF feed,
+DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
+
+![dewmix_core layout](doc/dewmix_core.png)
 
 ## Results
 
-All figures below are **schematic** figures (no layout is drawn yet; rows that the specification
-holds on the extracted core are judged on the schematic with estimated wire loads), from
-`signoff run signoff/dewmix.toml` (verdict SIGNOFF OPEN: everything that failed is on
-`signoff/pending`), at the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and
-fast_hot (ff, bcs, 3.465 V, 85 C), with the rows' own supply and temperature points.
+The figures below come from `signoff run signoff/dewmix.toml` on the **extracted core**, with the
+bias block, the IF amplifiers and the buffers as schematics (verdict SIGNOFF OPEN: what fails is
+on `signoff/pending`). The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and
+fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own supply and temperature points. The
+schematic column is `signoff sim ... --schematic` on the same cells, whose core then has no
+wiring at all, except for the mismatch rows, which come from a 20-sample schematic run made with
+the estimated wire loads that the cells carried before the core was drawn. Sample numbers of the
+two netlists do not name the same draws.
 
-| row | figure | limit | worst | where | range | status |
-|---|---|---|---|---|---|---|
-| cg_i / cg_q | conv.cg_i_db / cg_q_db | >= 8 dB | 13.02 / 13.02 dB | fast_hot | 13.02-14.28 dB | met |
-| function_tt | conv.cg_min_db | >= 8 dB | 13.87 dB | tt | | met |
-| function | conv.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 12.77 dB | slow_cold at 85 C | 12.77-14.69 dB | met |
-| if_bw | conv.bw_dev_db (1.5 GHz against 100 MHz IF) | <= 3 dB | 0.22 dB | slow_cold | 0.08-0.22 dB | met |
-| phase_err | conv.phase_err_deg | <= 3 deg | 0.054 deg | tt | 0.048-0.054 deg | met |
-| phase_err_mc | conv.phase_err_deg, 20 mismatch samples at tt | <= 3 deg | 10.76 deg | sample 7 | 0.02-10.76 deg | **missed** (pending) |
-| lo_rf_iso | conv.lo_rf_iso_db | >= 40 dB | 136.9 dB | fast_hot | 136.9-148.5 dB | met |
-| lo_rf_iso_mc | conv.lo_rf_iso_db, 20 mismatch samples | >= 40 dB | 83.0 dB | sample 7 | 83.0-101.3 dB | met |
-| s11 | s11.s11_max_db, 26-40 GHz, quads held | <= -8 dB | -11.37 dB | slow_cold | -12.61 to -11.37 dB | met |
-| s11_stretch | as s11 | <= -10 dB | -11.37 dB | slow_cold | | met (stretch) |
-| nf_stretch | nf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 19.54 dB | slow_cold | 19.00-19.54 dB | missed (stretch, gates nothing) |
-| headroom | bias.vcb_min_v at 3.135 V, -40 C | >= -0.3 V | -0.266 V | slow_cold | -0.266 to -0.170 V | met |
-| headroom_hot | bias.vcb_min_v at 3.135 V, 85 C (project row) | >= -0.3 V | -0.142 V | slow_cold | -0.142 to -0.069 V | met |
-| vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.434 V | fast_hot at 85 C | 1.320-1.434 V | met |
-| power | bias.p_mw, LO running, LO excluded | <= 120 mW | 80.0 mW | tt | | met |
-| ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 68.8 deg | tt | 68.8-70.0 deg | met |
-| iip3, model_gain | model.iip3_dbm, model.cg_err_db | | | | | not built (pending) |
+| row | figure | limit | extracted: worst | where | range | schematic: worst | status |
+|---|---|---|---|---|---|---|---|
+| cg_i / cg_q | conv.cg_i_db / cg_q_db | >= 8 dB | 12.74 / 12.74 dB | fast_hot | 12.74-13.87 dB | 13.05 dB | met |
+| function_tt | conv.cg_min_db | >= 8 dB | 13.51 dB | tt | | 13.77 dB | met |
+| function | conv.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 12.61 dB | slow_cold at 85 C | 12.61-14.26 dB | 12.96 dB | met |
+| if_bw | conv.bw_dev_db (1.5 GHz against 100 MHz IF) | <= 3 dB | 0.204 dB | slow_cold | 0.061-0.204 dB | 0.202 dB | met |
+| phase_err | conv.phase_err_deg | <= 3 deg | 0.004 deg | tt | | 0.004 deg | met |
+| phase_err_mc | conv.phase_err_deg, 20 mismatch samples at tt | <= 3 deg | 2.56 deg | sample 2 | 0.05-2.56 deg | 1.92 deg | met |
+| lo_rf_iso | conv.lo_rf_iso_db | >= 40 dB | 79.9 dB | fast_hot | 79.9-81.5 dB | 161 dB | met |
+| lo_rf_iso_mc | conv.lo_rf_iso_db, 20 mismatch samples | >= 40 dB | 74.7 dB | sample 13 | 74.7-85.6 dB | 81.5 dB | met |
+| s11 | s11.s11_max_db, 26-40 GHz, quads held | <= -8 dB | -10.00 dB | slow_cold, 40 GHz | -10.29 to -10.00 dB | -18.4 dB | met |
+| s11_stretch | as s11 | <= -10 dB | -9.996 dB | slow_cold | | -18.4 dB | missed by 0.004 dB (stretch, gates nothing) |
+| nf_stretch | nf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 17.33 dB | fast_hot | 16.72-17.33 dB | 17.32 dB | met (stretch) |
+| headroom | bias.vcb_min_v at 3.135 V, -40 C | >= -0.3 V | -0.248 V | slow_cold | | -0.247 V | met |
+| headroom_hot | bias.vcb_min_v at 3.135 V, 85 C (project row) | >= -0.3 V | -0.077 V | slow_cold | -0.077 to -0.072 V | -0.080 V | met |
+| vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.424 V | fast_hot at 85 C | 1.326-1.424 V | 1.435 V | met |
+| power | bias.p_mw, LO running, LO excluded | <= 120 mW | 79.9 mW | tt | | 79.9 mW | met |
+| ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 69.3 deg | slow_cold | 69.3-70.6 deg | 68.3 deg | met |
+| vbq_pm | loop.vbq_pm_deg, broken at the sense port VS | >= 45 deg | 71.2 deg | fast_hot | 71.2-79.7 deg | 71.3 deg | met |
+| vbq_startup | startup.vbq_err_mv, each corner at -40 and 85 C | <= 20 mV | 0.004 mV | fast_hot at 85 C | | | met |
+| gm_sum_spread | currents.sum_iq_pct, sigma over 20 samples (project row) | <= 8 % | 5.7 % | tt | | 6.6 % | met |
+| core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | 1.92 mS | slow_cold | 1.92-2.14 mS | | met |
+| iip3, model_gain | model.iip3_dbm, model.cg_err_db | | | | | | not built (pending) |
 
-Timing on this 8-core machine: the whole `signoff run` 10 min 48 s wall (80 min of CPU); `bash
-.ci/run` on a fresh clone, with it, 10 min 39 s; one `conv` run (45 ns of transient, the whole
-circuit) takes about 2.5 min of one core.
+Extraction costs 0.25 to 0.35 dB of gain and brings LO-to-RF isolation from the schematic's
+numerical residue down to a real 80 dB, set by the drawn LO lines' small asymmetry. S11 loses
+most: the drawn RF tee, DC-block plates and node wiring hold more pin-side capacitance than the
+estimates did (those gave -11.25 dB at slow_cold), which leaves the stretch row 0.004 dB short.
+The I/Q gain difference over the mismatch set is 0.54 dB at worst (extracted core).
+
+CPU time of each bench in one `signoff run` on this 8-core machine (one thread a run):
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 39.2 (1.35 a run) |
+| bias | 13 | 2.3 |
+| startup | 6 | 1.5 |
+| nf | 3 | 1.2 |
+| currents | 20 | 0.3 |
+| loop | 3 | 0.2 |
+| s11 | 3 | 0.1 |
+| whole `signoff run signoff/dewmix.toml` | | 44.9 CPU-minutes, @RUNWALL@ wall |
+| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 40 s wall |
+
+`bash .ci/run` on a fresh clone took @CIWALL@.
 
 ## The two commands
 
-    bash .ci/run          # set up (pytest, numpy) and run the tests: make test
+    bash .ci/run          # set up (pytest, numpy, klayout) and run the tests: make test
     make                  # the main job: the whole mixer at typical, printing gain, phase error, isolation
 
-`make` runs `signoff sim signoff/dewmix.toml conv --corner tt`: the whole circuit as transistors in
-ngspice, 45 ns of transient with two RF tones, and prints cg_i_db, cg_q_db, phase_err_deg and
-lo_rf_iso_db (with the 20-sample mismatch set, since rows on those figures ask for it).
-`make test` runs the measurement tests, checks that the generated stack probes are current, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`, failing on
-SIGNOFF FAIL or ERROR. Other targets: `make blocks` (every block bench at the three corners),
-`make chain` (the plan's gain chain against conv).
+`make` runs `signoff sim signoff/dewmix.toml conv --corner tt --samples 0`: the whole circuit as
+transistors in ngspice (the core extracted from `build/layout/dewmix_core.gds`, which `make layout`
+draws), 45 ns of transient with two RF tones, and prints cg_i_db, cg_q_db, phase_err_deg and
+lo_rf_iso_db at 27, -40 and 85 C, in about 2 minutes. `make mc` runs the same over the 20-sample
+mismatch set. `make test` runs the measurement tests, checks that the generated stack probes are
+current, draws the core, prints `signoff/pending`, and runs `signoff run` on each configuration in
+`signoff/`, failing on SIGNOFF FAIL or ERROR. Other targets: `make layout` and `make layout-png`
+(the drawn core and its picture), `make blocks` (every block bench at the three corners),
+`make chain` (the plan's gain chain against conv) and `make crossings` (the corner crossings,
+outside CI; doc/design_review.rst, finding C3, has their results).
 
 **Required tools.** ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is
+KLayout's Python module (`$PYTHON_EXE`, or a `python3` that imports `klayout`), GNU make, and
+`signoff`, the project's sign-off command. Only a run whose last line is
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`.
 
@@ -79,17 +116,19 @@ GNU make, and `signoff`, the project's sign-off command. Only a run whose last l
 
 | path | what |
 |---|---|
-| `cells/` | one block a file: `dewmix_gm`, `dewmix_quad`, `dewmix_ifamp`, `dewmix_buf`, `dewmix_bias` (the signoff cells), and the levels above: `dewmix_core` (2 gm + 2 quads), `dewmix_ifch` (IF amplifier and buffer, feedback ports out), `dewmix` (the IP) |
-| `benches/` | the sign-off benches: `conv`, `s11`, `nf`, `bias`, `loop`; `stack_probes.inc` is generated by `tools/stack_probes.py` |
-| `benches/blocks/` | block benches, run by `make blocks` through `tools/blockrun.py` (design aids, not sign-off) |
+| `cells/` | one block a file: `dewmix_gm`, `dewmix_quad` (drawn together as `dewmix_core`, 2 gm + 2 quads), `dewmix_ifamp`, `dewmix_buf`, `dewmix_bias` (the sign-off cells with the core), and the levels above: `dewmix_ifch` (IF amplifier and buffer, feedback ports out), `dewmix` (the IP) |
+| `layout/` | `dewmix_core.py` (the core drawn with klayout.db from the kit's npn13G2 cell and PCells), `png.py` (its picture) |
+| `benches/` | the sign-off benches: `conv`, `s11`, `nf`, `bias`, `loop`, `startup`, `currents`, and `core_gm` (the core alone); `stack_probes.inc` is generated by `tools/stack_probes.py` |
+| `benches/blocks/` | block benches (design aids that no row uses), listed in `signoff/dewmix.toml` as `block_NAME` and run by `signoff sim` or `make blocks` |
 | `measure/` | `extract.py` (tones by single-bin DFT, gain, phase error, isolation, S11), `noise.py` (the two-part DSB noise estimate) |
 | `tests/` | pytest tests of the measurement code; cases in `tests/cases/` (generated by the scripts beside them); planted faults in `tests/faults/` |
-| `signoff/` | `dewmix.limits.toml` (the locked limits, a copy), `dewmix.toml` (the configuration), `pending` (open items) |
-| `docs/` | `review.md` (the plan's review findings and how each is shown), `failures.md` (design failures, cause and fix), `blocks/` (design notes per block) |
-| `doc/design_review.rst` | the cases of the second review of the plan that held |
+| `signoff/` | `dewmix.limits.toml` (the locked limits, a copy), `dewmix.toml` (the configuration), `dewmix_core.toml` (the drawn core: DRC, LVS, row core_gm), `pending` (open items) |
+| `crossings/` | the corner crossings, a configuration kept outside `signoff/` and its runner |
+| `doc/` | `design_review.rst` (the review table: every finding, its fix, what covers it and its latest result), `failures.md` (design failures, cause and fix), `blocks/` (design notes per block), `dewmix_core.png` |
 
 ## What is not done yet
 
-Everything open stands in `signoff/pending`, which `make test` prints: the rows not met, the core's
-layout and its analog configuration, the real-number model with its rows (iip3, model_gain), the
-model and layout faults, and the datasheet.
+Everything open stands in `signoff/pending`, which `make test` prints: the real-number model with
+its rows (iip3, model_gain), the planted fault that moves a figure of the model, the datasheet, and
+the stretch row s11_stretch (0.004 dB short on the extracted core). The RF and LO feeds from the
+pads to the core are estimated wire loads in `cells/dewmix.sp`; no inductance is simulated.

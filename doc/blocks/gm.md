@@ -3,7 +3,10 @@
 All figures are schematic figures from `benches/blocks/gm.sp` run (when these notes were written) with the project's former block runner, on the same corner libraries; the bench now runs as `signoff sim signoff/dewmix.toml block_gm --corner C`
 (corner named with each figure; `_hot` = tt at 3.135 V, 85 C; `_cold` = tt at 3.465 V, -40 C).
 
-Design failures met on this block, each with cause and fix, are in doc/failures.md.
+These notes describe the first circuit, before the mirror got its 70 ohm degeneration and r went
+from 74.5 to 62.4 ohm, and with the estimated wire loads that the cell carried until the core was
+drawn. The current figures are in the README and doc/design_review.rst. Design failures met on
+this block, each with cause and fix, are in doc/failures.md.
 
 ## Figures worth knowing
 
