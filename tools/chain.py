@@ -38,7 +38,7 @@ def figures(bench, names):
     for log in ("run.log", "post.log"):
         path = OUT / "spec" / bench / "tt" / log
         if path.is_file():
-            found.update(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
+            found.update(re.findall(r"(?m)^\s*(\w+)\s+=\s+(\S+)\s*$", path.read_text()))
     missing = [n for n in names if n not in found]
     if missing:
         sys.exit(f"chain: {bench} printed no {', '.join(missing)}")
