@@ -10,7 +10,7 @@
 * A 2 ps step (16 points an LO period) halves the run's time against 1 ps and moves the figures by
 * under 0.01 dB and 0.12 deg (the step study is in doc/design_review.rst, finding C9).
 * Figures (measure/extract.py, the post step): cg_i_db, cg_q_db, cg_min_db, bw_dev_db,
-* phase_err_deg, lo_rf_iso_db.
+* phase_err_deg, q_minus_i_deg, iq_gain_db (Q less I), lo_rf_iso_db.
 .include cells/dewmix.sp
 
 .param prf_dbm=-30

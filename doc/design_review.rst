@@ -43,7 +43,8 @@ because the two netlists list their devices in a different order.
      - blocking
      - Conventions stated (i_d = i_P - i_N, v_d / i_d); every block bench prints in them.
      - ``make chain``: the product of the block figures against conv at tt.
-     - @R1@
+     - ``make chain`` at tt: 9.33 mS x eta 0.598 x 943.2 ohm x 0.938 = 13.86 dB against
+       conv's 13.51 dB, 0.35 dB apart (block benches on schematics, conv on the extracted core).
    * - R2
      - (1/gm + r)/2 read with r in series after the DC block gives r = 174 ohm, Z_in = 187 ohm and
        about 7 dB of gain.
@@ -51,7 +52,8 @@ because the two netlists list their devices in a different order.
      - Z_in = r + 1/(2 gm) = 100 ohm with r in series, carrying no DC. With npn13G2's re and the
        70 ohm mirror degeneration r is 62.4 ohm.
      - block_gm: gm_zin_re_ohm, gm_id_per_vpin_ms at 30 GHz.
-     - @R2@
+     - Re(Z_in) 105.3 ohm and i_d/V_pin 9.33 mS at 30 GHz (block_gm, tt, schematic with no wiring);
+       the drawn wiring is judged in s11 and core_gm on the extracted core.
    * - R3
      - The IF current share taken as constant: at 1.5 GHz the IF amplifier's input rises to about
        255 + j420 ohm and if_bw fails at every corner.
@@ -80,7 +82,7 @@ because the two netlists list their devices in a different order.
      - minor
      - IF band stated as 25 MHz to 1.5 GHz.
      - block_ifamp prints ifamp_f_low_mhz.
-     - @R6@
+     - 14.7 MHz low corner (block_ifamp, tt).
    * - R7
      - Stress budgeted at the wrong case: at 3.465 V, -40 C, ff/bcs the quad reaches 1.46 to
        1.51 V at the LO crossing.
@@ -134,7 +136,7 @@ because the two netlists list their devices in a different order.
      - The cubic a3 from a compression run of the whole transistor channel, RF pin to the loaded
        buffer output, at each corner, at two stated levels.
      - The model's rows; block_ifamp_lin for the IF chain alone.
-     - *Open* with the model. @S1@
+     - *Open* with the model. block_ifamp_lin: 0.05 dB of compression at 0.55 V pk differential at the load (tt).
    * - C1
      - phase_err_mc read 10.8 deg worst of 20. The quad's conversion phase followed its DC current
        (-16.2 deg for -30 % of the sum), whose VBE-defined bias spread by about 10 %.

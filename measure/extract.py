@@ -240,6 +240,7 @@ def conversion(data, flo, frf, fbw, t0, t1, lo_dbm, rf_dbm, stagger=0.0, rf="v(r
     if "i" in phases and "q" in phases:
         out["phase_err_deg"] = phase_error(phases["i"], phases["q"])
         out["q_minus_i_deg"] = wrap(phases["q"] - phases["i"])
+        out["iq_gain_db"] = gains["q"] - gains["i"]
     out["lo_rf_iso_db"] = lo_rf_isolation_db(a_lo, lo_dbm)
     return out
 

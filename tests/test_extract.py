@@ -214,3 +214,8 @@ def test_staggered_windows_keep_a_steady_tone_and_whole_periods():
         extract.conversion(data, FLO, FRF, FBW, 0.0, 20e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=4e-9)
     with pytest.raises(extract.MeasureError, match="leaves no window"):
         extract.conversion(data, FLO, FRF, FBW, 0.0, 20e-9, lo_dbm=0.0, rf_dbm=-30.0, stagger=10e-9)
+
+
+def test_iq_gain_difference_keeps_its_sign_in_both_orders():
+    assert conv("conv_q_leads.dat")["iq_gain_db"] == pytest.approx(20 * math.log10(3.0 / 2.5), abs=0.01)
+    assert conv("conv_q_lags.dat")["iq_gain_db"] == pytest.approx(20 * math.log10(2.5 / 3.0), abs=0.01)
