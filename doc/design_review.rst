@@ -165,7 +165,13 @@ because the two netlists list their devices in a different order.
        CI: ss HBTs with bcs passives, ff HBTs with wcs passives (each at both supply and both
        temperature ends), fast and hot at 3.135 V, slow and cold at 3.465 V.
      - ``make crossings`` (crossings/dewmix_crossings.toml, crossings/run.sh, crossings/summary.py).
-     - @C3@
+     - 80 of 82 runs within every row and budget (crossings, extracted core). Worst: headroom
+       -0.236 V (fast HBTs with slow passives, 3.135 V, -40 C); vce_max 1.435 V (slow HBTs with fast
+       passives, 3.465 V, 85 C); ifamp_pm 68.4 deg; vbq_pm 70.6 deg; vbq_startup 0.005 mV with the
+       reference point 29.8 mV from the line. Missed: the IF amplifier's input impedance budget
+       (60 ohm at 100 MHz, no row) reads 65.0 and 63.5 ohm with slow HBTs and fast passives at
+       85 C; conv there gives 10.77 dB of gain and 0.09 dB of droop at 3.135 V (conv, extracted
+       core), so no row moves near its limit, and the case is kept here rather than as a row.
    * - C4
      - The review table stood in two places and the documents in two folders.
      - minor
