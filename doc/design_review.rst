@@ -14,7 +14,8 @@ without moving a verdict.
 Runs named in the table:
 
 - *signoff run* is ``signoff run signoff/dewmix.toml`` of 20 December 2026 at 22:25, whole, on the
-  extracted core (``make layout``) with the other blocks as schematics. It covers the corners tt,
+  extracted core (``make layout``) with the other blocks as schematics; the run of ``bash .ci/run``
+  on a fresh clone at 23:05 gave the same figures. It covers the corners tt,
   slow_cold and fast_hot with each row's own supply and temperature points, and the 20-sample
   mismatch set at tt.
 - *core run* is ``signoff run signoff/dewmix_core.toml`` (DRC, LVS, row core_gm, layout fault).

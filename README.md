@@ -35,7 +35,8 @@ DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
 
 ## Results
 
-The figures below come from `signoff run signoff/dewmix.toml` on the **extracted core**, with the
+The figures below come from `signoff run signoff/dewmix.toml` (run by `bash .ci/run` on a fresh
+clone) on the **extracted core**, with the
 bias block, the IF amplifiers and the buffers as schematics (verdict SIGNOFF OPEN: what fails is
 on `signoff/pending`). The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and
 fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own supply and temperature points. The
@@ -74,21 +75,23 @@ most: the drawn RF tee, DC-block plates and node wiring hold more pin-side capac
 estimates did (those gave -11.25 dB at slow_cold), which leaves the stretch row 0.004 dB short.
 The I/Q gain difference over the mismatch set is 0.54 dB at worst (extracted core).
 
-CPU time of each bench in one `signoff run` on this 8-core machine (one thread a run):
+CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
+machine (one thread a run, read from each run folder's times):
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 39.2 (1.35 a run) |
-| bias | 13 | 2.3 |
-| startup | 6 | 1.5 |
-| nf | 3 | 1.2 |
+| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 33.7 (1.16 a run) |
+| bias | 13 | 1.9 |
+| startup | 6 | 1.3 |
+| nf | 3 | 1.0 |
 | currents | 20 | 0.3 |
 | loop | 3 | 0.2 |
 | s11 | 3 | 0.1 |
-| whole `signoff run signoff/dewmix.toml` | | 44.9 CPU-minutes, @RUNWALL@ wall |
-| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 40 s wall |
+| whole `signoff run signoff/dewmix.toml` | | 38.5 CPU-minutes, 5 min 8 s wall (spec 294 s, faults 14 s) |
+| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 26 s wall |
 
-`bash .ci/run` on a fresh clone took @CIWALL@.
+`bash .ci/run` on a fresh clone, with an empty HOME, took 5 min 35 s in all (exit 0; 86 tests
+passed; SIGNOFF OPEN for dewmix, SIGNOFF PASS for dewmix_core).
 
 ## The two commands
 
