@@ -36,14 +36,15 @@ DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
 ## Results
 
 The figures below come from `signoff run signoff/dewmix.toml` (run by `bash .ci/run` on a fresh
-clone) on the **extracted core**, with the
-bias block, the IF amplifiers and the buffers as schematics (verdict SIGNOFF OPEN: what fails is
-on `signoff/pending`). The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and
-fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own supply and temperature points. The
-schematic column is `signoff sim ... --schematic` on the same cells, whose core then has no
-wiring at all, except for the mismatch rows, which come from a 20-sample schematic run made with
-the estimated wire loads that the cells carried before the core was drawn. Sample numbers of the
-two netlists do not name the same draws.
+clone) on the **extracted core**, with the bias block, the IF amplifiers and the buffers as
+schematics (verdict SIGNOFF OPEN: what fails is on `signoff/pending`). The corners are tt (3.3 V,
+27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the
+rows' own supply and temperature points. The schematic column is `signoff sim ... --schematic`
+on the same cells, whose core then has no wiring at all; bias, s11 and nf ran so in a copy whose
+probes and noise groups take the schematic's hierarchical names. The mismatch rows and
+gm_sum_spread in that column come instead from 20-sample schematic runs made with the estimated
+wire loads that the cells carried before the core was drawn. Sample numbers of the schematic and
+the extracted netlists do not name the same draws.
 
 | row | figure | limit | extracted: worst | where | range | schematic: worst | status |
 |---|---|---|---|---|---|---|---|
