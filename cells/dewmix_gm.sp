@@ -21,7 +21,7 @@
 * Q3 VCB = VBQ - VBE(quad) - V(IB), about -0.19 V at 3.135 V, -40 C, ss/wcs with the LO off.
 * Q2 VCE = VBE(Q1) = Q1 VCE.
 *
-* Ports: VCC GND RF OP ON IB (the plan, Blocks, ports and budgets). VCC is not used inside:
+* Ports: VCC GND RF OP ON IB. VCC is not used inside:
 * the stack hangs from the quad's emitters and the bias from IB; the port keeps the plan's order.
 .subckt dewmix_gm VCC GND RF OP ON IB
 

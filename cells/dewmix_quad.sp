@@ -13,7 +13,7 @@ XQ6 ON BN EP GND npn13G2 Nx=1
 XQ7 OP BN EN GND npn13G2 Nx=1
 XQ8 ON BP EN GND npn13G2 Nx=1
 
-* Loads: 340 ohm rsil a side, I x R_L = 0.34 V at 1 mA (the plan's budget).
+* Loads: 340 ohm rsil a side, I x R_L = 0.34 V at 1 mA.
 * w = 2 um keeps 0.5 mA/um; l = 96.9 um gives 340 ohm with heads (simulated, tt).
 XRLP VCC OP GND rsil w=2u l=96.9u b=0 m=1
 XRLN VCC ON GND rsil w=2u l=96.9u b=0 m=1
@@ -24,8 +24,8 @@ XRLN VCC ON GND rsil w=2u l=96.9u b=0 m=1
 * its edges ask more of the node's capacitance than the pair's 1 mA can supply, so the pair
 * starves at every LO crossing and the conversion phase follows its DC current: -16 deg for
 * -30 % at 0.32 V pk, -3.6 deg at 0.126 V pk (quad_phase, tt). The quad's VCB at the LO peak
-* gains the difference. The s11/nf hold (0.3 V pin to pin) leaves 0.12 V base to base.
-* w = 10 um for the 2 mA (shunt) and 1 mA (series) of hold current; rppd w = 10 um is
+* gains the difference. The s11 and nf benches hold a pair with 0.75 V pin to pin, 0.3 V base
+* to base. w = 10 um for the 2.5 mA (shunt) and 5 mA (series) of hold current; rppd w = 10 um is
 * 26 ohm/um of length plus 7 ohm of heads (simulated, tt).
 XRCP LOP VBQ GND rppd w=10u l=5.50u b=0 m=1
 XRCN LON VBQ GND rppd w=10u l=5.50u b=0 m=1
