@@ -13,7 +13,7 @@
 * A common-mode loop gain that never reaches 1 has no crossover; its margin is printed as
 * 180 deg with its gain margin beside it. pm_deg: the least of the four margins.
 * The VBQ regulator's loop is broken the same way between VBQ and the bias block's sense port VS,
-* with both quads (their 2 pF decoupling, LO terminations and switch bases) and VBQ's wire as load:
+* with both quads (their 2 pF decoupling, LO attenuators and switch bases) and VBQ's wire as load:
 * vbq_pm_deg, vbq_fu_mhz (crossover) and vbq_gm_db (gain margin, taken at the first frequency above
 * the crossover where the phase has turned 180 deg, or at 20 GHz if it never does) and vbq_t0
 * (the loop gain at 1 kHz).

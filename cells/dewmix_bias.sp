@@ -12,7 +12,7 @@
 *    Output stage: HV PMOS pull-up, Miller compensated, with a replica-controlled HV NMOS
 *    pull-down (class AB): idle 0.3 mA, sources over 1 mA and sinks up to about 1.1 mA.
 *    The divider's top is the sense port VS, which the parent wires to VBQ, so that the loop
-*    can be broken in place. Stable with both quads on VBQ (4 pF, four LO terminations).
+*    can be broken in place. Stable with both quads on VBQ (4 pF, four LO attenuators).
 *
 * Resistors are rppd w=1u: R = 70 + 257 * l[um] ohm at 27 C (heads included).
 * Every HBT keeps VCE <= 1.5 V at 3.465 V, -40 and 85 C; every MOS stays within VCC.

@@ -28,7 +28,7 @@ Vo3 o3 sw DC 0
 Vo4 o4 sw DC 0
 Vo5 o5 sw DC 0
 Vo6 o6 sw DC 0
-* VBQ: what the two quads put on it (a 2 pF MIM each, and four 50 ohm LO terminations into the
+* VBQ: what the two quads put on it (a 2 pF MIM each, and four LO attenuators, 50 ohm each into the
 * LO sources' 50 ohm through 2 pF DC blocks), and a +-1 mA load step with 1 ns edges
 XCqi vbq 0 cap_cmim w=36.5u l=36.5u
 XCqq vbq 0 cap_cmim w=36.5u l=36.5u
