@@ -6,13 +6,15 @@
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
 #   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
 #   make layout   the drawn core, build/layout/dewmix_core.gds
+#   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
+#   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp))
 
-.PHONY: all mixer mc test unit probes signoff blocks chain crossings layout layout-png clean
+.PHONY: all mixer mc test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
 
 all: mixer
 
@@ -48,6 +50,12 @@ layout:
 	mkdir -p build/layout
 	rm -f build/layout/dewmix_core.gds
 	$(KLAYOUT_PYTHON) layout/dewmix_core.py build/layout/dewmix_core.gds
+
+model: layout
+	signoff sim signoff/dewmix.toml model --corner $(CORNERS) --out build/model
+
+datasheet: layout-png
+	$(PYTHON) tools/datasheet.py --out build/datasheet
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core.gds doc/dewmix_core.png 900

@@ -13,16 +13,20 @@ without moving a verdict.
 
 Runs named in the table:
 
-- *signoff run* is ``signoff run signoff/dewmix.toml`` of 20 December 2026 at 22:25, whole, on the
-  extracted core (``make layout``) with the other blocks as schematics; the run of ``bash .ci/run``
-  on a fresh clone at 23:05 gave the same figures. It covers the corners tt,
-  slow_cold and fast_hot with each row's own supply and temperature points, and the 20-sample
-  mismatch set at tt.
+- *signoff run* is ``signoff run signoff/dewmix.toml`` of 20 December 2026 at 23:58, whole, on the
+  extracted core (``make layout``) with the other blocks as schematics, and the model bench on the
+  same netlists. It covers the corners tt, slow_cold and fast_hot with each row's own supply and
+  temperature points, and the 20-sample mismatch set at tt. The run of 22:25, before the model,
+  gave the same figures on every row it had.
 - *core run* is ``signoff run signoff/dewmix_core.toml`` (DRC, LVS, row core_gm, layout fault).
 - *schematic mc run* is ``signoff sim signoff/dewmix.toml conv --corner tt --samples 20`` on the
   cells as they stood just before the core was drawn (schematic, estimated wire loads).
 - *blocks* is ``make blocks`` (block benches on their schematics, three corners).
 - *crossings* is ``make crossings`` (``crossings/run.sh``, outside CI), on the extracted core.
+- *make datasheet* is ``tools/datasheet.py``: the model and s11 benches at the three corners and
+  level sweeps of the whole channel and the model at tt, on the extracted core.
+- *signoff sim on a patched copy* is ``signoff sim signoff/dewmix.toml model`` at each corner on a
+  copy of the project with a fault's patch applied.
 
 Mismatch sample numbers of the extracted and the schematic runs do not name the same draws,
 because the two netlists list their devices in a different order.
@@ -109,10 +113,13 @@ because the two netlists list their devices in a different order.
      - The model switched by the LO's sign alone (2/pi) and had no IF high-pass: model_gain fails
        at every corner.
      - blocking
-     - Quad efficiency eta and the coupling high-pass in the model, eta and a1 from the extracted
-       core loaded by the IF amplifiers.
-     - Row model_gain.
-     - *Open*: the model is not built (signoff/pending).
+     - Quad efficiency eta and the coupling high-pass in the model. eta and the transconductance
+       a1 come from the quads' own currents in a transient of the extracted core loaded by the IF
+       amplifiers (benches/model/core.sp), and the chain from an AC run in place with the quads
+       held switched (benches/model/chain.sp).
+     - Row model_gain (model bench).
+     - 0.028 to 0.031 dB (signoff run). eta reads 0.914 to 0.923, the chain's high-pass 14.6 to
+       15.8 MHz. The blocks alone give 12.72 to 13.85 dB against conv's 12.74 to 13.87 dB.
    * - R11
      - S11 closed only at typical: 60 fF at the pin with Z_in 10 % high gives -7.7 dB at
        slow_cold.
@@ -134,10 +141,15 @@ because the two netlists list their devices in a different order.
      - The IIP3 row could pass without seeing the IF chain's distortion, with the cubic taken from
        the core alone.
      - major
-     - The cubic a3 from a compression run of the whole transistor channel, RF pin to the loaded
-       buffer output, at each corner, at two stated levels.
-     - The model's rows; block_ifamp_lin for the IF chain alone.
-     - *Open* with the model. block_ifamp_lin: 0.05 dB of compression at 0.55 V pk differential at the load (tt).
+     - The cubic a3 from single-tone compression of the whole channel, RF pin to the loaded
+       buffer outputs (benches/model/compress.sp), at -16 and -10 dBm against -30 dBm, at each
+       corner. Each level and channel gives its own coefficient, the model takes the fit over
+       both, and project row cubic_fit holds their spread to 25 % (the IIP3 of either level
+       alone then lies within 1 dB of the fit's).
+     - Rows iip3 and cubic_fit; block_ifamp_lin for the IF chain alone.
+     - iip3 5.86 dBm worst (fast_hot), 6.75 at tt, 8.22 at slow_cold; cubic_fit 0.9 to 4.7 %
+       (signoff run). Two equal tones on the transistors read 6.2 to 8.0 dBm at tt from -30 to
+       -6 dBm a tone (make datasheet).
    * - C1
      - phase_err_mc read 10.8 deg worst of 20. The quad's conversion phase followed its DC current
        (-16.2 deg for -30 % of the sum), whose VBE-defined bias spread by about 10 %.
@@ -217,13 +229,19 @@ because the two netlists list their devices in a different order.
        CI near 190 of its 240 CPU-minutes before extraction.
      - major
      - Layout fault: an LO label swapped, caught by LVS. Circuit fault: the core's VBQ port tied
-       to VCC at the top level, caught by headroom. Model fault: with the model. conv at a 2 ps
-       step: against 1 ps its figures move by under 0.01 dB and 0.12 deg (sample 7 of the first
-       circuit: 10.757 deg at 1 ps, 10.860 at 2 ps, 10.882 at 1.5 ps, 10.879 at 2 ps with reltol
-       5e-4, so the 1 ps figure was the outlier; nominal 0.054 and 0.065 deg).
+       to VCC at the top level, caught by headroom. Model fault: the buffer sinks' degeneration
+       with its decimal point lost (451 um for 4.51 um, 25 uA a sink), caught by iip3. The plan's
+       slip of one decade (0.2 mA a sink) is not caught: it reads -5.3, -6.1 and -4.2 dBm, because
+       a hard clip's cubic reading stays above about -7.7 dBm there (doc/failures.md). conv at a
+       2 ps step: against 1 ps its figures move by under 0.01 dB and 0.12 deg (sample 7 of the
+       first circuit: 10.757 deg at 1 ps, 10.860 at 2 ps, 10.882 at 1.5 ps, 10.879 at 2 ps with
+       reltol 5e-4, so the 1 ps figure was the outlier; nominal 0.054 and 0.065 deg). The model
+       bench's compression runs last 25 ns, not conv's 45 ns.
      - The faults checks of both sign-off runs; CPU time per bench in the README.
-     - Both faults caught (signoff run, core run). conv 1.35 CPU-minutes a run on the extracted
-       core, 1.13 on the schematic; the model fault is open.
+     - All three faults caught (signoff run, core run). With the model fault, iip3 reads -9.03
+       dBm at tt, -9.23 at slow_cold and -8.75 at fast_hot, and cubic_fit 177 to 222 % (signoff
+       sim on a patched copy). The model bench takes 3.3, 4.5 and 3.7 CPU-minutes at tt,
+       slow_cold and fast_hot, 11.5 in all; conv 1.16 a run on the extracted core.
    * - M1
      - With no RF tone at the pin (an RF path open or shorted) extract.py printed gains of
        hundreds of dB from numerical residue, which passed the gain rows.

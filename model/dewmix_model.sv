@@ -1,0 +1,84 @@
+`timescale 1ps/1fs
+
+// Sampled passband model of one dewmix channel pair, one sample per rising edge of clk.
+// The incident wave sets the RF pin voltage, a cubic transconductor turns it into current, and
+// each quad multiplies that current by the sign of its own LO, averaged over the sample interval
+// so that the switching instant keeps sub-sample resolution. Each quad current then passes the
+// coupling high-pass, the IF pole and the transimpedance of its IF amplifier and buffer.
+module dewmix_model #(
+  // Defaults: the typical set (tt) that the model bench wrote from the extracted core; the
+  // bench passes each corner's own set.
+  parameter real TS      = 1.0 / (64.0 * 30.0e9),  // sample period, s
+  parameter real T_IN    = 1.0138,     // pin voltage per volt of incident wave
+  parameter real A1      = 9.115e-3,   // transconductor, S
+  parameter real A3      = -2.493e-2,  // its cubic term, A/V^3
+  parameter real ETA     = 0.9212,     // quad efficiency against an ideal sign switch
+  parameter real GQ      = 0.9997,     // Q branch gain against I
+  parameter real PHQ_DEG = -0.0185,    // Q branch phase error, deg
+  parameter real F_HP    = 14.64e6,    // coupling high-pass, Hz
+  parameter real F_P     = 6.654e9,    // IF pole, Hz
+  parameter real ZT      = 953.0,      // IF amplifier transimpedance, ohm
+  parameter real G_BUF   = 0.9381      // buffer gain
+) (
+  input  logic clk,
+  input  real  rf_inc,
+  input  real  lo_i,
+  input  real  lo_q,
+  output real  rf_pin,
+  output real  if_i,
+  output real  if_q
+);
+
+  localparam real PI      = 3.14159265358979323846;
+  localparam real PHI     = PHQ_DEG * PI / 180.0;
+  localparam real COS_PHI = $cos(PHI);
+  localparam real SIN_PHI = $sin(PHI);
+  localparam real A_HP    = 1.0 / (1.0 + 2.0 * PI * F_HP * TS);
+  localparam real B_P     = 1.0 - $exp(-2.0 * PI * F_P * TS);
+
+  // Mean of sign(lo) over the last sample interval, with lo linear between its two samples.
+  function real switch_mean(input real lo_last, input real lo_now);
+    real fraction;
+    if ((lo_last >= 0.0) == (lo_now >= 0.0))
+      return (lo_now >= 0.0) ? 1.0 : -1.0;
+    fraction = lo_last / (lo_last - lo_now);
+    return ((lo_now >= 0.0) ? 1.0 : -1.0) * (1.0 - 2.0 * fraction);
+  endfunction
+
+  real pin, i_rf, lo_q_rot, s_i, s_q, i_quad_i, i_quad_q;
+
+  // sample state, 0.0 at start as every real variable
+  real lo_i_last, lo_q_last, x_i_last, x_q_last, hp_i, hp_q, lp_i, lp_q;
+
+  always @(posedge clk) begin
+    // pin and transconductor
+    pin  = T_IN * rf_inc;
+    i_rf = A1 * pin + A3 * pin * pin * pin;
+
+    // Q phase error as a rotation of its LO
+    lo_q_rot = lo_q * COS_PHI - lo_i * SIN_PHI;
+
+    // quads
+    s_i       = switch_mean(lo_i_last, lo_i);
+    s_q       = switch_mean(lo_q_last, lo_q_rot);
+    lo_i_last = lo_i;
+    lo_q_last = lo_q_rot;
+    i_quad_i  = ETA * s_i * i_rf;
+    i_quad_q  = GQ * ETA * s_q * i_rf;
+
+    // coupling high-pass
+    hp_i     = A_HP * (hp_i + i_quad_i - x_i_last);
+    hp_q     = A_HP * (hp_q + i_quad_q - x_q_last);
+    x_i_last = i_quad_i;
+    x_q_last = i_quad_q;
+
+    // IF pole
+    lp_i = lp_i + B_P * (hp_i - lp_i);
+    lp_q = lp_q + B_P * (hp_q - lp_q);
+
+    rf_pin <= pin;
+    if_i   <= G_BUF * ZT * lp_i;
+    if_q   <= G_BUF * ZT * lp_q;
+  end
+
+endmodule

@@ -28,6 +28,10 @@ mismatch spreads, so the attenuated LO is what holds the I/Q phase error over th
         '------------- dewmix_core (drawn) ------------'
 ```
 
+The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating conditions, electrical
+characteristics over the corners, the mismatch spread, the main curves and the behavioural model's
+parameters.
+
 The core, drawn by `layout/dewmix_core.py` (243 x 192 um; I and Q mirrored about the RF feed,
 DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
 
@@ -35,9 +39,11 @@ DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
 
 ## Results
 
-The figures below come from `signoff run signoff/dewmix.toml` (run by `bash .ci/run` on a fresh
-clone) on the **extracted core**, with the bias block, the IF amplifiers and the buffers as
-schematics (verdict SIGNOFF OPEN: what fails is on `signoff/pending`). The corners are tt (3.3 V,
+The figures below come from `signoff run signoff/dewmix.toml` of 20 December 2026 at 23:58 on the
+**extracted core**, with the bias block, the IF amplifiers and the buffers as schematics (verdict
+SIGNOFF PASS; the stretch row s11_stretch, which gates nothing, is missed and listed in
+`signoff/pending`). Rows iip3, model_gain and cubic_fit come from the real-number model, whose
+parameters the model bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V,
 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the
 rows' own supply and temperature points. The schematic column is `signoff sim ... --schematic`
 on the same cells, whose core then has no wiring at all; bias, s11 and nf ran so in a copy whose
@@ -68,13 +74,17 @@ the extracted netlists do not name the same draws.
 | vbq_startup | startup.vbq_err_mv, each corner at -40 and 85 C | <= 20 mV | 0.004 mV | fast_hot at 85 C | | | met |
 | gm_sum_spread | currents.sum_iq_pct, sigma over 20 samples (project row) | <= 8 % | 5.7 % | tt | | 6.6 % | met |
 | core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | 1.92 mS | slow_cold | 1.92-2.14 mS | | met |
-| iip3, model_gain | model.iip3_dbm, model.cg_err_db | | | | | | not built (pending) |
+| iip3 | model.iip3_dbm, two tones 30.1 and 30.11 GHz (model) | >= -8 dBm | 5.86 dBm | fast_hot | 5.86-8.22 dBm | not run | met |
+| model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.031 dB | slow_cold | 0.028-0.031 dB | not run | met |
+| cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 4.7 % | tt | 0.9-4.7 % | not run | met |
 
 Extraction costs 0.25 to 0.35 dB of gain and brings LO-to-RF isolation from the schematic's
 numerical residue down to a real 80 dB, set by the drawn LO lines' small asymmetry. S11 loses
 most: the drawn RF tee, DC-block plates and node wiring hold more pin-side capacitance than the
 estimates did (those gave -11.25 dB at slow_cold), which leaves the stretch row 0.004 dB short.
-The I/Q gain difference over the mismatch set is 0.54 dB at worst (extracted core).
+The I/Q gain difference over the mismatch set is 0.54 dB at worst (extracted core). The model
+agrees with the whole circuit within 0.031 dB; two equal tones on the transistors read 6.2 to
+8.0 dBm of IIP3 at tt against the model's 6.75 dBm (`make datasheet`).
 
 CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
 machine (one thread a run, read from each run folder's times):
@@ -88,6 +98,7 @@ machine (one thread a run, read from each run folder's times):
 | currents | 20 | 0.3 |
 | loop | 3 | 0.2 |
 | s11 | 3 | 0.1 |
+| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 11.5 (3.3 tt, 4.5 slow_cold, 3.7 fast_hot) |
 | whole `signoff run signoff/dewmix.toml` | | 38.5 CPU-minutes, 5 min 8 s wall (spec 294 s, faults 14 s) |
 | `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 26 s wall |
 
@@ -107,12 +118,14 @@ mismatch set. `make test` runs the measurement tests, checks that the generated 
 current, draws the core, prints `signoff/pending`, and runs `signoff run` on each configuration in
 `signoff/`, failing on SIGNOFF FAIL or ERROR. Other targets: `make layout` and `make layout-png`
 (the drawn core and its picture), `make blocks` (every block bench at the three corners),
-`make chain` (the plan's gain chain against conv) and `make crossings` (the corner crossings,
-outside CI; doc/design_review.rst, finding C3, has their results).
+`make chain` (the plan's gain chain against conv), `make crossings` (the corner crossings,
+outside CI; doc/design_review.rst, finding C3, has their results), `make model` (the model bench
+at the three corners) and `make datasheet` (the datasheet's plots, about 10 minutes on 8 cores).
 
-**Required tools.** ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-KLayout's Python module (`$PYTHON_EXE`, or a `python3` that imports `klayout`), GNU make, and
-`signoff`, the project's sign-off command. Only a run whose last line is
+**Required tools.** ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (5.046) and
+Icarus Verilog (13) for the model, Python 3 with numpy, pytest and matplotlib, KLayout's Python
+module (`$PYTHON_EXE`, or a `python3` that imports `klayout`), GNU make, and `signoff`, the
+project's sign-off command. Only a run whose last line is
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on
 `signoff/pending`.
 
@@ -123,16 +136,19 @@ KLayout's Python module (`$PYTHON_EXE`, or a `python3` that imports `klayout`), 
 | `cells/` | one block a file: `dewmix_gm`, `dewmix_quad` (drawn together as `dewmix_core`, 2 gm + 2 quads), `dewmix_ifamp`, `dewmix_buf`, `dewmix_bias` (the sign-off cells with the core), and the levels above: `dewmix_ifch` (IF amplifier and buffer, feedback ports out), `dewmix` (the IP) |
 | `layout/` | `dewmix_core.py` (the core drawn with klayout.db from the kit's npn13G2 cell and PCells), `png.py` (its picture) |
 | `benches/` | the sign-off benches: `conv`, `s11`, `nf`, `bias`, `loop`, `startup`, `currents`, and `core_gm` (the core alone); `stack_probes.inc` is generated by `tools/stack_probes.py` |
+| `benches/model/` | the model bench's transistor decks: `core` (the quads' currents, core loaded by the IF amplifiers), `chain` (the IF chain's transimpedance in place), `compress` (the whole channel at one level), and `twotone` (two equal tones, for the datasheet) |
+| `model/` | `dewmix_model.sv` (the real-number model), `tb_dewmix_model.sv` (its self-checking testbench), `sim.py` (runs it in Verilator and Icarus and compares them), `bench.py` and `deck.py` (the `model` command bench) |
 | `benches/blocks/` | block benches (design aids that no row uses), listed in `signoff/dewmix.toml` as `block_NAME` and run by `signoff sim` or `make blocks` |
+| `tools/` | `datasheet.py` (the datasheet's plots, `make datasheet`), `chain.py`, `stack_probes.py` |
 | `measure/` | `extract.py` (tones by single-bin DFT, gain, phase error, isolation, S11), `noise.py` (the two-part DSB noise estimate) |
-| `tests/` | pytest tests of the measurement code; cases in `tests/cases/` (generated by the scripts beside them); planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the model and its bench, and the datasheet generator; cases in `tests/cases/` (generated by the scripts beside them); planted faults in `tests/faults/` |
 | `signoff/` | `dewmix.limits.toml` (the locked limits, a copy), `dewmix.toml` (the configuration), `dewmix_core.toml` (the drawn core: DRC, LVS, row core_gm), `pending` (open items) |
 | `crossings/` | the corner crossings, a configuration kept outside `signoff/` and its runner |
-| `doc/` | `design_review.rst` (the review table: every finding, its fix, what covers it and its latest result), `failures.md` (design failures, cause and fix), `blocks/` (design notes per block), `dewmix_core.png` |
+| `doc/` | `datasheet.md` and its plots (`datasheet_*.png`, made by `make datasheet`; `dewmix_core.png`, by `make layout-png`), `design_review.rst` (the review table: every finding, its fix, what covers it and its latest result), `failures.md` (design failures, cause and fix), `blocks/` (design notes per block) |
 
 ## What is not done yet
 
-Everything open stands in `signoff/pending`, which `make test` prints: the real-number model with
-its rows (iip3, model_gain), the planted fault that moves a figure of the model, the datasheet, and
-the stretch row s11_stretch (0.004 dB short on the extracted core). The RF and LO feeds from the
-pads to the core are estimated wire loads in `cells/dewmix.sp`; no inductance is simulated.
+`signoff/pending`, which `make test` prints, holds one item: the stretch row s11_stretch, missed by
+0.004 dB on the extracted core (it gates nothing). The RF and LO feeds from the pads to the core are
+estimated wire loads in `cells/dewmix.sp`; no inductance is simulated, and the noise figure is a
+.noise estimate, since ngspice has no periodic noise analysis.

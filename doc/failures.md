@@ -202,3 +202,39 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   defaults are read from the cells, and the script stops on a device, size or `m` it does not know.
 - **The PNG showed the devices' own texts over the plan.** Fix: texts below the top cell are
   dropped before rendering (layout/png.py).
+
+## Model and model bench (model/, benches/model/)
+
+Figures here come from `signoff sim signoff/dewmix.toml model --corner C` on the extracted core,
+unless a line says otherwise.
+
+- **The core deck stopped on its first run** ("too few parameters for rppd"). Cause: the resistors
+  that end the buffers' bias lines in benches/model/core.sp had two terminals; the kit's rppd has a
+  body terminal as well. Fix: three terminals.
+- **A weak probe tone compressed less than the strong tone** (a 29.7 GHz probe 20 dB under a
+  30.1 GHz tone, the whole channel, tt, -30 to -10 dBm). A memoryless cubic would compress the probe
+  by twice the strong tone's own share; at -10 dBm the probe lost 0.12 dB and the strong tone
+  0.18 dB. Cause not pinned down (the tones' 400 MHz beat reaches the bias and the coupling
+  network, which a memoryless cubic does not have). Fix: the probe was dropped, and the cubic comes
+  from single-tone compression at -16 and -10 dBm against -30 dBm, each level read alone and then
+  fitted. Single-tone compression predicts 6.8 dBm of IIP3 at tt, and two equal tones on the
+  transistors (benches/model/twotone.sp, 30.2 and 30.3 GHz) read 6.2 to 8.0 dBm from -30 to -6 dBm
+  a tone (make datasheet).
+- **The chain's upper corner read 3.9 % high** (6.23 GHz for a 6 GHz pole, tests/test_model_bench.py
+  on a generated first-order case). Cause: the log-frequency interpolation at the upper -3 dB
+  point paired each magnitude with its neighbour's frequency. Fix: paired correctly. The corner
+  moved from 6.39 to 6.65 GHz at tt; the model's gain at 100 MHz did not move, because ZT is set
+  so that the chain's magnitude there is the AC run's.
+- **The testbench's IIP3 check failed on a strongly compressing set.** Cause: it compared the
+  reading at -25 dBm a tone with the cubic's extrapolated intercept, while each fundamental there
+  was already compressed by (9/4) A3 a^2; with the buffer-sink fault (A3/A1 about 100 times the
+  clean one's) the difference passed the 0.2 dB allowed, and a failed testbench is a crash of the
+  bench, not a reading. Fix: the two tones sit at -35 dBm and the check compares against what the
+  cubic gives at that level (compression and the chain's slope included), within 0.05 dB.
+- **The planned model fault did not fail its row.** The buffer's sinks starved by a decade of
+  degeneration (45.1 um of rppd for 4.51 um, about 0.2 mA a sink) gave iip3 -5.3 dBm at tt,
+  -6.1 dBm at slow_cold and -4.2 dBm at fast_hot, against the row's -8 dBm. Cause: a limiter's
+  cubic reading has a floor. Whatever the levels, the fitted intercept of a hard clip at pin level
+  L stays above about 3 L, and a 0.2 mA sink clips at about 0.2 V of differential output, 42 mV at
+  the pin, which works out near -7.7 dBm. Fix: the planted slip is the decimal point lost (451 um),
+  about 25 uA a sink. It gives -9.0, -9.2 and -8.8 dBm, and cubic_fit reads 177 to 222 %.

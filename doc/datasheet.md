@@ -1,0 +1,162 @@
+# dewmix datasheet
+
+dewmix is an I/Q downconversion mixer for the 26 to 40 GHz receive path of a millimetre-wave radar
+sensor, on IHP SG13G2 with npn13G2 HBTs, from a single 3.3 V supply. A single-ended 50 ohm RF input
+drives two Gilbert micromixers, I and Q, that share the pin; each quad is switched by one phase of
+an external 30 GHz quadrature LO, and each channel has a shunt-feedback IF amplifier and an
+emitter-follower buffer with a differential output into 1 kOhm || 200 fF. The RF input needs no
+balun or matching network, because each micromixer's input resistance matches the line. A bias
+block takes a 100 uA reference current and generates the quads' bias VBQ on chip.
+
+## Block diagram
+
+```
+                    IREF (100 uA)
+             +----------v----------+
+             |     dewmix_bias      |  IGM, IIF, IBUF (100 uA each), VBQ (2.64 V at 3.3 V, 27 C)
+             +---------------------+
+   RF  --+--[ gm I ]--[ quad I ]--[ IF amp I ]--[ buffer I ]-- IFIP / IFIN
+  50 ohm |             LOIP/LOIN
+         +--[ gm Q ]--[ quad Q ]--[ IF amp Q ]--[ buffer Q ]-- IFQP / IFQN
+                       LOQP/LOQN
+         '---- dewmix_core (drawn) ----'
+```
+
+The core (both transconductors, both quads with their loads and LO attenuators) is drawn; the IF
+amplifiers, buffers and bias block are schematics.
+
+![dewmix_core layout](dewmix_core.png)
+
+## Pins
+
+| pin | direction | DC level (tt) | description |
+|---|---|---|---|
+| VCC | supply | 3.3 V | supply, 3.135 to 3.465 V |
+| GND | supply | 0 V | ground |
+| RF | input | 0 V | RF input, 50 ohm, DC-blocked inside |
+| LOIP, LOIN | input | 2.64 V (VBQ) | I LO, differential, 50 ohm a side to VBQ through an 8 dB attenuator; needs an external DC block |
+| LOQP, LOQN | input | 2.64 V (VBQ) | Q LO, lagging the I LO by 90 deg, as LOIP/LOIN |
+| IREF | input | 1.74 V | reference current, 100 uA sourced into the pin |
+| IFIP, IFIN | output | 1.44 V | I IF output, differential |
+| IFQP, IFQN | output | 1.44 V | Q IF output, differential |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| Supply VCC | 3.135 | 3.3 | 3.465 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Reference current into IREF | | 100 | | uA |
+| RF frequency (input match) | 26 | | 40 | GHz |
+| LO frequency (as simulated) | | 30 | | GHz |
+| LO drive, available at each LO pin through 50 ohm and a DC block | | 0 | | dBm |
+| IF load, differential | | 1 kOhm \|\| 200 fF | | |
+
+The LO phases are in exact quadrature in every simulation, so the phase error below comes from the
+circuit and its mismatch alone.
+
+## Electrical characteristics
+
+Minimum and maximum are taken over the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V,
+-40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), and over -40 and 85 C where the row asks for both;
+typical is tt. *Extracted* means the drawn core as extracted (capacitance only) with the other
+blocks as schematics; *model* means the real-number model with parameters from the extracted
+core's block runs at the same corner. The runs are named below the table.
+
+| parameter | conditions | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm, IF 100 MHz, pin to load | 12.61 | 13.51 | 14.26 | dB | extracted | signoff run |
+| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | -0.20 | -0.13 | -0.06 | dB | extracted | signoff run |
+| IF low corner, -3 dB | chain in place | 14.6 | 14.6 | 15.8 | MHz | extracted | make datasheet |
+| IF high corner, -3 dB | chain in place | 5.66 | 6.65 | 7.73 | GHz | extracted | make datasheet |
+| Two-tone IIP3 | 30.1 and 30.11 GHz, -35 dBm a tone | 5.86 | 6.75 | 8.22 | dBm | model | signoff run |
+| Two-tone IIP3 | 30.2 and 30.3 GHz, -30 to -6 dBm a tone, tt | 6.2 | | 8.0 | dBm | extracted | make datasheet |
+| Input 1 dB compression | single tone, tt | above -4 | | | dBm | extracted | make datasheet |
+| Model gain against the transistors | RF 30.1 GHz at -30 dBm | | 0.03 | 0.031 | dB | model, extracted | signoff run |
+| S11 | 26 to 40 GHz, quads held switched | | -10.28 | -9.996 | dB | extracted | signoff run |
+| Noise figure, DSB | .noise estimate, quads held switched | 16.7 | 17.0 | 17.3 | dB | extracted | signoff run |
+| LO-to-RF isolation | 30 GHz, 0 dBm LO | 79.9 | 80.6 | 81.5 | dB | extracted | signoff run |
+| I/Q phase error, nominal | | | 0.004 | 0.004 | deg | extracted | signoff run |
+| Supply power | tt, LO running, LO power excluded | | 79.9 | | mW | extracted | signoff run |
+| Least collector-base voltage | 3.135 V, -40 C | -0.25 | | | V | extracted | signoff run |
+| Largest collector-emitter voltage | 3.465 V, -40 and 85 C | | | 1.42 | V | extracted | signoff run |
+| IF amplifier phase margin | both channels, DM and CM | 69.3 | | | deg | extracted | signoff run |
+| VBQ regulator phase margin | | 71.2 | | | deg | extracted | signoff run |
+
+Runs:
+- *signoff run*: `signoff run signoff/dewmix.toml` of 20 December 2026 at 23:58 (SIGNOFF PASS).
+- *make datasheet*: `make datasheet` (tools/datasheet.py), which runs the model and s11 benches at the
+  three corners, then level sweeps of the whole channel and of the model at tt. The plots below
+  come from this run.
+
+### Mismatch
+
+Over the 20-sample mismatch set at tt (conv, extracted, signoff run):
+
+| figure | mean | standard deviation | least | largest | unit |
+|---|---|---|---|---|---|
+| Conversion gain, I | 13.38 | 0.25 | 12.73 | 13.79 | dB |
+| Conversion gain, Q | 13.46 | 0.19 | 13.13 | 13.72 | dB |
+| Q gain less I gain | 0.07 | 0.24 | -0.35 | 0.54 | dB |
+| Q phase less I phase | 90.27 | 0.96 | 87.44 | 91.42 | deg |
+| I/Q phase error | 0.75 | 0.63 | 0.05 | 2.56 | deg |
+| LO-to-RF isolation | | | 74.7 | 85.6 | dB |
+
+## Curves
+
+Conversion gain against IF frequency at the three corners. The lines multiply the core's
+conversion transconductance (a transient of the extracted core loaded by the IF amplifiers) by the
+IF chain's transimpedance (an AC run in place); the markers are the whole circuit's conv run.
+
+![conversion gain against IF](datasheet_gain_if.png)
+
+S11 against frequency, the quads held switched:
+
+![S11](datasheet_s11.png)
+
+Gain against input level at tt, on the transistors and in the model. The model's cubic comes from
+the transistors' compression at -16 and -10 dBm against -30 dBm; the gain falls 0.83 dB by -4 dBm.
+
+![compression](datasheet_compression.png)
+
+Two-tone output and third-order product against input level at tt. The transistors' tones are
+30.2 and 30.3 GHz, 100 MHz apart so that a 10 ns window holds every product (the plot shows the
+one at 100 MHz IF); the model's are 30.1 and 30.11 GHz, as its testbench measures IIP3.
+
+![two-tone intermodulation](datasheet_im3.png)
+
+## Behavioural model
+
+`model/dewmix_model.sv` is a real-number SystemVerilog model that runs in Verilator and Icarus
+Verilog. The incident RF wave sets the pin voltage (T_IN), a cubic transconductor (A1, A3) turns it
+into current, each quad multiplies it by the sign of its own LO with efficiency ETA, and each IF
+chain applies the coupling high-pass (F_HP), one pole (F_P), the IF amplifier's transimpedance (ZT)
+and the buffer's gain (G_BUF). The Q branch carries its gain (GQ) and phase (PHQ_DEG) against I.
+The model bench (`signoff sim signoff/dewmix.toml model`) writes one parameter set a corner from
+block runs of the extracted core; these are the sets of the signoff run:
+
+| parameter | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| T_IN | 1.0138 | 1.0396 | 0.9961 | |
+| A1 | 9.115 | 8.616 | 9.430 | mS |
+| A3/A1 (4k/3) | -2.735 | -1.855 | -3.481 | 1/V^2 |
+| ETA | 0.9212 | 0.9230 | 0.9141 | |
+| GQ | -0.003 | -0.0004 | -0.003 | dB |
+| PHQ_DEG | -0.018 | -0.005 | -0.027 | deg |
+| F_HP | 14.64 | 14.76 | 15.84 | MHz |
+| F_P | 6.65 | 5.66 | 7.73 | GHz |
+| ZT | 953 | 1051 | 850 | ohm |
+| G_BUF | 0.938 | 0.936 | 0.940 | |
+
+## Not simulated
+
+- The RF feed's inductance. Extraction is capacitance only, and the feeds from the pads to the
+  core are estimated wire capacitances; a bond wire or a long RF line adds series inductance that
+  moves S11.
+- Periodic noise. ngspice has no periodic noise analysis, and its devices are silent in
+  transient. The noise figure is an estimate from .noise with the quads held switched (an IF-side
+  and an RF-side part, the method printed beside the figure).
+- Mismatch at the slow and fast corners. The mismatch set runs at tt only.
+- LO frequencies other than 30 GHz, and LO drive other than 0 dBm.
+- The IF amplifiers, buffers and bias block as drawn: they stay schematics, with estimated wire
+  loads.
