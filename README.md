@@ -43,7 +43,8 @@ The figures below come from `signoff run signoff/dewmix.toml` of 20 December 202
 **extracted core**, with the bias block, the IF amplifiers and the buffers as schematics (verdict
 SIGNOFF PASS; the stretch row s11_stretch, which gates nothing, is missed and listed in
 `signoff/pending`). Rows iip3, model_gain and cubic_fit come from the real-number model, whose
-parameters the model bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V,
+parameters the model bench takes from block runs of the same netlists at each corner. The run of
+`bash .ci/run` on a fresh clone gave the same figures. The corners are tt (3.3 V,
 27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the
 rows' own supply and temperature points. The schematic column is `signoff sim ... --schematic`
 on the same cells, whose core then has no wiring at all; bias, s11 and nf ran so in a copy whose
@@ -87,7 +88,8 @@ agrees with the whole circuit within 0.031 dB; two equal tones on the transistor
 8.0 dBm of IIP3 at tt against the model's 6.75 dBm (`make datasheet`).
 
 CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
-machine (one thread a run, read from each run folder's times):
+machine (one thread a run). The model bench prints its own; the other rows were read from each run
+folder's times in the CI run before the model existed, and their decks have not changed since.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
@@ -98,12 +100,12 @@ machine (one thread a run, read from each run folder's times):
 | currents | 20 | 0.3 |
 | loop | 3 | 0.2 |
 | s11 | 3 | 0.1 |
-| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 11.5 (3.3 tt, 4.5 slow_cold, 3.7 fast_hot) |
-| whole `signoff run signoff/dewmix.toml` | | 38.5 CPU-minutes, 5 min 8 s wall (spec 294 s, faults 14 s) |
+| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 11.9 (3.5 tt, 4.6 slow_cold, 3.9 fast_hot) |
+| whole `signoff run signoff/dewmix.toml` | | about 61 CPU-minutes (the run of 23:58, timed by the shell), about 14 minutes wall in CI (spec 537 s, faults 285 s, the model fault rerunning the model bench at the three corners) |
 | `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 26 s wall |
 
-`bash .ci/run` on a fresh clone, with an empty HOME, took 5 min 35 s in all (exit 0; 86 tests
-passed; SIGNOFF OPEN for dewmix, SIGNOFF PASS for dewmix_core).
+`bash .ci/run` on a fresh clone, with an empty HOME, took 15 min 5 s in all (exit 0; 117 tests
+passed; SIGNOFF PASS for dewmix and for dewmix_core).
 
 ## The two commands
 
