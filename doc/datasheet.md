@@ -40,6 +40,9 @@ amplifiers, buffers and bias block are schematics.
 | IFIP, IFIN | output | 1.44 V | I IF output, differential |
 | IFQP, IFQN | output | 1.44 V | Q IF output, differential |
 
+The DC levels come from an operating point of the whole circuit at tt with the RF and LO sources
+at rest (extracted core, the conv bench's deck). It draws 24.2 mA there.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
