@@ -1,8 +1,10 @@
 * dewmix twotone: the whole channel with two equal RF tones, for IM3 on the transistors
 *
 * Tones 30.2 and 30.3 GHz (IF 200 and 300 MHz) put the third-order products at 30.1 and 30.4 GHz
-* (IF 100 and 400 MHz), so a 10 ns window holds whole periods of all of them. The run is 20 ns longer than conv, so that
-* the coupling capacitors have settled further under these weak products.
+* (IF 100 and 400 MHz), so a 10 ns window holds whole periods of all of them. The run is 20 ns
+* longer than conv and is read from 45 to 65 ns, so that the coupling capacitors have settled
+* further under these weak products (at -30 dBm a tone the 100 MHz product moves 0.7 dB against
+* a 25 to 45 ns reading).
 .include header.spice
 .include cells.spice
 .include hier.spice

@@ -231,6 +231,12 @@ unless a line says otherwise.
   clean one's) the difference passed the 0.2 dB allowed, and a failed testbench is a crash of the
   bench, not a reading. Fix: the two tones sit at -35 dBm and the check compares against what the
   cubic gives at that level (compression and the chain's slope included), within 0.05 dB.
+- **The testbench's empty bin caught the tones** (a bin at 105 MHz, tb_dewmix_model, typical set).
+  Cause: 105 MHz lies half a bin off the 10 MHz grid of the 100 ns window, so the 100 and 110 MHz
+  tones leak into it only about 4 dB down. Fix: the floor is read at 80 and 130 MHz, on the grid,
+  where no product of the tones, the LO and the sample rate falls. The floor there is set by the
+  coupling high-pass's start-up, so a set with F_HP under about 5 MHz would need a longer settle
+  than the 150 ns used.
 - **The planned model fault did not fail its row.** The buffer's sinks starved by a decade of
   degeneration (45.1 um of rppd for 4.51 um, about 0.2 mA a sink) gave iip3 -5.3 dBm at tt,
   -6.1 dBm at slow_cold and -4.2 dBm at fast_hot, against the row's -8 dBm. Cause: a limiter's
