@@ -24,18 +24,21 @@ mixer: layout
 mc: layout
 	signoff sim signoff/dewmix.toml conv --corner tt --samples 20
 
+# each phase of make test prints its wall time
+TIMED = (t0=$$(date +%s); status=0; $(1) || status=$$?; echo "== $(2) took $$(( $$(date +%s) - t0 )) s"; exit $$status)
+
 test: unit probes signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@$(call TIMED,$(PYTHON) -m pytest -q tests,unit tests)
 
 probes:
-	$(PYTHON) tools/stack_probes.py --check
+	@$(call TIMED,$(PYTHON) tools/stack_probes.py --check,probe check)
 
 # Every configuration, whole; the pending list is printed; SIGNOFF FAIL or ERROR fails the target.
 signoff: layout
 	@echo "== signoff/pending (open items, printed by CI):"; cat signoff/pending; echo
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(call TIMED,signoff run $$c,signoff run $$c); done
 
 blocks: layout
 	signoff sim signoff/dewmix.toml $(BLOCKS) --corner $(CORNERS) --out build/blocks
