@@ -7,7 +7,7 @@
 * vcb_min_v: least VCB of any transconductor, quad or cascode HBT over the whole run;
 * vce_max_v: largest VCE of any HBT in the circuit over the whole run
 * (both from benches/stack_probes.inc, generated from the cells by tools/stack_probes.py, whose
-* control block follows this deck's and so runs after the transient);
+* control block follows this deck's and so runs after the transient; it reads core_sep, set here);
 * p_mw: supply power from VCC with the LO running, LO excluded, over 0.4 to 0.8 ns (12 LO periods).
 * The rows run this deck at the plan's stack cases: 3.135 V at -40 C and 85 C, 3.465 V at -40 C and 85 C.
 .include cells/dewmix.sp
@@ -41,6 +41,22 @@ RLQ ifqp ifqn 1k
 CLQ ifqp ifqn 200f
 
 .control
+* names below the core's cells: joined by '_' when the core runs extracted (xqdi_xq5), by '.'
+* from its schematic (--schematic). An op with both spellings of one switch saved tells which;
+* with neither or both, core_sep stays unset and the first probe that uses it fails the run.
+save all @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
+op
+set core_flat = ( $&@q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] )
+set core_nested = ( $&@q.xdut.xcore.xqdi.xq5.qnpn13g2[ic] )
+if $#core_flat = 1 & $#core_nested = 0
+  set core_sep = "_"
+end
+if $#core_flat = 0 & $#core_nested = 1
+  set core_sep = "."
+end
+delete all
+echo names below xdut.xcore joined by {$core_sep}
+
 tran 0.5p 3.3n 0 1p
 let p_vcc = -1000*i(vcc)*v(vcc)
 meas tran p_mw avg p_vcc from=0.4e-9 to=0.8e-9

@@ -27,12 +27,25 @@ RLQ ifqp ifqn 1k
 CLQ ifqp ifqn 200f
 
 .control
+* names below the core's cells: joined by '_' when the core runs extracted (xqdi_xq5), by '.'
+* from its schematic (--schematic). An op with both spellings of one switch saved tells which;
+* with neither or both, core_sep stays unset and the first probe that uses it fails the run.
+save all @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
 op
-* the core is simulated as extracted, where its inner names are flat (xqdi.xq5 as xqdi_xq5)
-let quad_ip_ma = -1e3*(@q.xdut.xcore.xqdi_xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdi_xq6.qnpn13g2[ie])
-let quad_in_ma = -1e3*(@q.xdut.xcore.xqdi_xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdi_xq8.qnpn13g2[ie])
-let quad_qp_ma = -1e3*(@q.xdut.xcore.xqdq_xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdq_xq6.qnpn13g2[ie])
-let quad_qn_ma = -1e3*(@q.xdut.xcore.xqdq_xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdq_xq8.qnpn13g2[ie])
+set core_flat = ( $&@q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] )
+set core_nested = ( $&@q.xdut.xcore.xqdi.xq5.qnpn13g2[ic] )
+if $#core_flat = 1 & $#core_nested = 0
+  set core_sep = "_"
+end
+if $#core_flat = 0 & $#core_nested = 1
+  set core_sep = "."
+end
+delete all
+echo names below xdut.xcore joined by {$core_sep}
+let quad_ip_ma = -1e3*(@q.xdut.xcore.xqdi{$core_sep}xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdi{$core_sep}xq6.qnpn13g2[ie])
+let quad_in_ma = -1e3*(@q.xdut.xcore.xqdi{$core_sep}xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdi{$core_sep}xq8.qnpn13g2[ie])
+let quad_qp_ma = -1e3*(@q.xdut.xcore.xqdq{$core_sep}xq5.qnpn13g2[ie] + @q.xdut.xcore.xqdq{$core_sep}xq6.qnpn13g2[ie])
+let quad_qn_ma = -1e3*(@q.xdut.xcore.xqdq{$core_sep}xq7.qnpn13g2[ie] + @q.xdut.xcore.xqdq{$core_sep}xq8.qnpn13g2[ie])
 let sum_i_ma = quad_ip_ma + quad_in_ma
 let sum_q_ma = quad_qp_ma + quad_qn_ma
 let split_i_pct = 100*(quad_ip_ma - quad_in_ma)/sum_i_ma

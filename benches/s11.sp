@@ -31,17 +31,30 @@ CLQ ifqp ifqn 200f
 .control
 set wr_singlescale
 set wr_vecnames
+* names below the core's cells: joined by '_' when the core runs extracted (xqdi_xq5), by '.'
+* from its schematic (--schematic). An op with both spellings of one switch saved tells which;
+* with neither or both, core_sep stays unset and the first probe that uses it fails the run.
+save all @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] @q.xdut.xcore.xqdi.xq5.qnpn13g2[ic]
 op
+set core_flat = ( $&@q.xdut.xcore.xqdi_xq5.qnpn13g2[ic] )
+set core_nested = ( $&@q.xdut.xcore.xqdi.xq5.qnpn13g2[ic] )
+if $#core_flat = 1 & $#core_nested = 0
+  set core_sep = "_"
+end
+if $#core_flat = 0 & $#core_nested = 1
+  set core_sep = "."
+end
+delete all
+echo names below xdut.xcore joined by {$core_sep}
 * collector currents of the I quad's switches: Q5/Q6 share EP, Q7/Q8 share EN
-* the core is simulated as extracted, where its inner names are flat (xqdi.xq5 as xqdi_xq5)
-let i5 = @q.xdut.xcore.xqdi_xq5.qnpn13g2[ic]
-let i6 = @q.xdut.xcore.xqdi_xq6.qnpn13g2[ic]
-let i7 = @q.xdut.xcore.xqdi_xq7.qnpn13g2[ic]
-let i8 = @q.xdut.xcore.xqdi_xq8.qnpn13g2[ic]
-let j5 = @q.xdut.xcore.xqdq_xq5.qnpn13g2[ic]
-let j6 = @q.xdut.xcore.xqdq_xq6.qnpn13g2[ic]
-let j7 = @q.xdut.xcore.xqdq_xq7.qnpn13g2[ic]
-let j8 = @q.xdut.xcore.xqdq_xq8.qnpn13g2[ic]
+let i5 = @q.xdut.xcore.xqdi{$core_sep}xq5.qnpn13g2[ic]
+let i6 = @q.xdut.xcore.xqdi{$core_sep}xq6.qnpn13g2[ic]
+let i7 = @q.xdut.xcore.xqdi{$core_sep}xq7.qnpn13g2[ic]
+let i8 = @q.xdut.xcore.xqdi{$core_sep}xq8.qnpn13g2[ic]
+let j5 = @q.xdut.xcore.xqdq{$core_sep}xq5.qnpn13g2[ic]
+let j6 = @q.xdut.xcore.xqdq{$core_sep}xq6.qnpn13g2[ic]
+let j7 = @q.xdut.xcore.xqdq{$core_sep}xq7.qnpn13g2[ic]
+let j8 = @q.xdut.xcore.xqdq{$core_sep}xq8.qnpn13g2[ic]
 let split_i_ep = i5/(i5+i6)
 let split_i_en = i8/(i7+i8)
 let split_q_ep = j5/(j5+j6)
