@@ -23,10 +23,11 @@
 *     F_DSB = F_RF + N_IF / N_src,IF,   nf_dsb_db = 10 log10 F_DSB
 *  and prints nf_dsb_db, nf_rf_part_db (10 log10 F_RF), nf_if_part_db (what the IF side adds),
 *  nf_gain_db (G). The deck prints the held I quad's current split (>= 0.99 expected).
-*  measure/noise.py names the groups. The core runs as extracted: its HBTs keep flat names
-*  (xqdi_xq5) but its resistors and MIMs are renumbered X0, X1, ... at every layout change, so
-*  the post step finds them by the nets they touch in the run's cells.spice (the I loads on
-*  OIP/OIN, the I attenuator on LOIP/LOIN/xqdi_*, the I transconductor's on xgmi_*/IGMI).
+*  measure/noise.py names the groups. Extracted, the core's HBTs keep flat names (xqdi_xq5)
+*  but its resistors and MIMs are renumbered X0, X1, ... at every layout change, so the post
+*  step finds them by the nets they touch in the run's cells.spice (the I loads on OIP/OIN,
+*  the I attenuator on LOIP/LOIN/xqdi_*, the I transconductor's on xgmi_*/IGMI); from the
+*  schematic it finds the same devices by walking the core's cells in that netlist.
 *  A device outside the groups is not counted, and an entry with no noisy device fails the run.
 * Left out (an estimate): noise of the switches and of the LO attenuator during the LO
 * transitions (held, the pairs pass almost none of the base noise), noise folded from the

@@ -33,16 +33,22 @@ A group of sources is a list of entries of two kinds:
   xdut.xchi                          an instance path: the devices at or under it. The extractor
                                      flattens a cell's hierarchy with '_' (xqdi.xq5 becomes
                                      xqdi_xq5), so '.' and '_' both end a name here: xdut.xcore.xgmi
-                                     holds xdut.xcore.xgmi_xq1, and xdut.xcore.xqdi_xq5 is not
-                                     xdut.xcore.xqdi_xq50.
-  xdut.xcore(dewmix_core)[OIP,OIN]   the devices the extractor numbered (X0, X1, ...) directly under
-                                     xdut.xcore, found in subcircuit dewmix_core of the run's netlist
-                                     (cells.spice) by a signal terminal on one of the nets (globs
-                                     allowed, xgmi_*). The body terminal (bn) does not count.
+                                     holds xdut.xcore.xgmi_xq1 and xdut.xcore.xgmi.xq1, and
+                                     xdut.xcore.xqdi_xq5 is not xdut.xcore.xqdi_xq50.
+  xdut.xcore(dewmix_core)[OIP,OIN]   the resistors and MIMs below xdut.xcore, found in subcircuit
+                                     dewmix_core of the run's netlist (cells.spice) by a signal
+                                     terminal on one of the nets (globs allowed, xgmi_*). The body
+                                     terminal (bn) does not count.
 
-The numbered devices are resistors and MIMs whose numbers move whenever the layout changes, so
-they are named by what they connect to. Every entry must hold a noisy device, and a device that
-two entries of one group would hold fails the run.
+The extractor numbers the drawn core's resistors and MIMs (X0, X1, ...) directly under its
+instance, and the numbers move whenever the layout changes, so they are named by what they
+connect to. From the schematic (signoff sim --schematic) the same devices sit in the core's
+cells (xqdi.xrlp); the netlist is then walked down through them, and a cell's own nets take
+the extractor's names (xqdi_bp), so one entry picks the same devices in either view. Below the
+scope of a by-nets entry, resistors and MIMs are named by their nets alone: a path entry does
+not hold them (xdut.xcore.xgmi holds the transconductor's HBTs in either view, never its
+resistors). Every entry must hold a noisy device, and a device that two entries of one group
+would hold fails the run.
 
 Every check that cannot be made fails (exit 1, no figure printed): a missing file, vector or
 device group, a group with no noise, a device in two entries of a group, a netlist that an
@@ -156,7 +162,7 @@ class Netlist:
                 lines[-1] += " " + line[1:]
             elif line.strip() and not line.lstrip().startswith("*"):
                 lines.append(line.strip())
-        self.path, self.subckts, self.nets = path, {}, {}
+        self.path, self.subckts, self.nets, self.ports = path, {}, {}, {}
         current = None
         for line in lines:
             words = re.sub(r"\s*=\s*", "=", line).split()
@@ -165,7 +171,8 @@ class Netlist:
                     raise MeasureError(f"{path}: garbled .subckt line ({line!r})")
                 current = words[1]
                 self.subckts[current] = []
-                self.nets[current] = {w for w in words[2:] if "=" not in w}
+                self.ports[current] = [w for w in words[2:] if "=" not in w]
+                self.nets[current] = set(self.ports[current])
             elif words[0] == ".ends":
                 if current is None:
                     raise MeasureError(f"{path}: .ends outside a subcircuit")
@@ -181,19 +188,35 @@ class Netlist:
         if current is not None:
             raise MeasureError(f"{path}: subcircuit {current} has no .ends")
 
-    def numbered(self, subckt):
-        """The numbered instances of a subcircuit with their signal nets."""
+    def passives(self, subckt):
+        """The resistors and MIMs below a subcircuit, through the subcircuits it instantiates:
+        ({path below it, '.'-joined (x13, xgmi.xr): its signal nets}, every net), with the nets of
+        a child named as the extractor names them (xgmi_x)."""
         if subckt not in self.subckts:
             raise MeasureError(f"{self.path}: no subcircuit {subckt}")
-        found = {}
-        for name, nets, model in self.subckts[subckt]:
-            if not NUMBERED.fullmatch(name):
-                continue
-            if model not in SIGNAL_TERMINALS or len(nets) < SIGNAL_TERMINALS[model]:
-                raise MeasureError(f"{self.path}: {subckt}.{name} is a {model} with {len(nets)} nets, "
+        found, nets = {}, set(self.nets[subckt])
+        self._walk(subckt, "", "", {}, found, nets, [subckt])
+        return found, nets
+
+    def _walk(self, subckt, path, flat, ports, found, nets, stack):
+        def net(name):
+            return ports.get(name, f"{flat}{name}")
+
+        nets.update(net(n) for n in self.nets[subckt])
+        for name, terminals, model in self.subckts[subckt]:
+            if model in SIGNAL_TERMINALS and len(terminals) >= SIGNAL_TERMINALS[model]:
+                found[f"{path}{name}"] = [net(n) for n in terminals[:SIGNAL_TERMINALS[model]]]
+            elif NUMBERED.fullmatch(name) or model in SIGNAL_TERMINALS:
+                raise MeasureError(f"{self.path}: {subckt}.{name} is a {model} with {len(terminals)} nets, "
                                    f"its signal terminals are not known")
-            found[name] = nets[:SIGNAL_TERMINALS[model]]
-        return found
+            elif model in self.subckts:
+                if model in stack:
+                    raise MeasureError(f"{self.path}: subcircuit {model} instantiates itself")
+                if len(self.ports[model]) != len(terminals):
+                    raise MeasureError(f"{self.path}: {subckt}.{name} gives {len(terminals)} nets to {model}, "
+                                       f"which has {len(self.ports[model])} ports")
+                below = dict(zip(self.ports[model], (net(n) for n in terminals)))
+                self._walk(model, f"{path}{name}.", f"{flat}{name}_", below, found, nets, stack + [model])
 
 
 def split_entries(text):
@@ -234,31 +257,31 @@ class Entry:
                                f"path(subcircuit)[net,...]")
         else:
             self.scope, self.subckt, self.patterns = self.text, None, None
-        self.instances = None
+        self.instances, self.passives = None, set()
 
     @property
     def needs_netlist(self):
         return self.subckt is not None
 
     def resolve(self, netlist, run_paths):
-        """Pick the numbered devices on the entry's nets; the run's numbered devices under the scope
-        must all be in the netlist's subcircuit, or the netlist is not the run's."""
+        """Pick the resistors and MIMs on the entry's nets; the run's numbered devices under the
+        scope must all be in the netlist's subcircuit, or the netlist is not the run's."""
         if netlist is None:
             raise MeasureError(f"group entry {self.text} names devices by their nets and needs the netlist")
-        numbered = netlist.numbered(self.subckt)
-        nets = netlist.nets[self.subckt]
+        passives, nets = netlist.passives(self.subckt)
         for pattern in self.patterns:
             if not any(fnmatch.fnmatchcase(net, pattern) for net in nets):
                 raise MeasureError(f"{netlist.path}: no net {pattern} in {self.subckt} (group entry {self.text})")
         below = re.compile(re.escape(self.scope) + r"\.(x\d+)\.")
-        unknown = sorted({m.group(1) for m in map(below.match, run_paths) if m} - set(numbered))
+        unknown = sorted({m.group(1) for m in map(below.match, run_paths) if m} - set(passives))
         if unknown:
             raise MeasureError(f"{netlist.path}: {self.subckt} has no {', '.join(unknown[:3])}, which the run "
                                f"holds under {self.scope}: the netlist is not the run's")
-        self.instances = {f"{self.scope}.{name}" for name, terminals in numbered.items()
+        self.passives = {f"{self.scope}.{name}" for name in passives}
+        self.instances = {f"{self.scope}.{name}" for name, terminals in passives.items()
                           if any(fnmatch.fnmatchcase(net, pattern) for net in terminals for pattern in self.patterns)}
         if not self.instances:
-            raise MeasureError(f"{netlist.path}: no numbered device of {self.subckt} has a signal terminal on "
+            raise MeasureError(f"{netlist.path}: no resistor or MIM below {self.subckt} has a signal terminal on "
                                f"{', '.join(self.patterns)} (group entry {self.text})")
 
     def holds(self, path):
@@ -329,9 +352,12 @@ class NoiseRun:
         for entry in entries:
             if entry.needs_netlist:
                 entry.resolve(netlist, paths.values())
+        by_nets = set().union(*(entry.passives for entry in entries))
         held = {entry.text: [] for entry in entries}
         for device, path in paths.items():
-            hits = [entry.text for entry in entries if entry.holds(path)]
+            named_by_nets = any(path.startswith(instance + ".") for instance in by_nets)
+            hits = [entry.text for entry in entries
+                    if entry.holds(path) and (entry.needs_netlist or not named_by_nets)]
             if len(hits) > 1:
                 raise MeasureError(f"{self.path}: {device} is in both {hits[0]} and {hits[1]} ({name} group)")
             if hits:

@@ -277,8 +277,8 @@ EXTRACTED_BAD = {
     "no .ends": ("extracted_unended_netlist", None, "has no .ends"),
     "netlist not the run's": ("extracted_stale_netlist", None, "has no x20"),
     "unknown kind": ("extracted_unknown_kind", None, "signal terminals are not known"),
-    "net only HBTs touch": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[epi]"], "no numbered device"),
-    "net only a body touches": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[sub]"], "no numbered device"),
+    "net only HBTs touch": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[epi]"], "no resistor or MIM"),
+    "net only a body touches": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[sub]"], "no resistor or MIM"),
     "no such net": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_core)[oip,ifip]"], "no net ifip"),
     "no such subcircuit": ("extracted", ["xdut.xchi", "xdut.xcore(dewmix_kore)[oip]"], "no subcircuit dewmix_kore"),
     "loads twice": ("extracted", ["xdut.xcore(dewmix_core)[oip,oin]", "xdut.xcore(dewmix_core)[vcc]"],
@@ -321,3 +321,41 @@ def test_extracted_command_line():
     assert float(dict(l.split(" = ") for l in out.stdout.splitlines())["nf_dsb_db"]) == pytest.approx(11.0486, abs=1e-3)
     out = command(CASES / "extracted_no_netlist", *SCALED_ARGS, "--netlist", CASES / "extracted" / "cells.spice")
     assert out.returncode == 0, out.stderr
+
+
+# ---------------------------------------------------------------- the schematic, by nets through its cells
+
+def test_schematic_gives_the_extracted_answer():
+    f = noise.nf(CASES / "schematic", **SCALED)
+    assert f["nf_dsb_db"] == pytest.approx(noise.nf(CASES / "extracted", **SCALED)["nf_dsb_db"], abs=1e-9)
+    for key, value in by_hand(3.0, 8.44).items():
+        assert f[key] == pytest.approx(value, abs=2e-3), key
+
+
+def test_schematic_members():
+    held_if = extracted_members("schematic", noise.IF_GROUP, 100e6, "nf_if.raw")
+    held_rf = extracted_members("schematic", noise.RF_GROUP, 30.1e9, "nf_rf.raw")
+    assert sorted(held_if[LOADS]) == ["n.xdut.xcore.xqdi.xrln.nr1", "n.xdut.xcore.xqdi.xrlp.nr1"]
+    assert sorted(d.split(".")[4] for d in held_rf[GM_PARTS]) == ["xcdc", "xcib", "xr", "xre1", "xrr"]
+    assert sorted(d.split(".")[4] for d in held_rf[ATTENUATOR]) == ["xran", "xrap", "xrbn", "xrbp", "xrcn", "xrcp"]
+    # the transconductor's path holds its HBTs; its resistors go by their nets alone
+    assert sorted(held_rf["xdut.xcore.xgmi"]) == ["q.xdut.xcore.xgmi.xq1.qnpn13g2", "q.xdut.xcore.xgmi.xq2.qnpn13g2"]
+    assert held_rf["xdut.xcore.xqdi_xq5"] == ["q.xdut.xcore.xqdi.xq5.qnpn13g2"]
+
+
+def test_schematic_walk_names_nets_as_the_extractor():
+    passives, nets = noise.Netlist(CASES / "schematic" / "cells.spice").passives("dewmix_core")
+    assert passives["xqdi.xrap"] == ["loip", "xqdi_bp"]
+    assert passives["xgmq.xr"] == ["xgmq_n1", "xgmq_x"]
+    assert {"xgmi_e1", "xqdq_bn", "oip", "igmq"} <= nets
+
+
+@pytest.mark.parametrize("name, message", [
+    ("schematic_no_quad_cell", "no resistor or MIM below dewmix_core has a signal terminal on oip, oin"),
+    ("schematic_short_instance", "xqdi gives 8 nets to dewmix_quad, which has 9 ports"),
+])
+def test_schematic_bad_netlist_fails(name, message):
+    with pytest.raises(MeasureError, match=re.escape(message)):
+        noise.nf(CASES / name, **SCALED)
+    out = command(CASES / name, *SCALED_ARGS)
+    assert out.returncode == 1 and out.stdout == ""

@@ -19,8 +19,11 @@ must not be counted.
 The cases named extracted* hold the core as the extractor writes it: flattened HBT names
 (xqdi_xq5) and numbered resistors and MIMs (n.xdut.xcore.x29.nr1), with the core's netlist
 beside the raw files as cells.spice, so the groups find the loads and the LO attenuator by
-their nets. Two numberings of the same devices give the same answer.
+their nets. Two numberings of the same devices give the same answer. The cases named
+schematic* hold the same devices as `signoff sim --schematic` names them (xqdi.xq5,
+n.xdut.xcore.xqdi.xrlp.nr1), with the core's cells in cells.spice, and give that answer too.
 """
+import re
 import math
 import shutil
 from pathlib import Path
@@ -180,6 +183,69 @@ def netlist(numbering, unended=False, extra=""):
     return "\n".join(l for l in lines if l) + "\n"
 
 
+# The same parts in the schematic: (cell instance, instance in the cell)
+SCHEMATIC_PARTS = {
+    "load_ip": ("xqdi", "xrlp"), "load_in": ("xqdi", "xrln"), "load_qp": ("xqdq", "xrlp"),
+    "load_qn": ("xqdq", "xrln"), "dc_block_i": ("xgmi", "xcdc"), "series_i": ("xgmi", "xr"),
+    "re1_i": ("xgmi", "xre1"), "rr_i": ("xgmi", "xrr"), "cib_i": ("xgmi", "xcib"), "series_q": ("xgmq", "xr"),
+    "shunt_ip": ("xqdi", "xrcp"), "shunt_in": ("xqdi", "xrcn"), "series_ip": ("xqdi", "xrap"),
+    "series_in": ("xqdi", "xran"), "base_ip": ("xqdi", "xrbp"), "base_in": ("xqdi", "xrbn"),
+    "shunt_qp": ("xqdq", "xrcp"), "series_qp": ("xqdq", "xrap"), "base_qp": ("xqdq", "xrbp"),
+    "vbq_cap": ("xqdi", "xcvbq"),
+}
+SCHEMATIC_CELLS = """\
+.subckt dewmix_gm VCC GND RF OP ON IB
+XCDC RF N1 cap_cmim l=22.4u w=22.4u
+XR N1 X GND rppd l=2.13u w=10u b=0
+XQ1 X X E1 GND npn13G2 Nx=1
+XQ2 Y X E2 GND npn13G2 Nx=1
+XRE1 E1 GND GND rppd l=2.42u w=10u b=0
+XRE2 E2 GND GND rppd l=2.42u w=10u b=0
+XQ3 OP IB X GND npn13G2 Nx=1
+XQ4 ON IB Y GND npn13G2 Nx=1
+XRR ER GND GND rppd l=19.24u w=2u b=0
+XCIB IB GND cap_cmim l=36.5u w=36.5u
+.ends dewmix_gm
+.subckt dewmix_quad VCC GND EP EN LOP LON VBQ OP ON
+XQ5 OP BP EP GND npn13G2 Nx=1
+XQ6 ON BN EP GND npn13G2 Nx=1
+XQ7 OP BN EN GND npn13G2 Nx=1
+XQ8 ON BP EN GND npn13G2 Nx=1
+XRLP VCC OP GND rsil w=2u l=96.9u b=0 m=1
+XRLN VCC ON GND rsil w=2u l=96.9u b=0 m=1
+XRCP LOP VBQ GND rppd w=10u l=5.50u b=0 m=1
+XRCN LON VBQ GND rppd w=10u l=5.50u b=0 m=1
+XRAP LOP BP GND rppd w=10u l=1.46u b=0 m=1
+XRAN LON BN GND rppd w=10u l=1.46u b=0 m=1
+XRBP BP VBQ GND rppd w=10u l=0.885u b=0 m=1
+XRBN BN VBQ GND rppd w=10u l=0.885u b=0 m=1
+XCVBQ VBQ GND cap_cmim w=36.5u l=36.5u
+.ends dewmix_quad
+"""
+SCHEMATIC_CORE = ["XGMI VCC GND RF EPI ENI IGMI dewmix_gm", "XGMQ VCC GND RF EPQ ENQ IGMQ dewmix_gm",
+                  "XQDI VCC GND EPI ENI LOIP LOIN VBQ OIP OIN dewmix_quad",
+                  "XQDQ VCC GND EPQ ENQ LOQP LOQN VBQ OQP OQN dewmix_quad"]
+
+
+def schematic_groups():
+    """The extracted groups with every device named as in the schematic."""
+    rename = {part(role, "first"): (f"r.xdut.xcore.{cell}.{inst}.r1" if PARTS[role][1] == "cap_cmim"
+                                    else f"n.xdut.xcore.{cell}.{inst}.nr1")
+              for role, (cell, inst) in SCHEMATIC_PARTS.items()}
+
+    def name(device):
+        return rename.get(device, re.sub(r"\.xcore\.(xgm[iq]|xqd[iq])_", r".xcore.\1.", device))
+    return tuple({name(d): x for d, x in group.items()} for group in extracted_groups("first"))
+
+
+def schematic_netlist(cells=SCHEMATIC_CELLS, core=SCHEMATIC_CORE):
+    """cells.spice as sign-off writes it with --schematic: the core's cells and the core."""
+    lines = ["* The cells of bench nf", cells.rstrip("\n"),
+             ".subckt dewmix_core VCC GND RF LOIP LOIN LOQP LOQN VBQ IGMI IGMQ OIP OIN OQP OQN",
+             *core, ".ends dewmix_core"]
+    return "\n".join(lines) + "\n"
+
+
 # Sub-sources written under each device, as shares of its power (names as ngspice gives them)
 SUBS = {
     "q": [("ic", 0.6), ("rb", 0.4)],
@@ -332,6 +398,15 @@ def main():
     stale = (extracted[0], {**extracted[1], "n.xdut.xcore.x20.nr1": 0.1}, extracted[2], extracted[3])
     case("extracted_stale_netlist", groups=stale, cells=netlist("first"))
     case("extracted_unknown_kind", groups=extracted, cells=netlist("first", extra="X20 OIP VCC GND rfoo l=1u"))
+
+    # The schematic, known answer as the extracted core's. Must fail: a netlist without the
+    # quad's cell (its loads and attenuator found nowhere), and a quad instance one net short.
+    schematic = schematic_groups()
+    case("schematic", groups=schematic, cells=schematic_netlist())
+    no_quad = SCHEMATIC_CELLS[:SCHEMATIC_CELLS.index(".subckt dewmix_quad")]
+    case("schematic_no_quad_cell", groups=schematic, cells=schematic_netlist(cells=no_quad))
+    short = [line.replace(" VBQ OIP OIN", " OIP OIN") if line.startswith("XQDI") else line for line in SCHEMATIC_CORE]
+    case("schematic_short_instance", groups=schematic, cells=schematic_netlist(core=short))
 
 
 if __name__ == "__main__":
