@@ -116,7 +116,7 @@ def _build_and_run(run, work, build, execute):
     return run
 
 
-def verilator(out_dir):
+def verilator(out_dir, plusargs=()):
     run = Run("verilator")
     missing = _missing_tools(["verilator"])
     if missing:
@@ -125,10 +125,10 @@ def verilator(out_dir):
     work = out_dir / "verilator"
     build = ["verilator", *VERILATOR_FLAGS, f"-I{out_dir}", "--top-module", TOP,
              "--Mdir", work, "-o", "tb", *SOURCES]
-    return _build_and_run(run, work, build, [work / "tb"])
+    return _build_and_run(run, work, build, [work / "tb", *plusargs])
 
 
-def icarus(out_dir):
+def icarus(out_dir, plusargs=()):
     run = Run("icarus")
     missing = _missing_tools(["iverilog", "vvp"])
     if missing:
@@ -136,7 +136,7 @@ def icarus(out_dir):
         return run
     work = out_dir / "icarus"
     build = ["iverilog", "-g2012", f"-I{out_dir}", "-s", TOP, "-o", work / "tb.vvp", *SOURCES]
-    return _build_and_run(run, work, build, ["vvp", "-n", work / "tb.vvp"])
+    return _build_and_run(run, work, build, ["vvp", "-n", work / "tb.vvp", *plusargs])
 
 
 def parse(run):
@@ -174,8 +174,9 @@ def parse(run):
     return run
 
 
-def simulate(params_path, out_dir):
-    """Run both simulators on one parameter file; returns a Result or raises SimError."""
+def simulate(params_path, out_dir, plusargs=()):
+    """Run both simulators on one parameter file (plusargs, such as +settle_ns=150, go to the
+    testbench); returns a Result or raises SimError."""
     params_path, out_dir = Path(params_path), Path(out_dir).resolve()
     if not params_path.is_file():
         raise SimError(f"parameter file {params_path} not found")
@@ -184,7 +185,7 @@ def simulate(params_path, out_dir):
     if not (target.exists() and target.samefile(params_path)):
         shutil.copyfile(params_path, target)
 
-    runs = {"verilator": verilator(out_dir), "icarus": icarus(out_dir)}
+    runs = {"verilator": verilator(out_dir, plusargs), "icarus": icarus(out_dir, plusargs)}
     failed = [run for run in runs.values() if run.problems]
     if failed:
         report = "\n".join(f"{run.simulator}:\n  " + "\n  ".join(run.problems) for run in failed)

@@ -22,9 +22,15 @@ module tb_dewmix_model;
   real p_one_dbm = -30.0;
   real p_two_dbm = -35.0;
 
-  // 150 ns to settle, then 100 ns measured (1920 samples a nanosecond)
-  localparam int N_SETTLE = 150 * 1920;
-  localparam int N_WINDOW = 100 * 1920;
+  // Settle for ten time constants of the coupling high-pass, whose start-up step is the slowest
+  // part, and at least 100 ns; then measure 100 ns (1920 samples a nanosecond). Ten leave the
+  // empty bins about 50 dB under IM3 at a 15 MHz corner and more at a lower one, where the
+  // step starts smaller; the check needs 30 dB. +settle_ns=N sets the settling time instead.
+  localparam real SETTLE_TAUS   = 10.0;
+  localparam real SETTLE_MIN_NS = 100.0;
+  localparam int  N_WINDOW      = 100 * 1920;
+  int  n_settle, settle_arg;
+  real settle_ns;
 
   localparam real CG_TOL_DB    = 0.05;
   localparam real IIP3_TOL_DB  = 0.05;
@@ -139,8 +145,12 @@ module tb_dewmix_model;
       p_two_dbm = tenths / 10.0;
     a_one    = dbm_to_amplitude(p_one_dbm);
     a_two    = dbm_to_amplitude(p_two_dbm);
+    settle_ns = larger(SETTLE_TAUS * 1.0e9 / (2.0 * PI * P_F_HP), SETTLE_MIN_NS);
+    if ($value$plusargs("settle_ns=%d", settle_arg))
+      settle_ns = settle_arg;
+    n_settle = $rtoi(settle_ns * 1920.0);
 
-    for (n = 0; n < N_SETTLE + N_WINDOW; n = n + 1) begin
+    for (n = 0; n < n_settle + N_WINDOW; n = n + 1) begin
       // The quarter-sample offset keeps every LO zero crossing off a sample.
       t    = (n + 0.25) * TS;
       c_lo = $cos(2.0 * PI * F_LO * t);
@@ -176,7 +186,7 @@ module tb_dewmix_model;
       // 80 and 130 MHz hold nothing: every product of the tones, the LO and the sample rate
       // lies 90 to 120 or 300 to 330 MHz from a multiple of 30 GHz. A bin off the 10 MHz grid
       // of the 100 ns window would catch leakage of the tones instead.
-      if (n >= N_SETTLE) begin
+      if (n >= n_settle) begin
         c_80  = $cos(2.0 * PI * 80.0e6 * t);
         s_80  = $sin(2.0 * PI * 80.0e6 * t);
         c_90  = $cos(2.0 * PI * 90.0e6 * t);
@@ -292,6 +302,7 @@ module tb_dewmix_model;
     $display("fund_two_dbv = %.4f", db20(magnitude(i_100_c, i_100_s)));
     $display("im3_two_dbv = %.4f", db20(magnitude(i_90_c, i_90_s)));
     $display("IM3 above the empty bins: %.1f dB (I), %.1f dB (Q)", margin_i, margin_q);
+    $display("settled for %.1f ns", settle_ns);
 
     check(absolute(cg_i - cg_expect) <= CG_TOL_DB,
           $sformatf("cg_i_db %.4f is more than %.2f dB from %.4f", cg_i, CG_TOL_DB, cg_expect));

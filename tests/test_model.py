@@ -125,11 +125,33 @@ def test_skewed_q_branch_through_the_function(tmp_path):
     assert figures["iip3_expect_dbm"] == pytest.approx(extrapolated_iip3_dbm(p), abs=2e-4)
 
 
+def test_low_coupling_corner_settles(tmp_path):
+    # 1 MHz: ten time constants are 1591.5 ns of settling, where the fixed 150 ns failed the floor check
+    p = params("low_coupling_1mhz.svh")
+    result = sim.simulate(CASES / "low_coupling_1mhz.svh", tmp_path)
+    for run in result.runs.values():
+        assert "settled for 1591.5 ns" in run.output.splitlines(), run.simulator
+        assert not lines(run.output), run.simulator
+    figures = result.figures
+    assert result.agree <= 0.01
+    assert figures["cg_i_db"] == pytest.approx(expected_gain_db(p), abs=0.01)
+    assert figures["cg_q_db"] == pytest.approx(expected_gain_db(p), abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(two_tone_iip3_dbm(p), abs=0.01)
+    assert figures["phase_err_deg"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_settling_follows_the_coupling_corner(typical):
+    # 15 MHz: ten time constants (106.1 ns), not the 100 ns least
+    _, out = typical
+    for simulator in ("verilator", "icarus"):
+        assert "settled for 106.1 ns" in (out / simulator / "run.log").read_text().splitlines()
+
+
 # ---------------------------------------------------------------- failing sets
 
-def failed_runs(name, out):
+def failed_runs(name, out, plusargs=()):
     with pytest.raises(sim.SimError) as caught:
-        sim.simulate(CASES / name, out)
+        sim.simulate(CASES / name, out, plusargs)
     runs = caught.value.runs
     assert set(runs) == {"verilator", "icarus"}
     for run in runs.values():
@@ -146,8 +168,10 @@ def test_nan_pole_fails_in_both(tmp_path):
 
 
 def test_unsettled_coupling_is_caught_by_the_floor_check(tmp_path):
-    _, runs = failed_runs("slow_coupling.svh", tmp_path)
+    # the 2 MHz corner held to a fixed 150 ns (two time constants)
+    _, runs = failed_runs("slow_coupling.svh", tmp_path, ["+settle_ns=150"])
     for run in runs.values():
+        assert "settled for 150.0 ns" in run.output.splitlines(), run.simulator
         assert any(line.startswith("FAIL: IM3 only") for line in lines(run.output)), run.simulator
 
 

@@ -1,0 +1,11 @@
+// dewmix_model parameters: a 1 MHz coupling corner (159 ns time constant)
+localparam real P_T_IN    = 1.0;
+localparam real P_A1      = 8.0e-3;
+localparam real P_A3      = -0.08;
+localparam real P_ETA     = 0.9;
+localparam real P_GQ      = 1.0;
+localparam real P_PHQ_DEG = 0.0;
+localparam real P_F_HP    = 1.0e6;
+localparam real P_F_P     = 4.0e9;
+localparam real P_ZT      = 700.0;
+localparam real P_G_BUF   = 0.94;
