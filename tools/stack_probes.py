@@ -34,11 +34,11 @@ HEADROOM_CELLS = {"dewmix_gm", "dewmix_quad"}
 CONFIG = ROOT / "signoff" / "dewmix.toml"
 
 
-def drawn_cells():
+def drawn_cells(config_path=CONFIG):
     """Cells that the configuration simulates from their layout."""
-    if not CONFIG.is_file():
-        sys.exit(f"stack_probes: no {CONFIG.relative_to(ROOT)}")
-    config = tomllib.loads(CONFIG.read_text())
+    if not config_path.is_file():
+        sys.exit(f"stack_probes: no {config_path}")
+    config = tomllib.loads(config_path.read_text())
     library = config.get("library", {})
     drawn = {c["name"].lower() for c in config.get("cell", []) if "layout" in c}
     if "layout" in library:
@@ -46,9 +46,9 @@ def drawn_cells():
     return drawn
 
 
-def read_cells():
+def read_cells(folder=ROOT / "cells"):
     cells = {}
-    for path in sorted((ROOT / "cells").glob("*.sp")):
+    for path in sorted(folder.glob("*.sp")):
         lines, current = [], None
         text = path.read_text().replace("\n+", " ")
         for raw in text.split("\n"):
@@ -102,11 +102,11 @@ def v(n):
     return "0" if n == "0" else f"v({n})"
 
 
-def text():
-    cells = read_cells()
+def text(cells_folder=ROOT / "cells", config_path=CONFIG):
+    cells = read_cells(cells_folder)
     if TOP not in cells:
         sys.exit(f"stack_probes: no subcircuit {TOP} in cells/")
-    devices = hbts(cells, drawn_cells(), TOP, INSTANCE, INSTANCE, TOP_NODES)
+    devices = hbts(cells, drawn_cells(config_path), TOP, INSTANCE, INSTANCE, TOP_NODES)
     missing = HEADROOM_CELLS - {d[0] for d in devices}
     if missing:
         sys.exit(f"stack_probes: no HBT found in {', '.join(sorted(missing))}")
