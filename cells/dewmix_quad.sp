@@ -22,11 +22,13 @@ XRLN VCC ON GND rsil w=2u l=96.9u b=0 m=1
 * 150 || 75 = 50 ohm, each base pair a 22 ohm source, and 0 dBm gives 0.126 V pk at the bases.
 * We attenuate on purpose. The emitter pair follows the rectified LO, and at the full 0.32 V pk
 * its edges ask more of the node's capacitance than the pair's 1 mA can supply, so the pair
-* starves at every LO crossing and the conversion phase follows its DC current: -16 deg for
-* -30 % at 0.32 V pk, -3.6 deg at 0.126 V pk (quad_phase, tt). The quad's VCB at the LO peak
-* gains the difference. The s11 and nf benches hold a pair with 0.75 V pin to pin, 0.3 V base
-* to base. w = 10 um for the 2.5 mA (shunt) and 5 mA (series) of hold current; rppd w = 10 um is
-* 26 ohm/um of length plus 7 ohm of heads (simulated, tt).
+* starves at every LO crossing and the conversion phase follows its DC current. At 0.126 V pk
+* the channel turns -2.0 deg for -30 % of the quad's summed pair current and +1.1 deg for
+* +30 % (block_quad_phase, tt, schematic cells, LO 30 GHz at 0 dBm); the step grows with the
+* LO's frequency and level. The quad's VCB at the LO peak gains the difference. The s11 and nf
+* benches hold a pair with 0.75 V pin to pin, 0.3 V base to base. w = 10 um for the 2.5 mA
+* (shunt) and 5 mA (series) of hold current; rppd w = 10 um is 26 ohm/um of length plus 7 ohm
+* of heads (simulated, tt).
 XRCP LOP VBQ GND rppd w=10u l=5.50u b=0 m=1
 XRCN LON VBQ GND rppd w=10u l=5.50u b=0 m=1
 XRAP LOP BP GND rppd w=10u l=1.46u b=0 m=1
