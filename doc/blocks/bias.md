@@ -1,33 +1,39 @@
 # dewmix_bias: design notes
 
-All figures are schematic figures from `benches/blocks/bias.sp` run (when these notes were written) with the project's former block runner, on the same corner libraries; the bench now runs as `signoff sim signoff/dewmix.toml block_bias --corner C`
-(corner and `--at` named beside each figure), unless a note says otherwise.
+The bias block has two parts. A beta-helper HBT mirror takes the 100 uA reference at IREF and
+sources 100 uA into each of IGMI, IGMQ, IIFI, IIFQ, IBUFI and IBUFQ through a degenerated HV PMOS
+mirror. The VBQ generator regulates the quads' base line with a Brokaw pair that is the error
+amplifier and the reference at once, a Miller-compensated PMOS pull-up and a replica-controlled
+NMOS pull-down. The divider's top is the sense port VS, which the top level wires to VBQ, so the
+loop bench can break the loop there. The sizes and their reasons are in `cells/dewmix_bias.sp`.
 
-Design failures met on this block, each with cause and fix, are in doc/failures.md.
+## Why it is built this way
 
-## Findings on the plan (the plan, 'Blocks, ports and budgets' and 'Headroom and stress')
+- An NPN emitter follower from VCC cannot reach VBQ: its base would sit at VBQ + VBE, above the
+  supply. Nor do VCC and VBE alone give both +0.25 V/V and about -1 mV/K, so a PTAT term is needed,
+  and the Brokaw pair supplies it.
+- A class-A pull-down able to sink 1 mA would cost more than the block's own current budget, so
+  the pull-down is class AB (idle 0.3 mA).
+- VBQ sits 38 mV under the plan's line on purpose. On the line, the quad's VCB at the LO peak read
+  -0.306 V at 3.135 V, -40 C, ss/wcs in the first circuit's bias run, past the -0.3 V row.
 
-- The suggested natural form of the VBQ generator (divider, VBE multiplier, NPN emitter follower)
-  cannot reach VBQ: an NPN follower from VCC needs its base at VBQ + VBE = 3.5-3.7 V, above the
-  supply. Nor can VCC and VBE alone give 2.68 V with both +0.25 V/V and -1.04 mV/K: with the kit's
-  VBE (0.79 V, -0.98 mV/K at 100 uA) the target is VBQ = 0.25 VCC + about 2 VBE + 0.28 V of PTAT.
-  The cell therefore regulates VBQ with a Brokaw pair (the PTAT term) and a PMOS pull-up.
-- "Hold VBQ within 5 mV for a +-1 mA load step" can only hold once settled: with the plan's 2 pF on
-  VBQ, 1 mA moves it 5 mV in 10 ps. Settled change 1.0-2.7 mV (bias, all corners); the transient
-  excursion is 0.49-0.63 V, recovering in about 200 ns, and a 100 uA step dips 37-49 mV. The real
-  DC load is about 10 uA; a stiffer VBQ at LO harmonics is the quad's MIM's job.
-- Sinking 1 mA within a 1 mA own-current budget needs a class-AB output; a class-A pull-down
-  would cost 1.1 mA on its own. The cell uses a replica-controlled NMOS pull-down (idle 0.2 mA).
-- bias_vce_max_v is taken from the model's internal junction voltages (VBE - VBC) at the operating
-  point with the outputs at 1.5 V; the terminal values differ by the series resistances, well
-  under 1 mV at these currents.
-- The bench writes three small text traces (step, ring, start-up) into its run folder for the
-  datasheet curves; they are build output, not sources.
+## Figures
 
-## VBQ moved under the plan's line
+From `signoff sim signoff/dewmix.toml block_bias --corner tt` (schematic):
 
-With VBQ on the plan's line, the I/Q quad's VCB at the LO peak read -0.306 V at 3.135 V, -40 C,
-ss/wcs (bias, slow_cold; the row's limit is -0.3 V). The feedback divider went from F = 0.483 VBQ
-to 0.490 VBQ (Rb 14.56 k to 14.98 k): VBQ is now 2.641 V at tt and 3.3 V, 38.6 mV under the line
-(bias block bench, tt), and the quad's VCB at that case -0.266 V (bias, slow_cold). The block
-bench's bias_vbq_err_mv now reads about -38 mV by design.
+| figure | value |
+|---|---|
+| VBQ | 2.641 V |
+| VBQ against the bench's design line | -0.56 mV |
+| output currents | 99.24 to 99.87 uA |
+| own current | 0.66 mA |
+| VBQ change for a 1 mA load step, settled / peak | 1.46 / 486 mV |
+| VBQ dip for a 100 uA step | 24.8 mV |
+| start-up to within the bench's band | 0.99 us |
+| largest VCE | 1.00 V |
+
+In place, VBQ's loop has 77.4 deg of phase margin at tt and 71.3 deg at fast_hot (loop
+--schematic), and it starts up within 0.004 mV of the operating point at every corner at -40 and
+85 C (startup --schematic). The load step's peak is large because the line's only store is the
+quads' decoupling. The real load is about 10 uA of DC, and the 30 GHz return is the quads' own
+MIMs' job.
