@@ -15,7 +15,8 @@ loop bench can break the loop there. The sizes and their reasons are in `cells/d
 - A class-A pull-down able to sink 1 mA would cost more than the block's own current budget, so
   the pull-down is class AB (idle 0.3 mA).
 - VBQ sits 38 mV under the plan's line on purpose. On the line, the quad's VCB at the LO peak read
-  -0.306 V at 3.135 V, -40 C, ss/wcs in the first circuit's bias run, past the -0.3 V row.
+  -0.306 V at 3.135 V, -40 C, ss/wcs in the first circuit's bias run (schematic), past the
+  -0.3 V row.
 
 ## Figures
 

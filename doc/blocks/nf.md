@@ -17,10 +17,10 @@ with `--schematic`:
 | slow_cold | 16.72 dB | 16.16 dB |
 | fast_hot | 17.33 dB | 16.81 dB |
 
-The stretch row (18 dB) is met in both views. The breakdown at tt below was read from the same
-runs' raw files with measure/noise.py's groups (extracted core; the schematic's shares are
-within about 10 % of these). F_DSB = 50.6 is F_RF = 31.0 plus 19.6 from the IF side, with G =
-13.58 dB.
+The stretch row (18 dB) is met in both views. The breakdown at tt below was read from the tt
+run's raw files with measure/noise.py's groups (extracted core). F_DSB = 50.6 is F_RF = 31.0 plus
+19.6 from the IF side, with G = 13.58 dB. The schematic reads every share a little lower (the
+transconductor's HBTs 17.1, the switches 0.8, the IF side 18.1), and its gain 0.25 dB higher.
 
 | side | source | share of F |
 |---|---|---|
