@@ -22,11 +22,12 @@ module tb_dewmix_model;
   real p_one_dbm = -30.0;
   real p_two_dbm = -35.0;
 
-  // Settle for ten time constants of the coupling high-pass, whose start-up step is the slowest
-  // part, and at least 100 ns; then measure 100 ns (1920 samples a nanosecond). Ten leave the
-  // empty bins about 50 dB under IM3 at a 15 MHz corner and more at a lower one, where the
-  // step starts smaller; the check needs 30 dB. +settle_ns=N sets the settling time instead.
-  localparam real SETTLE_TAUS   = 10.0;
+  // Settle for twelve time constants of the coupling high-pass, whose start-up step is the
+  // slowest part, and at least 100 ns; then measure 100 ns (1920 samples a nanosecond). Twelve
+  // leave the empty bins 60 dB under IM3 on the model bench's tt set (F_HP 14.6 MHz) and more
+  // at a lower corner, where the step starts smaller; the check needs 30 dB.
+  // +settle_ns=N sets the settling time instead.
+  localparam real SETTLE_TAUS   = 12.0;
   localparam real SETTLE_MIN_NS = 100.0;
   localparam int  N_WINDOW      = 100 * 1920;
   int  n_settle, settle_arg;

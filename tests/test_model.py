@@ -126,11 +126,11 @@ def test_skewed_q_branch_through_the_function(tmp_path):
 
 
 def test_low_coupling_corner_settles(tmp_path):
-    # 1 MHz: ten time constants are 1591.5 ns of settling, where the fixed 150 ns failed the floor check
+    # 1 MHz: twelve time constants are 1909.9 ns of settling, where the fixed 150 ns failed the floor check
     p = params("low_coupling_1mhz.svh")
     result = sim.simulate(CASES / "low_coupling_1mhz.svh", tmp_path)
     for run in result.runs.values():
-        assert "settled for 1591.5 ns" in run.output.splitlines(), run.simulator
+        assert "settled for 1909.9 ns" in run.output.splitlines(), run.simulator
         assert not lines(run.output), run.simulator
     figures = result.figures
     assert result.agree <= 0.01
@@ -141,10 +141,10 @@ def test_low_coupling_corner_settles(tmp_path):
 
 
 def test_settling_follows_the_coupling_corner(typical):
-    # 15 MHz: ten time constants (106.1 ns), not the 100 ns least
+    # 15 MHz: twelve time constants (127.3 ns), not the 100 ns least
     _, out = typical
     for simulator in ("verilator", "icarus"):
-        assert "settled for 106.1 ns" in (out / simulator / "run.log").read_text().splitlines()
+        assert "settled for 127.3 ns" in (out / simulator / "run.log").read_text().splitlines()
 
 
 # ---------------------------------------------------------------- failing sets
