@@ -9,7 +9,7 @@ input resistance is r + Z_X, and r sits after the DC block, so it carries no DC 
 ## What the first design round found and still holds
 
 - r is well under the plan's 87 ohm (62.4 ohm today). npn13G2 at Nx=1 has re = 28.5 ohm, so
-  node X is not 1/(2 gm) but about 43 ohm at 1 mA, with the 70 ohm emitter resistors in.
+  node X is not 1/(2 gm), and block_gm reads its resistance at 30 GHz as 43.1 ohm (tt).
 - The reactance of Z_in at 30 GHz comes from the pin-side capacitance and the DC block. Nothing in
   the cell can cancel it without an inductor.
 - The emitter resistors (70 ohm) are there for matching. A VBE error between the stack and its
