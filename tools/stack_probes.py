@@ -10,16 +10,20 @@ bench's transient and takes, over every time point of it,
     vcb_min_v = min over devices of vecmin(v(c) - v(b))
     vce_max_v = max over devices of vecmax(v(c) - v(e))
 
-reading each device's terminals by its hierarchical node names, and echoes which device binds.
-A cell in DRAWN is simulated from its extracted layout, whose netlist is flat: below its
-instance a name joins the levels with '_' (xdut.xcore.xgmi.x is xdut.xcore.xgmi_x).
+reading each device's terminals by its node names, and echoes which device binds (named as in
+the cells). A cell drawn in signoff/dewmix.toml (a layout key) runs extracted, and its netlist
+is flat: below its instance the levels are joined with '_' (xdut.xcore.xgmi.x is
+xdut.xcore.xgmi_x), while `signoff sim --schematic` keeps the '.'. So names below a drawn
+instance's children are joined by the control variable named after the instance (xcore:
+core_sep), which the bench sets to '_' or '.' from the names it finds before its transient.
 The bench includes the file after its own control block, so that the transient has run.
-The output is generated: run `python3 tools/stack_probes.py` after a cell changes;
-`--check` fails when the committed file is not what the cells give now.
+The output is generated: run `python3 tools/stack_probes.py` after a cell or the drawn set
+changes; `--check` fails when the committed file is not what they give now.
 """
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,12 +31,24 @@ OUT = ROOT / "benches" / "stack_probes.inc"
 TOP, INSTANCE = "dewmix", "xdut"
 TOP_NODES = "vcc 0 rf loip loin loqp loqn iref ifip ifin ifqp ifqn".split()
 HEADROOM_CELLS = {"dewmix_gm", "dewmix_quad"}
-DRAWN = {"dewmix_core"}          # drawn cells in signoff/dewmix.toml
+CONFIG = ROOT / "signoff" / "dewmix.toml"
 
 
-def read_cells():
+def drawn_cells(config_path=CONFIG):
+    """Cells that the configuration simulates from their layout."""
+    if not config_path.is_file():
+        sys.exit(f"stack_probes: no {config_path}")
+    config = tomllib.loads(config_path.read_text())
+    library = config.get("library", {})
+    drawn = {c["name"].lower() for c in config.get("cell", []) if "layout" in c}
+    if "layout" in library:
+        drawn |= {c.lower() for c in library.get("cells", [])}
+    return drawn
+
+
+def read_cells(folder=ROOT / "cells"):
     cells = {}
-    for path in sorted((ROOT / "cells").glob("*.sp")):
+    for path in sorted(folder.glob("*.sp")):
         lines, current = [], None
         text = path.read_text().replace("\n+", " ")
         for raw in text.split("\n"):
@@ -52,28 +68,33 @@ def read_cells():
     return cells
 
 
-def hbts(cells, cell, path, nodes, inside, drawn=None):
-    """(cell, hierarchical name, c, b, e) for every npn13G2 below `cell`; drawn is None outside a
-    drawn cell, 0 in the drawn cell itself and 1 below it, where names are flat."""
+def hbts(cells, drawn, cell, path, label, nodes, join="."):
+    """(cell, name as in the cells, c, b, e) for every npn13G2 below `cell`; `path` spells the
+    instance as the simulator names it, `label` as the cells do, and `join` joins the names
+    inside `cell` (a separator variable below a drawn instance's children)."""
     ports = cells[cell]["ports"]
     if len(ports) != len(nodes):
-        sys.exit(f"stack_probes: {cell} has {len(ports)} ports, instance {path} gives {len(nodes)}")
+        sys.exit(f"stack_probes: {cell} has {len(ports)} ports, instance {label} gives {len(nodes)}")
     where = dict(zip(ports, nodes))
-    join = "_" if drawn else "."
 
     def node(name):
         if name in ("0", "gnd") and name not in where:
             return "0"
         return where.get(name, f"{path}{join}{name}")
 
+    below = join
+    if cell in drawn:
+        if join != ".":
+            sys.exit(f"stack_probes: drawn cell {cell} sits inside another drawn cell ({label})")
+        below = "{$" + path.split(".")[-1].removeprefix("x") + "_sep}"
     found = []
     for inst, inodes, sub in cells[cell]["inst"]:
         if sub == "npn13g2":
             c, b, e = (node(n) for n in inodes[:3])
-            found.append((cell, f"{path}{join}{inst}", c, b, e))
+            found.append((cell, f"{label}.{inst}", c, b, e))
         elif sub in cells:
-            below = 0 if drawn is None and sub in DRAWN else (None if drawn is None else 1)
-            found += hbts(cells, sub, f"{path}{join}{inst}", [node(n) for n in inodes], inside, below)
+            found += hbts(cells, drawn, sub, f"{path}{join}{inst}", f"{label}.{inst}",
+                          [node(n) for n in inodes], below)
     return found
 
 
@@ -81,18 +102,22 @@ def v(n):
     return "0" if n == "0" else f"v({n})"
 
 
-def text():
-    cells = read_cells()
+def text(cells_folder=ROOT / "cells", config_path=CONFIG):
+    cells = read_cells(cells_folder)
     if TOP not in cells:
         sys.exit(f"stack_probes: no subcircuit {TOP} in cells/")
-    devices = hbts(cells, TOP, INSTANCE, TOP_NODES, set())
+    devices = hbts(cells, drawn_cells(config_path), TOP, INSTANCE, INSTANCE, TOP_NODES)
     missing = HEADROOM_CELLS - {d[0] for d in devices}
     if missing:
         sys.exit(f"stack_probes: no HBT found in {', '.join(sorted(missing))}")
     vcb = [d for d in devices if d[0] in HEADROOM_CELLS]
     vce = devices
-    lines = ["* Generated by tools/stack_probes.py from cells/*.sp: do not edit; run it again after a cell changes.",
-             f"* {len(vcb)} HBTs of dewmix_gm and dewmix_quad for VCB; {len(vce)} HBTs of the whole circuit for VCE:"]
+    separators = sorted({m for d in devices for n in d[2:] for m in re.findall(r"\{\$(\w+)\}", n)})
+    lines = ["* Generated by tools/stack_probes.py from cells/*.sp and the drawn cells of signoff/dewmix.toml:",
+             "* do not edit; run it again after a cell changes."]
+    if separators:
+        lines.append(f"* The bench sets {', '.join(separators)} to '_' (extracted) or '.' (schematic) before its transient.")
+    lines.append(f"* {len(vcb)} HBTs of dewmix_gm and dewmix_quad for VCB; {len(vce)} HBTs of the whole circuit for VCE:")
     lines += [f"*   {cell:14s} {name}" for cell, name, *_ in devices]
     lines.append(".control")
     lines += pick("vcb_min_v", "vecmin", "<", [(n, c, b) for cell, n, c, b, e in devices if cell in HEADROOM_CELLS])
