@@ -55,16 +55,29 @@ XRBQ ibufq 0 0 rppd w=1u l=50u b=0 m=1
 .control
 set wr_singlescale
 set wr_vecnames
+* names below the core's cells: joined by '_' when the core runs extracted (xqdi_xq5), by '.'
+* from its schematic (--schematic); with neither or both, core_sep stays unset and the run fails
+save all @q.xcore.xqdi_xq5.qnpn13g2[ic] @q.xcore.xqdi.xq5.qnpn13g2[ic]
+op
+set core_flat = ( $&@q.xcore.xqdi_xq5.qnpn13g2[ic] )
+set core_nested = ( $&@q.xcore.xqdi.xq5.qnpn13g2[ic] )
+if $#core_flat = 1 & $#core_nested = 0
+  set core_sep = "_"
+end
+if $#core_flat = 0 & $#core_nested = 1
+  set core_sep = "."
+end
+delete all
 save v(rf)
-+ @q.xcore.xqdi_xq5.qnpn13g2[ie] @q.xcore.xqdi_xq6.qnpn13g2[ie] @q.xcore.xqdi_xq7.qnpn13g2[ie] @q.xcore.xqdi_xq8.qnpn13g2[ie]
-+ @q.xcore.xqdi_xq5.qnpn13g2[ic] @q.xcore.xqdi_xq6.qnpn13g2[ic] @q.xcore.xqdi_xq7.qnpn13g2[ic] @q.xcore.xqdi_xq8.qnpn13g2[ic]
-+ @q.xcore.xqdq_xq5.qnpn13g2[ie] @q.xcore.xqdq_xq6.qnpn13g2[ie] @q.xcore.xqdq_xq7.qnpn13g2[ie] @q.xcore.xqdq_xq8.qnpn13g2[ie]
-+ @q.xcore.xqdq_xq5.qnpn13g2[ic] @q.xcore.xqdq_xq6.qnpn13g2[ic] @q.xcore.xqdq_xq7.qnpn13g2[ic] @q.xcore.xqdq_xq8.qnpn13g2[ic]
++ @q.xcore.xqdi{$core_sep}xq5.qnpn13g2[ie] @q.xcore.xqdi{$core_sep}xq6.qnpn13g2[ie] @q.xcore.xqdi{$core_sep}xq7.qnpn13g2[ie] @q.xcore.xqdi{$core_sep}xq8.qnpn13g2[ie]
++ @q.xcore.xqdi{$core_sep}xq5.qnpn13g2[ic] @q.xcore.xqdi{$core_sep}xq6.qnpn13g2[ic] @q.xcore.xqdi{$core_sep}xq7.qnpn13g2[ic] @q.xcore.xqdi{$core_sep}xq8.qnpn13g2[ic]
++ @q.xcore.xqdq{$core_sep}xq5.qnpn13g2[ie] @q.xcore.xqdq{$core_sep}xq6.qnpn13g2[ie] @q.xcore.xqdq{$core_sep}xq7.qnpn13g2[ie] @q.xcore.xqdq{$core_sep}xq8.qnpn13g2[ie]
++ @q.xcore.xqdq{$core_sep}xq5.qnpn13g2[ic] @q.xcore.xqdq{$core_sep}xq6.qnpn13g2[ic] @q.xcore.xqdq{$core_sep}xq7.qnpn13g2[ic] @q.xcore.xqdq{$core_sep}xq8.qnpn13g2[ic]
 tran 2p 15n 4n 2p
-let rf_i = -(@q.xcore.xqdi_xq5.qnpn13g2[ie] + @q.xcore.xqdi_xq6.qnpn13g2[ie]) + (@q.xcore.xqdi_xq7.qnpn13g2[ie] + @q.xcore.xqdi_xq8.qnpn13g2[ie])
-let if_i = (@q.xcore.xqdi_xq5.qnpn13g2[ic] + @q.xcore.xqdi_xq7.qnpn13g2[ic]) - (@q.xcore.xqdi_xq6.qnpn13g2[ic] + @q.xcore.xqdi_xq8.qnpn13g2[ic])
-let rf_q = -(@q.xcore.xqdq_xq5.qnpn13g2[ie] + @q.xcore.xqdq_xq6.qnpn13g2[ie]) + (@q.xcore.xqdq_xq7.qnpn13g2[ie] + @q.xcore.xqdq_xq8.qnpn13g2[ie])
-let if_q = (@q.xcore.xqdq_xq5.qnpn13g2[ic] + @q.xcore.xqdq_xq7.qnpn13g2[ic]) - (@q.xcore.xqdq_xq6.qnpn13g2[ic] + @q.xcore.xqdq_xq8.qnpn13g2[ic])
+let rf_i = -(@q.xcore.xqdi{$core_sep}xq5.qnpn13g2[ie] + @q.xcore.xqdi{$core_sep}xq6.qnpn13g2[ie]) + (@q.xcore.xqdi{$core_sep}xq7.qnpn13g2[ie] + @q.xcore.xqdi{$core_sep}xq8.qnpn13g2[ie])
+let if_i = (@q.xcore.xqdi{$core_sep}xq5.qnpn13g2[ic] + @q.xcore.xqdi{$core_sep}xq7.qnpn13g2[ic]) - (@q.xcore.xqdi{$core_sep}xq6.qnpn13g2[ic] + @q.xcore.xqdi{$core_sep}xq8.qnpn13g2[ic])
+let rf_q = -(@q.xcore.xqdq{$core_sep}xq5.qnpn13g2[ie] + @q.xcore.xqdq{$core_sep}xq6.qnpn13g2[ie]) + (@q.xcore.xqdq{$core_sep}xq7.qnpn13g2[ie] + @q.xcore.xqdq{$core_sep}xq8.qnpn13g2[ie])
+let if_q = (@q.xcore.xqdq{$core_sep}xq5.qnpn13g2[ic] + @q.xcore.xqdq{$core_sep}xq7.qnpn13g2[ic]) - (@q.xcore.xqdq{$core_sep}xq6.qnpn13g2[ic] + @q.xcore.xqdq{$core_sep}xq8.qnpn13g2[ic])
 wrdata core.dat v(rf) rf_i if_i rf_q if_q
 .endc
 .end
