@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parent.parent
 KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
@@ -17,96 +19,74 @@ CELLS = ROOT / "cells"
 # Layers and rules
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}
 M1, M2, M3, M4, M5, TM1, TM2 = range(1, 8)
-PAD = {M1: 0.3, M2: 0.4, M3: 0.4, M4: 0.4, M5: 0.4, TM1: 1.64, TM2: 2.0}
+NAME = {M1: "M1", M2: "M2", M3: "M3", M4: "M4", M5: "M5", TM1: "TM1", TM2: "TM2"}
 # Cut above each metal level: layer, size, space, enclosure below and above. Via1-4 keep the
 # array spacing (0.29 um) everywhere, so no array needs a second look.
 CUT = {M1: ((19, 0), 0.19, 0.29, 0.05, 0.05), M2: ((29, 0), 0.19, 0.29, 0.05, 0.05),
        M3: ((49, 0), 0.19, 0.29, 0.05, 0.05), M4: ((66, 0), 0.19, 0.29, 0.05, 0.05),
        M5: ((125, 0), 0.42, 0.42, 0.1, 0.42), TM1: ((133, 0), 0.9, 1.06, 0.5, 0.5)}
+VIA = {M1: "V1", M2: "V2", M3: "V3", M4: "V4", M5: "TV1", TM1: "TV2"}
 LABEL_PURPOSE = 25
-TRACK = 0.8   # M3 channel tracks
-STUB = 0.6    # M2 drops from a terminal to its track
+
+# Kit's wiring figures: ohm a square, and ohm a cut (typical, and Via1-4 at the maximum)
+SHEET = {M1: 0.110, M2: 0.088, M3: 0.088, M4: 0.088, M5: 0.088, TM1: 0.018, TM2: 0.011}
+CUT_OHM = {M1: 9.0, M2: 9.0, M3: 9.0, M4: 9.0, M5: 2.2, TM1: 1.1}
+CUT_OHM_MAX = {M1: 20.0, M2: 20.0, M3: 20.0, M4: 20.0, M5: 2.2, TM1: 1.1}
+
+# Series budget of each signal net, from its first terminal to each of the others (ohm, typical)
+RF_BUDGET = 2.0
+NET_BUDGET = 3.0
 
 # ---------------------------------------------------------------------------------------------
-# Placement tables, I half (x <= 0, the RF feed on x = 0). Sizes come from the cells' netlists.
+# Placement, I half (x <= 0, the RF feed on x = 0)
 
-# npn13G2 centres. Every HBT is the kit's fixed cell, R0, in both halves (the cell is symmetric
-# about its own y axis, so the Q half's devices sit at the mirrored spots unflipped).
+# npn13G2 centres, every one the kit's fixed cell in R0 (the cell is symmetric about its own y
+# axis, so the Q half's devices sit at the mirrored spots unflipped). Each quad emitter pair
+# sits 8 um apart right above its cascode, so EP and EN are drawn alike, 16 um apart.
+ROW_A, ROW_B, ROW_Q = 40.0, 50.0, 66.0
 NPN = {
-    "dewmix_gm": {"XQr1": (-42, 44), "XQ1": (-34, 44), "XQ2": (-26, 44),
-                  "XQr3": (-42, 60), "XQ3": (-34, 60), "XQ4": (-26, 60)},
-    "dewmix_quad": {"XQ5": (-42, 78), "XQ6": (-34, 78), "XQ7": (-26, 78), "XQ8": (-18, 78)},
+    "dewmix_gm": {"XQ1": (-40, ROW_A), "XQ2": (-24, ROW_A), "XQr1": (-80, ROW_A),
+                  "XQ3": (-40, ROW_B), "XQ4": (-24, ROW_B), "XQr3": (-80, ROW_B)},
+    "dewmix_quad": {"XQ5": (-44, ROW_Q), "XQ6": (-36, ROW_Q), "XQ7": (-28, ROW_Q), "XQ8": (-20, ROW_Q)},
 }
 
-# Channel below and above each HBT row: the emitter and base drop into the lower one, the
-# collector rises into the upper one.
-ROWS = {44: ("ch0", "ch1"), 60: ("ch1", "ch2"), 78: ("ch2", "ch3")}
+# The npn13G2 cell's own metal: collector and base bars (Metal1), emitter (Metal1, Metal2)
+C_BAR = (-0.925, 1.01, 0.925, 1.25)
+B_BAR = (-0.975, -1.26, 0.975, -1.02)
+E_M1 = (-0.35, -0.785, 0.35, 0.77)
+E_M2 = (-0.925, -0.785, 0.925, 0.77)
 
-# M3 tracks: y of each net in each channel. Nets are the core's I-side names; the cells' inner
-# nets keep their own names.
-TRACKS = {
-    "ch0": {"E1": 32.6, "E2": 32.6, "X": 34.2, "GND": 35.8, "ER": 37.4, "MR": 39.0},
-    "ch1": {"MR": 50.0, "X": 51.6, "Y": 53.2, "IGMI": 54.8},
-    "ch2": {"IGMI": 66.0, "EPI": 67.6, "ENI": 67.6, "LOIP": 69.2, "BP": 69.2, "LOIN": 70.8, "BN": 70.8},
-    "ch3": {"OIP": 84.0, "OIN": 85.6},
-}
-
-# Fixed track ends. The emitter pairs share one y and get equal spans, 16 um apart like the
-# quad's two halves, so EP and EN have exactly the same wire. Each LO pin's track ends at its
-# attenuator, where the base track of that side begins on the same y.
-EDGE_X = -121.5
-SPANS = {
-    ("ch0", "GND"): (EDGE_X, 0.0),
-    ("ch2", "IGMI"): (EDGE_X, None),
-    ("ch2", "LOIP"): (EDGE_X, None),
-    ("ch2", "LOIN"): (EDGE_X, None),
-    ("ch0", "E1"): (-38.0, -33.0),
-    ("ch0", "E2"): (-26.0, -21.0),
-    ("ch2", "EPI"): (-42.5, -31.5),
-    ("ch2", "ENI"): (-26.5, -15.5),
-}
-
-# Resistors: lower-left corner of the body, then (net, hookup) of the bottom and top heads.
-# A hookup is a channel and the x offset of its drop, or "stack" (M1 to M5 on the whole head).
+# Resistors: lower-left corner of the body (PCell origin). The LO attenuators stand in two
+# columns, P nearer the quad, each stacked VBQ | C | LO | A | B | B | VBQ from the bottom.
+COLUMN = {"P": -58.0, "N": -72.0}
+ATT_C, ATT_A, ATT_B = 52.05, 60.81, 64.83
 RES = {
-    "dewmix_gm": {
-        "XR": (-19, 29, ("N1", "stack"), ("X", "ch0", 5.0)),
-        "XRE1": (-42, 29, ("GND", "ch0", 2.0), ("E1", "ch0", 4.5)),
-        "XRE2": (-31, 29, ("GND", "ch0", 2.0), ("E2", "ch0", 9.5)),
-        "XRr": (-49, 18, ("GND", "ch0", 0.5), ("ER", "ch0", 1.5)),
-    },
-    "dewmix_quad": {
-        "XRLP": (-37, 89, ("OIP", "ch3", 1.0), ("VCC", "stack")),
-        "XRLN": (-21, 89, ("OIN", "ch3", 1.0), ("VCC", "stack")),
-        "XRCN": (-118, 76, ("LOIN", "ch2", 5.0), ("VBQ", "stack")),
-        "XRAN": (-106, 76, ("LOIN", "ch2", 2.0), ("BN", "ch2", 8.0)),
-        "XRBN": (-94, 76, ("BN", "ch2", 5.0), ("VBQ", "stack")),
-        "XRCP": (-82, 76, ("LOIP", "ch2", 5.0), ("VBQ", "stack")),
-        "XRAP": (-70, 76, ("LOIP", "ch2", 2.0), ("BP", "ch2", 8.0)),
-        "XRBP": (-58, 76, ("BP", "ch2", 5.0), ("VBQ", "stack")),
-    },
+    "dewmix_gm": {"XR": (-37.0, 33.0), "XRE1": (-55.5, 35.8), "XRE2": (-18.5, 35.8), "XRr": (-89.0, 16.83)},
+    "dewmix_quad": {"XRLP": (-37.0, 76.0), "XRLN": (-21.0, 76.0),
+                    "XRCP": (COLUMN["P"], ATT_C), "XRAP": (COLUMN["P"], ATT_A), "XRBP": (COLUMN["P"], ATT_B),
+                    "XRCN": (COLUMN["N"], ATT_C), "XRAN": (COLUMN["N"], ATT_A), "XRBN": (COLUMN["N"], ATT_B)},
 }
 
 # MIM capacitors: lower-left corner of the MIM. Top plate (TopMetal1) is the first node.
 CAP = {
-    "dewmix_gm": {"XCdc": (-31.2, 2.6), "XCib": (-87.1, 22.0)},
-    "dewmix_quad": {"XCVBQ": (-87.1, 88.6)},
+    "dewmix_gm": {"XCdc": (-43.2, 7.0), "XCib": (-130.0, 8.0)},
+    "dewmix_quad": {"XCVBQ": (-130.0, 52.0)},
 }
 
-# Vertical M4 joins of one net's tracks in two channels
-JOINS = [("X", -30.0, "ch0", "ch1"), ("MR", -46.0, "ch0", "ch1"), ("IGMI", -46.0, "ch1", "ch2")]
-
-# VBQ line (TopMetal1) and VCC rail (Metal5) across the axis, and the top edge
-VBQ_Y = 102.0
-VCC_Y = 188.0
-TOP_Y = 192.0
+# Rails and edges
+GND_RAIL = (2.0, 4.0)      # Metal3 along the bottom
+VBQ_LINE = (65.9, 68.0)    # TopMetal1 from the decoupling MIM to the axis
+VCC_RAIL = (173.0, 176.0)  # Metal5 across the loads' upper heads
+TOP_Y = 178.0
+LO_WIDTH = 6.0             # TopMetal2 LO lines, each from its column to the top edge
 
 # Port labels (I-side net: level, x, y); Q's are mirrored, and nets on the axis appear once.
 LABELS = {
-    "RF": (TM2, 0.0, 1.0), "GND": (M3, 0.0, TRACKS["ch0"]["GND"]), "VBQ": (TM1, 0.0, VBQ_Y), "VCC": (M5, 0.0, VCC_Y),
-    "IGMI": (M3, EDGE_X + 0.5, TRACKS["ch2"]["IGMI"]),
-    "LOIP": (M3, EDGE_X + 0.5, TRACKS["ch2"]["LOIP"]), "LOIN": (M3, EDGE_X + 0.5, TRACKS["ch2"]["LOIN"]),
-    "OIP": (M4, -39.0, TOP_Y - 0.5), "OIN": (M4, -17.0, TOP_Y - 0.5),
+    "RF": (TM2, 0.0, 18.0), "GND": (M3, 0.0, sum(GND_RAIL) / 2), "VBQ": (TM1, 0.0, sum(VBQ_LINE) / 2),
+    "VCC": (M5, 0.0, sum(VCC_RAIL) / 2),
+    "IGMI": (M1, -96.0, 48.0),
+    "LOIP": (TM2, COLUMN["P"] + 5.0, TOP_Y - 1.0), "LOIN": (TM2, COLUMN["N"] + 5.0, TOP_Y - 1.0),
+    "OIP": (M1, -36.0, 72.75), "OIN": (M2, -28.0, 68.7),
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -188,8 +168,10 @@ class Drawing:
         self.kit.read(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
         self.top = self.layout.create_cell("dewmix_core")
         self.half = self.layout.create_cell("dewmix_core_half")
-        self.fixed, self.pcells = {}, {}
-        self.taps, self.spans, self.heads = {}, {}, {}
+        self.fixed, self.pcells, self.heads = {}, {}, {}
+        self.parts = {}       # net: [(kind, level, amount, node, node)], kind "wire" (squares) or "cut"
+        self.terminals = {}   # net: [first terminal, others...]
+        self.lo_length = {}
 
     @staticmethod
     def nm(value):
@@ -200,27 +182,54 @@ class Drawing:
         (cell or self.half).shapes(self.layout.layer(*layer)).insert(
             db.Box(self.nm(min(x1, x2)), self.nm(min(y1, y2)), self.nm(max(x1, x2)), self.nm(max(y1, y2))))
 
-    def via(self, x, y, low, high, w=0.0, h=0.0):
-        """A stack of pads from metal low to metal high, each cut level filled as far as it fits."""
-        def pad(level):
-            least = [PAD[level]] + [CUT[cut][1] + 2 * CUT[cut][3 + (cut != level)]
-                                    for cut in (level - 1, level) if low <= cut < high]
-            return max(w, *least), max(h, *least)
+    # wiring that is counted
 
+    def wire(self, net, level, rect, run, ends, nodes):
+        """A track drawn as rect; its squares are the run (axis "x" or "y") from ends[0] to ends[1]
+        over the rect's width across it."""
+        x1, y1, x2, y2 = rect
+        self.box(level, *rect)
+        across = abs(y2 - y1) if run == "x" else abs(x2 - x1)
+        self.parts.setdefault(net, []).append(("wire", level, abs(ends[1] - ends[0]) / across, *nodes))
+
+    def cuts(self, level, x1, y1, x2, y2):
+        """Fills the rect (enclosures already taken off) with cuts above metal level; the count."""
+        layer, size, space, _, _ = CUT[level]
+        nx = int((x2 - x1 + space) / (size + space) + 1e-6)
+        ny = int((y2 - y1 + space) / (size + space) + 1e-6)
+        if nx < 1 or ny < 1:
+            sys.exit(f"dewmix_core.py: no {VIA[level]} cut fits in {x2 - x1:.2f} x {y2 - y1:.2f} um")
+        x0 = round(((x1 + x2) / 2 - (nx * size + (nx - 1) * space) / 2) / 0.005) * 0.005
+        y0 = round(((y1 + y2) / 2 - (ny * size + (ny - 1) * space) / 2) / 0.005) * 0.005
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = round(x0 + i * (size + space), 3), round(y0 + j * (size + space), 3)
+                self.box(layer, cx, cy, cx + size, cy + size)
+        return nx * ny
+
+    def stack(self, net, rect, low, high, nodes, pads=None):
+        """Pads on every level from low to high (rect, or pads[level]) and each cut level filled
+        where its two pads overlap; each array counted in series between nodes[0] and nodes[1]."""
+        pads = pads or {}
+        pad = {level: pads.get(level, rect) for level in range(low, high + 1)}
         for level in range(low, high + 1):
-            pw, ph = pad(level)
-            self.box(level, x - pw / 2, y - ph / 2, x + pw / 2, y + ph / 2)
+            self.box(level, *pad[level])
+        node = nodes[0]
         for level in range(low, high):
-            layer, size, space, below, above = CUT[level]
-            (lw, lh), (uw, uh) = pad(level), pad(level + 1)
-            nx = max(1, int(min(lw - 2 * below, uw - 2 * above) / (size + space) + space / (size + space) + 1e-6))
-            ny = max(1, int(min(lh - 2 * below, uh - 2 * above) / (size + space) + space / (size + space) + 1e-6))
-            x0 = x - (nx * size + (nx - 1) * space) / 2
-            y0 = y - (ny * size + (ny - 1) * space) / 2
-            for i in range(nx):
-                for j in range(ny):
-                    cx, cy = round(x0 + i * (size + space), 3), round(y0 + j * (size + space), 3)
-                    self.box(layer, cx, cy, cx + size, cy + size)
+            _, _, _, below, above = CUT[level]
+            (a1, b1, a2, b2), (c1, d1, c2, d2) = pad[level], pad[level + 1]
+            count = self.cuts(level, max(a1 + below, c1 + above), max(b1 + below, d1 + above),
+                              min(a2 - below, c2 - above), min(b2 - below, d2 - above))
+            upper = nodes[1] if level + 1 == high else f"{nodes[0]}>{NAME[level + 1]}"
+            if net:
+                self.parts.setdefault(net, []).append(("cut", level, count, node, upper))
+            node = upper
+
+    def terminal(self, net, *nodes):
+        self.terminals.setdefault(net, [])
+        self.terminals[net] += [node for node in nodes if node not in self.terminals[net]]
+
+    # devices
 
     def kit_cell(self, name):
         if name not in self.fixed:
@@ -245,105 +254,260 @@ class Drawing:
         self.top.shapes(self.layout.layer(METAL[level][0], LABEL_PURPOSE)).insert(
             db.Text(text, db.Trans(self.nm(x), self.nm(y))))
 
-    # channel wiring
-
-    def drop(self, x, y_from, channel, net, via1=None):
-        """An M2 drop at x from y_from to the net's track, with the via onto the track."""
-        if net not in TRACKS[channel]:
-            sys.exit(f"dewmix_core.py: {channel} has no track for {net}")
-        y = TRACKS[channel][net]
-        if via1 is not None:
-            self.via(x, via1, M1, M2, STUB, STUB)
-        self.box(M2, x - STUB / 2, y_from, x + STUB / 2, y)
-        self.via(x, y, M2, M3, STUB, TRACK)
-        self.taps.setdefault((channel, net), []).append(x)
-
-    def tap(self, x, channel, net, low, high, size=0.6):
-        """A via stack on the net's track at x."""
-        self.via(x, TRACKS[channel][net], low, high, size, max(size, TRACK))
-        self.taps.setdefault((channel, net), []).append(x)
-
-    def tracks(self):
-        for (channel, net), xs in sorted(self.taps.items()):
-            left, right = min(xs) - 0.4, max(xs) + 0.4
-            fixed = SPANS.get((channel, net), (None, None))
-            if fixed[0] is not None and fixed[1] is not None and not fixed[0] <= left < right <= fixed[1]:
-                sys.exit(f"dewmix_core.py: taps of {net} in {channel} run past its fixed span")
-            left = left if fixed[0] is None else min(left, fixed[0])
-            right = right if fixed[1] is None else max(right, fixed[1])
-            y = TRACKS[channel][net]
-            self.box(M3, left, y - TRACK / 2, right, y + TRACK / 2)
-            self.spans[(channel, net)] = (left, right)
-        for channel, nets in TRACKS.items():
-            shared = {}
-            for net, y in nets.items():
-                shared.setdefault(y, []).append(net)
-            for y, nets_at in shared.items():
-                spans = sorted(self.spans[(channel, net)] + (net,) for net in nets_at if (channel, net) in self.spans)
-                for (_, right, net), (left, _, other) in zip(spans, spans[1:]):
-                    if left - right < 1.0:
-                        sys.exit(f"dewmix_core.py: tracks {net} and {other} of {channel} touch")
-
-    def npn(self, x, y, nets):
-        """One HBT: C rises to the channel above, B and E drop to the channel below."""
-        below, above = ROWS[y]
+    def npn(self, x, y):
         self.place(self.kit_cell("npn13G2"), x, y, into=self.top)
         self.place(self.kit_cell("npn13G2"), -x, y, into=self.top)
-        collector, base, emitter = nets[:3]
-        self.box(M1, x - 0.6, y + 1.01, x + 0.6, y + 4.7)
-        self.box(M1, x - 0.6, y + 4.1, x + 2.3, y + 4.7)
-        self.drop(x + 2.0, y + 4.4, above, collector, via1=y + 4.4)
-        self.box(M1, x - 0.975, y - 4.3, x - 0.4, y - 1.1)
-        self.drop(x - 0.7, y - 4.0, below, base, via1=y - 4.0)
-        self.drop(x + 0.45, y, below, emitter)
 
-    def resistor(self, name, model, nodes, params, x0, y0, bottom, top):
+    def resistor(self, name, model, params, x0, y0):
         w, length = number(params["w"]), number(params["l"])
-        if {bottom[0], top[0]} != set(nodes[:2]):
-            sys.exit(f"dewmix_core.py: a resistor's heads are tabled as {bottom[0]}/{top[0]}, the cell has {nodes[:2]}")
         cell = self.pcell(model, {"w": f"{w:g}u", "l": f"{length:g}u", "b": params.get("b", "0")})
         self.place(cell, x0, y0)
-        heads = [box for box in db.Region(cell.begin_shapes_rec(self.layout.layer(*METAL[M1]))).merged().each()]
-        heads = sorted((box.bbox() for box in heads), key=lambda box: box.bottom)
+        heads = [box.bbox() for box in db.Region(cell.begin_shapes_rec(self.layout.layer(*METAL[M1]))).merged().each()]
+        heads = sorted(heads, key=lambda box: box.bottom)
         self.heads[name] = [(x0 + head.left / 1000, y0 + head.bottom / 1000, x0 + head.right / 1000, y0 + head.top / 1000)
                             for head in (heads[0], heads[-1])]
-        for (net, *hookup), (hx1, hy1, hx2, hy2) in zip((bottom, top), self.heads[name]):
-            if hookup[0] == "stack":
-                self.via((hx1 + hx2) / 2, (hy1 + hy2) / 2, M1, M5, hx2 - hx1 - 0.5, hy2 - hy1)
-            else:
-                channel, offset = hookup
-                self.drop(x0 + offset, (hy1 + hy2) / 2, channel, net, via1=(hy1 + hy2) / 2)
 
     def cap(self, params, x0, y0):
         w, length = number(params["w"]), number(params["l"])
         self.place(self.pcell("cmim", {"w": f"{w:g}u", "l": f"{length:g}u"}), x0, y0)
         return w, length
 
+    # per-net figures
+
+    def resistance(self, net, per_cut):
+        """Worst series resistance from the net's first terminal to any other, by nodal analysis
+        of its counted tracks and arrays."""
+        nodes = sorted({node for part in self.parts[net] for node in part[3:]})
+        index = {node: i for i, node in enumerate(nodes)}
+        conductance = numpy.zeros((len(nodes), len(nodes)))
+        for kind, level, amount, a, b in self.parts[net]:
+            ohm = amount * SHEET[level] if kind == "wire" else per_cut[level] / amount
+            i, j = index[a], index[b]
+            conductance[[i, j], [i, j]] += 1 / ohm
+            conductance[i, j] -= 1 / ohm
+            conductance[j, i] -= 1 / ohm
+        source, *sinks = self.terminals[net]
+        missing = [node for node in self.terminals[net] if node not in index]
+        if missing:
+            sys.exit(f"dewmix_core.py: {net} has terminals {missing} that no counted wire reaches")
+        keep = [i for i in range(len(nodes)) if i != index[source]]
+        reduced = conductance[numpy.ix_(keep, keep)]
+        worst, far = 0.0, None
+        for sink in sinks:
+            current = numpy.zeros(len(keep))
+            current[keep.index(index[sink])] = 1.0
+            ohm = numpy.linalg.solve(reduced, current)[keep.index(index[sink])]
+            if ohm > worst:
+                worst, far = ohm, sink
+        return worst, far
+
+
+# ---------------------------------------------------------------------------------------------
+# Wiring of the I half
+
+
+def gm_wiring(d):
+    """Transconductor: RF feed, DC block, series r, the micromixer and its bias replica."""
+    q1, q2, qr1 = (NPN["dewmix_gm"][name][0] for name in ("XQ1", "XQ2", "XQr1"))
+    ya, yb = ROW_A, ROW_B
+    rx1, ry1, rx2, ry2 = d.heads["XR"][1]     # r's upper head (X)
+    nx1, ny1, nx2, ny2 = d.heads["XR"][0]     # r's lower head (N1)
+    cdc_x, cdc_y = CAP["dewmix_gm"]["XCdc"]
+    cdc_w, cdc_l = d.caps["XCdc"]
+
+    # RF: TopMetal2 from the pin to the DC block's plate, TopVia2 onto a TopMetal1 tab
+    d.wire("RF", TM2, (-18.0, 10.0, 0.0, 26.0), "x", (0.0, -15.0), ("pin", "rf2"))
+    d.stack("RF", (-18.0, 10.0, -12.0, 26.0), TM1, TM2, ("rf1", "rf2"))
+    d.wire("RF", TM1, (cdc_x + cdc_w - 0.8, 10.0, -12.0, 26.0), "x", (-15.0, cdc_x + cdc_w - 0.5), ("rf1", "Cdc.top"))
+    d.terminal("RF", "pin", "Cdc.top")
+
+    # N1: the plate's Metal5 runs on to a Via1-4 stack on r's lower head, drawn out to 2.9 um
+    d.stack("N1", (nx1, ny2 - 2.87, nx2, ny2), M1, M5, ("r.N1", "n5"),
+            pads={M5: (nx1 - 0.02, cdc_y + cdc_l + 0.6 - 0.5, nx2 + 0.02, ny2)})
+    d.wire("N1", M5, (nx1 - 0.02, cdc_y + cdc_l + 0.6 - 0.5, nx2 + 0.02, cdc_y + cdc_l + 0.6), "y",
+           (ny2 - 1.4, cdc_y + cdc_l), ("n5", "Cdc.bottom"))
+    d.terminal("N1", "Cdc.bottom", "r.N1")
+
+    # X: r's upper head and the bases of Q1 and Q2 on one Metal1 sheet; a Metal2 sheet over it
+    # takes X up past Q1 to Q1's collector and on to Q3's emitter.
+    link = (q1 - 0.975, ry1, q2 + 0.975, ya + B_BAR[3])
+    centre = (rx1 + rx2) / 2
+    d.wire("X", M1, link, "x", (centre, q1), ("r.X", "Q1.B"))
+    d.wire("X", M1, link, "x", (centre, q2), ("r.X", "Q2.B"))
+    block = (q1 + 1.2, ry1 + 0.04, rx2 + 0.02, ya + 1.3)
+    d.stack("X", (block[0], ry1 + 0.04, block[2], ya + B_BAR[3]), M1, M2, ("r.X", "x2"),
+            pads={M2: block})
+    d.wire("X", M2, block, "y", (ry1 + 2.0, ya + 1.3), ("x2", "x2u"))
+    upper = (q1 - 1.5, ya + 1.3, q1 + 3.5, yb + E_M2[3])
+    d.wire("X", M2, upper, "y", (ya + 2.6, yb), ("x2u", "Q3.E"))
+    d.stack("X", (q1 - 1.5, ya + C_BAR[1], q1 + 1.5, ya + 4.0), M1, M2, ("Q1.C", "x2u"),
+            pads={M2: (q1 - 1.5, ya + 1.3, q1 + 1.5, ya + 4.0)})
+    d.terminal("X", "r.X", "Q3.E", "Q1.C", "Q1.B", "Q2.B")
+
+    # Y: Q2's collector to Q4's emitter
+    d.stack("Y", (q2 - 1.5, ya + C_BAR[1], q2 + 1.5, ya + 4.0), M1, M2, ("Q2.C", "y2"),
+            pads={M2: (q2 - 1.5, ya + 1.3, q2 + 1.5, ya + 4.0)})
+    d.wire("Y", M2, (q2 - 1.5, ya + 1.3, q2 + 1.5, yb + E_M2[3]), "y", (ya + 2.6, yb), ("y2", "Q4.E"))
+    d.terminal("Y", "Q2.C", "Q4.E")
+
+    # E1, E2: each emitter on Metal2 to its RE's upper head
+    for net, device, name, side in (("E1", q1, "XRE1", -1), ("E2", q2, "XRE2", 1)):
+        hx1, hy1, hx2, hy2 = d.heads[name][1]
+        pad = (hx1 - 0.02, hy1 + 0.15, hx2 + 0.02, ya + 1.5)
+        inner = hx2 if side < 0 else hx1
+        d.wire(net, M2, (min(device, inner), ya + E_M2[1], max(device, inner), ya + E_M2[3]), "x",
+               (device + side * 0.925, inner), ("Q.E", "e2"))
+        d.stack(net, (hx1, hy1, hx2, ya + 1.5), M1, M2, (f"{name}.top", "e2"), pads={M2: pad})
+        d.terminal(net, "Q.E", f"{name}.top")
+
+    # EP, EN: each cascode's collector on Metal2 straight up to its emitter pair
+    quad = {x: name[1:] for name, (x, _) in NPN["dewmix_quad"].items()}
+    for net, cascode, pair in (("EPI", q1, (-44, -36)), ("ENI", q2, (-28, -20))):
+        d.stack(net, (cascode - 1.5, yb + C_BAR[1], cascode + 1.5, yb + 4.0), M1, M2, ("casc.C", "f2"),
+                pads={M2: (cascode - 2.5, yb + 1.3, cascode + 2.5, yb + 4.0)})
+        d.wire(net, M2, (cascode - 2.5, yb + 1.3, cascode + 2.5, ROW_Q + E_M2[3]), "y", (yb + 2.6, ROW_Q), ("f2", "pair"))
+        for x in pair:
+            d.wire(net, M2, (min(x, cascode), ROW_Q + E_M2[1], max(x, cascode), ROW_Q + E_M2[3]), "x",
+                   (cascode, x + (0.925 if x < cascode else -0.925)), ("pair", f"{quad[x]}.E"))
+        d.terminal(net, "casc.C", *(f"{quad[x]}.E" for x in pair))
+
+    # GND: RE1, RE2 and Rr lower heads drop on Metal3 straps to the rail
+    for name in ("XRE1", "XRE2", "XRr"):
+        hx1, hy1, hx2, hy2 = d.heads[name][0]
+        d.stack(None, (hx1, hy2 - 2.2, hx2, hy2), M1, M3, ("", ""))
+        d.box(M3, hx1, GND_RAIL[0], hx2, hy2)
+
+    # bias replica: Qr3's collector and base on the IB line, Qr3's emitter on Qr1's collector,
+    # Qr1's collector and base tied round its left side, Qr1's emitter to Rr
+    ib = (-97.0, yb - 3.0, q2 + 0.975, yb + B_BAR[3])
+    d.box(M1, *ib)
+    for y in (ya, yb):
+        d.box(M1, qr1 - 2.6, y - 2.5, qr1 - 1.2, y + 3.5)
+        d.box(M1, qr1 - 2.6, y + C_BAR[1], qr1 + C_BAR[2], y + 3.5)
+    d.box(M1, qr1 - 2.6, ya - 2.5, qr1 + B_BAR[2], ya + B_BAR[3])
+    d.stack(None, (qr1 + E_M2[0], ya + 1.3, qr1 + 1.5, ya + 3.5), M1, M2, ("", ""))
+    d.box(M2, qr1 + E_M2[0], ya + 1.3, qr1 + 1.5, yb + E_M2[3])
+    hx1, hy1, hx2, hy2 = d.heads["XRr"][1]
+    d.stack(None, (hx1, hy1, hx2, hy2 + 1.5), M1, M2, ("", ""))
+    d.box(M2, hx1 - 0.02, ya + E_M2[1], qr1, ya + E_M2[3])
+    d.box(M2, hx1 - 0.02, hy1, hx2 + 0.02, ya + E_M2[3])
+
+    # IB decoupling: the line stacks up to a TopMetal1 tab on the MIM's top plate
+    cib_x, cib_y = CAP["dewmix_gm"]["XCib"]
+    cib_w, cib_l = d.caps["XCib"]
+    tab = (cib_x + cib_w - 3.5, cib_y + cib_l - 0.8, cib_x + cib_w - 0.8, ib[3])
+    d.stack(None, (tab[0], ib[1], tab[2], ib[3]), M1, TM1, ("", ""), pads={TM1: tab})
+
+    # GND: the MIMs' bottom plates down to the rail
+    d.stack(None, (cib_x + 2.0, GND_RAIL[0], cib_x + cib_w - 2.0, cib_y - 0.6), M3, M5, ("", ""))
+    d.box(M3, -131.0, GND_RAIL[0], 0.0, GND_RAIL[1])
+    for x in (-6.0, -3.0):
+        d.place(d.kit_cell("ptap1"), x - 0.39, sum(GND_RAIL) / 2 - 0.39)
+        d.stack(None, (x - 0.3, sum(GND_RAIL) / 2 - 0.3, x + 0.3, sum(GND_RAIL) / 2 + 0.3), M1, M3, ("", ""))
+
+
+def quad_wiring(d):
+    """Quad: bases from the attenuators, collectors to the loads, LO feeds and VBQ."""
+    q5, q6, q7, q8 = (NPN["dewmix_quad"][name][0] for name in ("XQ5", "XQ6", "XQ7", "XQ8"))
+    yq = ROW_Q
+    p, n = COLUMN["P"], COLUMN["N"]
+    b_band = (ATT_A + 1.59, ATT_B - 0.13)        # between XRA's upper and XRB's lower head
+    lo_band = (ATT_C + 5.63, ATT_A - 0.13)       # between XRC's upper and XRA's lower head
+
+    # BP: Metal1 from the P column to Q5's base, on round below the quad to Q8's base
+    d.box(M1, p + 0.02, b_band[0], p + 9.98, b_band[1])
+    d.wire("BP", M1, (p + 9.98, b_band[0], q5 - 0.975, b_band[1]), "x", (p + 5.0, q5), ("att", "Q5.B"))
+    d.box(M1, q5 - 0.975, yq - 7.0, q5 + 0.975, yq + B_BAR[3])
+    loop = (q5 - 0.975, yq - 7.0, q8 + 0.975, yq - 4.4)
+    d.wire("BP", M1, (q5 - 0.975, yq - 7.0, q5 + 0.975, yq + B_BAR[1]), "y", (yq - 1.1, yq - 5.7), ("Q5.B", "bp5"))
+    d.wire("BP", M1, loop, "x", (q5, q8), ("bp5", "bp8"))
+    d.wire("BP", M1, (q8 - 0.975, yq - 7.0, q8 + 0.975, yq + B_BAR[3]), "y", (yq - 5.7, yq - 1.1), ("bp8", "Q8.B"))
+    d.terminal("BP", "att", "Q5.B", "Q8.B")
+
+    # BN: one Metal1 sheet under Q6 and Q7, up to Metal3, and along it over the P column to
+    # the N column
+    sheet = (q6 - 0.975, yq - 3.9, q7 + 0.975, yq + B_BAR[3])
+    d.wire("BN", M1, sheet, "x", ((q6 + q7) / 2, q6), ("bn1", "Q6.B"))
+    d.wire("BN", M1, sheet, "x", ((q6 + q7) / 2, q7), ("bn1", "Q7.B"))
+    d.stack("BN", (q6 - 0.5, yq - 3.9, q7 - 0.5, yq - 1.3), M1, M3, ("bn1", "bn3"),
+            pads={M3: (q6 - 0.5, yq - 4.8, q7 - 0.5, yq - 0.6)})
+    d.wire("BN", M3, (n, yq - 4.8, q7 - 0.5, yq - 0.6), "x", ((q6 + q7) / 2, n + 5.0), ("bn3", "bnc"))
+    d.stack("BN", (n + 0.02, b_band[0], n + 9.98, b_band[1]), M1, M3, ("att", "bnc"))
+    d.terminal("BN", "att", "Q6.B", "Q7.B")
+
+    # LO: each column's LO heads on one landing, stacked to TopMetal2 and up to the top edge
+    for net, x in (("LOIP", p), ("LOIN", n)):
+        landing = (x + 0.02, lo_band[0], x + 9.98, lo_band[1])
+        big = (x, lo_band[0] - 1.1, x + 10.0, lo_band[1] + 0.9)
+        d.stack(net, landing, M1, TM2, ("att", "lo7"), pads={M5: big, TM1: big, TM2: big})
+        middle = (lo_band[0] + lo_band[1]) / 2
+        line = (x + 5.0 - LO_WIDTH / 2, big[1], x + 5.0 + LO_WIDTH / 2, TOP_Y)
+        d.wire(net, TM2, line, "y", (middle, TOP_Y), ("lo7", "pin"))
+        d.terminal(net, "pin", "att")
+        d.lo_length[net] = TOP_Y - middle
+
+    # VBQ: Metal1 bars over both columns' end heads, joined in the gap, stacked to TopMetal1
+    d.box(M1, n + 0.02, ATT_C - 2.45, p + 9.98, ATT_C - 0.13)
+    d.box(M1, n + 0.02, ATT_B + 1.015, p + 9.98, VBQ_LINE[1])
+    d.box(M1, n + 10.8, ATT_C - 2.45, p - 0.8, VBQ_LINE[1])
+    d.stack(None, (n + 0.02, ATT_B + 1.15, p + 9.98, VBQ_LINE[1]), M1, TM1, ("", ""),
+            pads={TM1: (n, VBQ_LINE[0], p + 10.0, VBQ_LINE[1])})
+    cv_x, cv_y = CAP["dewmix_quad"]["XCVBQ"]
+    cv_w = d.caps["XCVBQ"][0]
+    d.box(TM1, cv_x + cv_w - 0.8, VBQ_LINE[0], 0.0, VBQ_LINE[1])
+    cib_x, cib_y = CAP["dewmix_gm"]["XCib"]
+    cib_l = d.caps["XCib"][1]
+    d.box(M5, cv_x - 0.6, cib_y + cib_l, cv_x + 1.4, cv_y)
+
+    # OP: Q5's and Q7's collectors on a Metal1 bracket, the load's head on its middle
+    bracket = (q5 - 1.2, yq + 5.5, q7 + 1.2, yq + 8.0)
+    lx1, ly1, lx2, ly2 = d.heads["XRLP"][0]
+    middle = (lx1 + lx2) / 2
+    d.wire("OIP", M1, (q5 - 1.2, yq + C_BAR[1], q5 + 1.2, yq + 8.0), "y", (yq + 1.1, yq + 6.75), ("Q5.C", "op5"))
+    d.wire("OIP", M1, (q7 - 1.2, yq + C_BAR[1], q7 + 1.2, yq + 8.0), "y", (yq + 1.1, yq + 6.75), ("Q7.C", "op7"))
+    d.wire("OIP", M1, bracket, "x", (q5, middle), ("op5", "op"))
+    d.wire("OIP", M1, bracket, "x", (q7, middle), ("op7", "op"))
+    d.wire("OIP", M1, (lx1, yq + 8.0, lx2, ly2), "y", (yq + 6.75, ly2), ("op", "RLP"))
+    d.terminal("OIP", "RLP", "Q5.C", "Q7.C")
+
+    # ON: Q6's and Q8's collectors on Metal2, the load right over Q8
+    for name, x in (("Q6", q6), ("Q8", q8)):
+        d.stack("OIN", (x - 1.5, yq + C_BAR[1], x + 1.5, yq + 4.0), M1, M2, (f"{name}.C", f"on{name}"),
+                pads={M2: (x - 1.5, yq + 1.4, x + 1.5, yq + 4.0)})
+    d.wire("OIN", M2, (q6 - 1.5, yq + 1.4, q8 + 1.5, yq + 4.0), "x", (q6, q8), ("onQ6", "onQ8"))
+    lx1, ly1, lx2, ly2 = d.heads["XRLN"][0]
+    d.wire("OIN", M1, (q8 - 1.5, yq + C_BAR[1], q8 + 1.5, ly2), "y", (yq + 2.7, ly2), ("Q8.C", "RLN"))
+    d.terminal("OIN", "RLN", "Q6.C", "Q8.C")
+
+    # VCC: the loads' upper heads stacked to the Metal5 rail
+    for name in ("XRLP", "XRLN"):
+        hx1, hy1, hx2, hy2 = d.heads[name][1]
+        d.stack(None, (hx1, hy1, hx2, hy1 + 2.5), M1, M5, ("", ""))
+    d.box(M5, -38.0, VCC_RAIL[0], 0.0, VCC_RAIL[1])
+
 
 def draw():
     ports, halves, q_name = read_design()
     drawing = Drawing()
-    placed = {}
+    drawing.caps = {}
     for model, devices, rename in halves:
         wanted = set(NPN[model]) | set(RES[model]) | set(CAP[model])
         if set(devices) != wanted:
             sys.exit(f"dewmix_core.py: {model} has devices {sorted(set(devices) - wanted)} with no place, "
                      f"and places {sorted(wanted - set(devices))} with no device")
         for name, (nodes, device, params) in devices.items():
-            nets = [rename[node] for node in nodes]
             if params.get("m", "1") != "1":
                 sys.exit(f"dewmix_core.py: {model}.{name} has m={params['m']}; matched copies are drawn as separate instances")
             if name in NPN[model]:
                 if device != "npn13G2" or float(params.get("nx", "1")) != 1.0:
                     sys.exit(f"dewmix_core.py: {model}.{name} is no Nx=1 npn13G2, the only fixed cell drawn here")
-                drawing.npn(*NPN[model][name], nets)
+                drawing.npn(*NPN[model][name])
             elif name in RES[model]:
-                x0, y0, bottom, top = RES[model][name]
-                drawing.resistor(name, device, nets, params, x0, y0, bottom, top)
+                drawing.resistor(name, device, params, *RES[model][name])
             else:
-                placed[name] = drawing.cap(params, *CAP[model][name])
-    links(drawing, placed)
-    drawing.tracks()
+                drawing.caps[name] = drawing.cap(params, *CAP[model][name])
+    gm_wiring(drawing)
+    quad_wiring(drawing)
 
     drawing.place(drawing.half, 0, 0, into=drawing.top)
     drawing.place(drawing.half, 0, 0, into=drawing.top, mirror=True)
@@ -358,69 +522,40 @@ def draw():
         sys.exit(f"dewmix_core.py: ports {sorted(unlabelled)} have no label")
     OUT.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(OUT))
+    report(drawing)
 
 
-def links(d, caps):
-    """The hand-drawn wires: RF tee, plates, joins, rails and output risers."""
-    cdc_w, cdc_l = caps["XCdc"]
-    cdc_x, cdc_y = CAP["dewmix_gm"]["XCdc"]
-
-    # RF tee on TopMetal2, onto the DC block's top plate beside the MIM
-    d.box(TM2, -3.0, 0.0, 0.0, 16.0)
-    d.box(TM2, -9.0, 10.0, 0.0, 16.0)
-    d.box(TM1, cdc_x + cdc_w - 0.8, 10.5, -4.5, 15.5)
-    d.via(-6.8, 13.0, TM1, TM2, 3.9, 3.9)
-
-    # N1: the DC block's bottom plate (Metal5) up to the series r's lower head
-    rx, ry = RES["dewmix_gm"]["XR"][:2]
-    d.box(M5, rx + 0.2, cdc_y + cdc_l, rx + 9.8, ry - 0.1)
-
-    # joins of one net across channels
-    for net, x, low, high in JOINS:
-        d.tap(x, low, net, M3, M4)
-        d.tap(x, high, net, M3, M4)
-        d.box(M4, x - 0.3, TRACKS[low][net], x + 0.3, TRACKS[high][net])
-
-    # bias line decoupling: top plate to the IB track above it, bottom plate to the GND spine
-    cib_w, cib_l = caps["XCib"]
-    cib_x, cib_y = CAP["dewmix_gm"]["XCib"]
-    ib_y = TRACKS["ch2"]["IGMI"]
-    d.box(TM1, cib_x + cib_w - 5.0, cib_y + cib_l - 1.0, cib_x + cib_w - 1.0, ib_y + 1.2)
-    d.tap(cib_x + cib_w - 3.0, "ch2", "IGMI", M3, TM1, size=1.8)
-    d.box(M5, EDGE_X, cib_y + 8.0, cib_x, cib_y + 10.0)
-    d.via(EDGE_X + 1.0, cib_y + 9.0, M4, M5, 2.0, 2.0)
-
-    # VBQ: the attenuators' upper heads (stacked to Metal5) on one Metal5 sheet, through TopVia1
-    # to the decoupling MIM's top plate, and on TopMetal1 to the axis, where Q's joins it
-    cv_w = caps["XCVBQ"][0]
-    cv_x, cv_y = CAP["dewmix_quad"]["XCVBQ"]
-    heads = [d.heads[name][ends.index(("VBQ", "stack"))]
-             for name, (_, _, *ends) in RES["dewmix_quad"].items() if ("VBQ", "stack") in ends]
-    left, right = min(head[0] for head in heads) - 0.2, max(head[2] for head in heads) + 0.2
-    low, high = min(head[1] for head in heads) - 0.2, max(head[3] for head in heads) + 2.6
-    d.box(M5, left, low, right, high)
-    d.via((left + right) / 2, high - 1.2, M5, TM1, right - left - 0.4, 2.0)
-    d.box(TM1, left, high - 2.2, right, cv_y + 2.0)
-    d.box(TM1, cv_x + cv_w - 4.0, VBQ_Y - 2.0, 0.0, VBQ_Y + 2.0)
-    d.box(M5, EDGE_X, cv_y + 10.0, cv_x, cv_y + 12.0)
-    d.via(EDGE_X + 1.0, cv_y + 11.0, M4, M5, 2.0, 2.0)
-
-    # GND spine on Metal4 along the left edge, tied to the ch0 GND track
-    d.tap(EDGE_X + 1.0, "ch0", "GND", M3, M4)
-    d.box(M4, EDGE_X, cib_y + 8.0, EDGE_X + 2.0, cv_y + 12.0)
-
-    # substrate ties on the GND track
-    for x in (-12.0, -6.0):
-        d.place(d.kit_cell("ptap1"), x - 0.39, TRACKS["ch0"]["GND"] - 0.39)
-        d.tap(x, "ch0", "GND", M1, M3)
-
-    # VCC rail on Metal5 across the loads' upper heads
-    d.box(M5, -60.0, VCC_Y - 2.0, 0.0, VCC_Y + 2.0)
-
-    # outputs rise on Metal4 beside the loads to the top edge
-    for net, x in (("OIP", -39.0), ("OIN", -17.0)):
-        d.tap(x, "ch3", net, M3, M4)
-        d.box(M4, x - 0.3, TRACKS["ch3"][net], x + 0.3, TOP_Y)
+def report(d):
+    """Each signal net's counted wiring and its worst series resistance at 9 and 20 ohm a cut."""
+    box = d.top.dbbox()
+    print(f"dewmix_core: {box.width():.1f} x {box.height():.1f} um")
+    levels = [M1, M2, M3, M4, M5, TM1, TM2]
+    print(f"{'net':6}" + "".join(f"{NAME[lv] + ' sq':>9}" for lv in levels)
+          + "  cuts a level (arrays in series)".ljust(44) + f"{'9 ohm':>8}{'20 ohm':>8}  budget  to")
+    over = []
+    for net in ("RF", "N1", "X", "E1", "E2", "Y", "EPI", "ENI", "OIP", "OIN", "LOIP", "LOIN", "BP", "BN"):
+        squares = {lv: sum(p[2] for p in d.parts[net] if p[0] == "wire" and p[1] == lv) for lv in levels}
+        arrays = " ".join(f"{VIA[p[1]]}:{p[2]}" for p in d.parts[net] if p[0] == "cut")
+        typical, far = d.resistance(net, CUT_OHM)
+        worst, _ = d.resistance(net, CUT_OHM_MAX)
+        budget = "rf" if net in ("RF", "N1", "X") else f"{NET_BUDGET:g}"
+        print(f"{net:6}" + "".join(f"{squares[lv]:9.2f}" if squares[lv] else f"{'':9}" for lv in levels)
+              + f"  {arrays:42}{typical:8.2f}{worst:8.2f}  {budget:6}  {far}")
+        if net not in ("RF", "N1", "X") and typical > NET_BUDGET:
+            over.append(f"{net} {typical:.2f} ohm")
+    rf = sum(d.resistance(net, CUT_OHM)[0] for net in ("RF", "N1", "X"))
+    rf_max = sum(d.resistance(net, CUT_OHM_MAX)[0] for net in ("RF", "N1", "X"))
+    print(f"RF path, pin to the plate, the plate to r, r to Q3's emitter or Q1: {rf:.2f} ohm "
+          f"({rf_max:.2f} at 20 ohm a cut), budget {RF_BUDGET:g} ohm")
+    if rf > RF_BUDGET:
+        over.append(f"RF path {rf:.2f} ohm")
+    print("LO lines (TopMetal2, pin to the attenuators' stack): "
+          + ", ".join(f"{net} {length:.1f} um" for net, length in d.lo_length.items())
+          + "; the Q half is the mirror image")
+    if len({round(length, 3) for length in d.lo_length.values()}) != 1:
+        over.append("LO lines of unequal length")
+    if over:
+        sys.exit("dewmix_core.py: over the wiring budget: " + ", ".join(over))
 
 
 if __name__ == "__main__":
