@@ -6,8 +6,11 @@
 * into Q1 (so Q2, i.e. ON, rises) and out of Q3 (OP falls): i_d = i_OP - i_ON = -(current into X),
 * class AB, since the loop V(IB) = VBE(Q1) + I(Q1) RE + VBE(Q3) holds roughly the product
 * I(Q1) I(Q3), not the sum.
-* Z_in = r + Z_X per transconductor, Z_X = (1/gm + re) || (1/gm + re + RE) = 43 ohm at 1 mA
-* (re = 28.5 ohm at Nx=1), so r is 62.4 ohm; r carries no DC.
+* Z_in = r + Z_X per transconductor, Z_X = (1/gm + re) || (1/gm + re + RE) = 54.4 || 124.4
+* = 37.9 ohm at 1 mA (1/gm = 25.9 ohm, re = 28.5 ohm at Nx=1), and r carries no DC. At 26-40 GHz
+* the capacitance at the pin, N1 and X (about 11 fF each on the extracted core) pulls the real
+* part down and adds reactance: the s11 bench reads 38.4-41.4 - j21-22 ohm at the pin, both
+* transconductors, at 30 GHz over the corners. r and the DC block are set on that netlist.
 *
 * Bias: the 100 uA sourced into IB runs down a replica of the Q3-over-Q1 stack (Qr3 over
 * Qr1, both diode-connected, Nx=1 like the main stack); the IB pin is the base line of Q3 and
@@ -26,13 +29,15 @@
 .subckt dewmix_gm VCC GND RF OP ON IB
 
 * --- RF input ---------------------------------------------------------------------------
-* DC block 0.75 pF (22.4 x 22.4 um, 1.5 fF/um2): -j7 ohm at 30 GHz against the 100 ohm input;
-* 1 pF would add 1.7 fF of bottom plate for 1.8 ohm less reactance, 0.5 pF costs i_d at 26 GHz.
-* Top plate (TopMetal1) on the pin, bottom plate (Metal5) on the r side.
-XCdc RF N1 cap_cmim w=22.4u l=22.4u
-* Series r: rppd 10 um wide, 2.13/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 62.4 ohm
-* (head value by simulation); sets Z_in(30 GHz) = 94-101 ohm real over the corners.
-XR N1 X GND rppd w=10u l=2.13u b=0 m=1
+* DC block 0.43 pF (17 x 17 um, 1.5 fF/um2): -j12 ohm at 30 GHz. Its bottom plate loads N1
+* (11.2 fF on the extracted core), and a larger block loses more to that plate than it gains in
+* reactance. Top plate (TopMetal1) on the pin, bottom plate (Metal5) on the r side.
+XCdc RF N1 cap_cmim w=17u l=17u
+* Series r: rppd 10 um wide, 1.7/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 51.2 ohm
+* (head value by simulation). We swept r and the DC block on the extracted core (s11 bench,
+* l 1.3-2.0 um, block 15-19 um) for the best worst corner: -10.33 dB at fast_hot, 40 GHz.
+* A longer r helps fast_hot and costs slow_cold, a shorter one the other way round.
+XR N1 X GND rppd w=10u l=1.7u b=0 m=1
 
 * --- core -------------------------------------------------------------------------------
 * Nx=1 throughout: 1 mA sits below the fT peak (2 mA), which leaves room for the class-AB

@@ -67,9 +67,13 @@ RES = {
                     "XRCN": (COLUMN["N"], ATT_C), "XRAN": (COLUMN["N"], ATT_A), "XRBN": (COLUMN["N"], ATT_B)},
 }
 
-# MIM capacitors: lower-left corner of the MIM. Top plate (TopMetal1) is the first node.
+# MIM capacitors: lower-left corner of the MIM. Top plate (TopMetal1) is the first node. The DC
+# block is placed by its size: its Metal5 meets r's stack, and its right edge sits near the axis
+# so that the RF tee stays short.
+N1_LANDING = 1.5
+CDC_RIGHT, CDC_TOP = -13.0, 32.87 - N1_LANDING - 0.4
 CAP = {
-    "dewmix_gm": {"XCdc": (-43.2, 7.0), "XCib": (-130.0, 8.0)},
+    "dewmix_gm": {"XCdc": None, "XCib": (-130.0, 8.0)},
     "dewmix_quad": {"XCVBQ": (-130.0, 52.0)},
 }
 
@@ -82,7 +86,7 @@ LO_WIDTH = 6.0             # TopMetal2 LO lines, each from its column to the top
 
 # Port labels (I-side net: level, x, y); Q's are mirrored, and nets on the axis appear once.
 LABELS = {
-    "RF": (TM2, 0.0, 18.0), "GND": (M3, 0.0, sum(GND_RAIL) / 2), "VBQ": (TM1, 0.0, sum(VBQ_LINE) / 2),
+    "RF": None, "GND": (M3, 0.0, sum(GND_RAIL) / 2), "VBQ": (TM1, 0.0, sum(VBQ_LINE) / 2),
     "VCC": (M5, 0.0, sum(VCC_RAIL) / 2),
     "IGMI": (M1, -96.0, 48.0),
     "LOIP": (TM2, COLUMN["P"] + 5.0, TOP_Y - 1.0), "LOIN": (TM2, COLUMN["N"] + 5.0, TOP_Y - 1.0),
@@ -316,14 +320,16 @@ def gm_wiring(d):
     cdc_w, cdc_l = d.caps["XCdc"]
 
     # RF: TopMetal2 from the pin to the DC block's plate, TopVia2 onto a TopMetal1 tab
-    d.wire("RF", TM2, (-18.0, 10.0, 0.0, 26.0), "x", (0.0, -15.0), ("pin", "rf2"))
-    d.stack("RF", (-18.0, 10.0, -12.0, 26.0), TM1, TM2, ("rf1", "rf2"))
-    d.wire("RF", TM1, (cdc_x + cdc_w - 0.8, 10.0, -12.0, 26.0), "x", (-15.0, cdc_x + cdc_w - 0.5), ("rf1", "Cdc.top"))
+    rf_y = cdc_y + cdc_l / 2
+    d.wire("RF", TM2, (-12.0, rf_y - 3.0, 0.0, rf_y + 3.0), "x", (0.0, -9.0), ("pin", "rf2"))
+    d.stack("RF", (-12.0, rf_y - 3.0, -6.0, rf_y + 3.0), TM1, TM2, ("rf1", "rf2"))
+    d.wire("RF", TM1, (cdc_x + cdc_w - 0.8, rf_y - 3.0, -6.0, rf_y + 3.0), "x", (-9.0, cdc_x + cdc_w - 0.5),
+           ("rf1", "Cdc.top"))
     d.terminal("RF", "pin", "Cdc.top")
 
     # N1: the plate's Metal5 runs on to a Via1-4 stack on r's lower head, drawn out to 2.9 um
-    d.stack("N1", (nx1, ny2 - 2.87, nx2, ny2), M1, M5, ("r.N1", "n5"),
-            pads={M5: (nx1 - 0.02, cdc_y + cdc_l + 0.6 - 0.5, nx2 + 0.02, ny2)})
+    d.stack("N1", (nx1, ny2 - N1_LANDING, nx2, ny2), M1, M5, ("r.N1", "n5"),
+            pads={M5: (nx1 - 0.02, ny2 - N1_LANDING, nx2 + 0.02, ny2)})
     d.wire("N1", M5, (nx1 - 0.02, cdc_y + cdc_l + 0.6 - 0.5, nx2 + 0.02, cdc_y + cdc_l + 0.6), "y",
            (ny2 - 1.4, cdc_y + cdc_l), ("n5", "Cdc.bottom"))
     d.terminal("N1", "Cdc.bottom", "r.N1")
@@ -375,7 +381,7 @@ def gm_wiring(d):
     for name in ("XRE1", "XRE2", "XRr"):
         hx1, hy1, hx2, hy2 = d.heads[name][0]
         d.stack(None, (hx1, hy2 - 2.2, hx2, hy2), M1, M3, ("", ""))
-        d.box(M3, hx1, GND_RAIL[0], hx2, hy2)
+        d.box(M3, hx2 - 2.0, GND_RAIL[0], hx2, hy2)
 
     # bias replica: Qr3's collector and base on the IB line, Qr3's emitter on Qr1's collector,
     # Qr1's collector and base tied round its left side, Qr1's emitter to Rr
@@ -505,12 +511,16 @@ def draw():
             elif name in RES[model]:
                 drawing.resistor(name, device, params, *RES[model][name])
             else:
+                if CAP[model][name] is None:
+                    CAP[model][name] = (CDC_RIGHT - number(params["w"]), CDC_TOP - number(params["l"]))
                 drawing.caps[name] = drawing.cap(params, *CAP[model][name])
     gm_wiring(drawing)
     quad_wiring(drawing)
 
     drawing.place(drawing.half, 0, 0, into=drawing.top)
     drawing.place(drawing.half, 0, 0, into=drawing.top, mirror=True)
+    cdc_y, cdc_l = CAP["dewmix_gm"]["XCdc"][1], drawing.caps["XCdc"][1]
+    LABELS["RF"] = (TM2, 0.0, cdc_y + cdc_l / 2)
     for net, (level, x, y) in LABELS.items():
         if net not in ports:
             sys.exit(f"dewmix_core.py: label {net} is no port of dewmix_core")
