@@ -68,12 +68,13 @@ RES = {
 }
 
 # MIM capacitors: lower-left corner of the MIM. Top plate (TopMetal1) is the first node. The DC
-# block is placed by its size: its Metal5 meets r's stack, and its right edge sits near the axis
-# so that the RF tee stays short.
+# block ("by size") keeps its right edge near the axis, so that the RF tee stays short, and its
+# top under r, where its Metal5 meets the stack on r's lower head. That landing is kept low
+# (1.5 um, 63 cuts a level) because every fF on N1 costs input match.
 N1_LANDING = 1.5
-CDC_RIGHT, CDC_TOP = -13.0, 32.87 - N1_LANDING - 0.4
+CDC_RIGHT, CDC_TOP = -13.0, RES["dewmix_gm"]["XR"][1] - 0.13 - N1_LANDING - 0.4
 CAP = {
-    "dewmix_gm": {"XCdc": None, "XCib": (-130.0, 8.0)},
+    "dewmix_gm": {"XCdc": "by size", "XCib": (-130.0, 8.0)},
     "dewmix_quad": {"XCVBQ": (-130.0, 52.0)},
 }
 
@@ -172,7 +173,7 @@ class Drawing:
         self.kit.read(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
         self.top = self.layout.create_cell("dewmix_core")
         self.half = self.layout.create_cell("dewmix_core_half")
-        self.fixed, self.pcells, self.heads = {}, {}, {}
+        self.fixed, self.pcells, self.heads, self.caps = {}, {}, {}, {}
         self.parts = {}       # net: [(kind, level, amount, node, node)], kind "wire" (squares) or "cut"
         self.terminals = {}   # net: [first terminal, others...]
         self.lo_length = {}
@@ -211,7 +212,7 @@ class Drawing:
                 self.box(layer, cx, cy, cx + size, cy + size)
         return nx * ny
 
-    def stack(self, net, rect, low, high, nodes, pads=None):
+    def stack(self, net, rect, low, high, nodes=("", ""), pads=None):
         """Pads on every level from low to high (rect, or pads[level]) and each cut level filled
         where its two pads overlap; each array counted in series between nodes[0] and nodes[1]."""
         pads = pads or {}
@@ -271,10 +272,11 @@ class Drawing:
         self.heads[name] = [(x0 + head.left / 1000, y0 + head.bottom / 1000, x0 + head.right / 1000, y0 + head.top / 1000)
                             for head in (heads[0], heads[-1])]
 
-    def cap(self, params, x0, y0):
+    def cap(self, params, corner):
         w, length = number(params["w"]), number(params["l"])
+        x0, y0 = (CDC_RIGHT - w, CDC_TOP - length) if corner == "by size" else corner
         self.place(self.pcell("cmim", {"w": f"{w:g}u", "l": f"{length:g}u"}), x0, y0)
-        return w, length
+        return x0, y0, w, length
 
     # per-net figures
 
@@ -316,8 +318,7 @@ def gm_wiring(d):
     ya, yb = ROW_A, ROW_B
     rx1, ry1, rx2, ry2 = d.heads["XR"][1]     # r's upper head (X)
     nx1, ny1, nx2, ny2 = d.heads["XR"][0]     # r's lower head (N1)
-    cdc_x, cdc_y = CAP["dewmix_gm"]["XCdc"]
-    cdc_w, cdc_l = d.caps["XCdc"]
+    cdc_x, cdc_y, cdc_w, cdc_l = d.caps["XCdc"]
 
     # RF: TopMetal2 from the pin to the DC block's plate, TopVia2 onto a TopMetal1 tab
     rf_y = cdc_y + cdc_l / 2
@@ -327,7 +328,7 @@ def gm_wiring(d):
            ("rf1", "Cdc.top"))
     d.terminal("RF", "pin", "Cdc.top")
 
-    # N1: the plate's Metal5 runs on to a Via1-4 stack on r's lower head, drawn out to 2.9 um
+    # N1: the plate's Metal5 runs on to a Via1-4 stack on r's lower head
     d.stack("N1", (nx1, ny2 - N1_LANDING, nx2, ny2), M1, M5, ("r.N1", "n5"),
             pads={M5: (nx1 - 0.02, ny2 - N1_LANDING, nx2 + 0.02, ny2)})
     d.wire("N1", M5, (nx1 - 0.02, cdc_y + cdc_l + 0.6 - 0.5, nx2 + 0.02, cdc_y + cdc_l + 0.6), "y",
@@ -368,7 +369,8 @@ def gm_wiring(d):
 
     # EP, EN: each cascode's collector on Metal2 straight up to its emitter pair
     quad = {x: name[1:] for name, (x, _) in NPN["dewmix_quad"].items()}
-    for net, cascode, pair in (("EPI", q1, (-44, -36)), ("ENI", q2, (-28, -20))):
+    q5, q6, q7, q8 = quad
+    for net, cascode, pair in (("EPI", q1, (q5, q6)), ("ENI", q2, (q7, q8))):
         d.stack(net, (cascode - 1.5, yb + C_BAR[1], cascode + 1.5, yb + 4.0), M1, M2, ("casc.C", "f2"),
                 pads={M2: (cascode - 2.5, yb + 1.3, cascode + 2.5, yb + 4.0)})
         d.wire(net, M2, (cascode - 2.5, yb + 1.3, cascode + 2.5, ROW_Q + E_M2[3]), "y", (yb + 2.6, ROW_Q), ("f2", "pair"))
@@ -380,7 +382,7 @@ def gm_wiring(d):
     # GND: RE1, RE2 and Rr lower heads drop on Metal3 straps to the rail
     for name in ("XRE1", "XRE2", "XRr"):
         hx1, hy1, hx2, hy2 = d.heads[name][0]
-        d.stack(None, (hx1, hy2 - 2.2, hx2, hy2), M1, M3, ("", ""))
+        d.stack(None, (hx1, hy2 - 2.2, hx2, hy2), M1, M3)
         d.box(M3, hx2 - 2.0, GND_RAIL[0], hx2, hy2)
 
     # bias replica: Qr3's collector and base on the IB line, Qr3's emitter on Qr1's collector,
@@ -391,25 +393,24 @@ def gm_wiring(d):
         d.box(M1, qr1 - 2.6, y - 2.5, qr1 - 1.2, y + 3.5)
         d.box(M1, qr1 - 2.6, y + C_BAR[1], qr1 + C_BAR[2], y + 3.5)
     d.box(M1, qr1 - 2.6, ya - 2.5, qr1 + B_BAR[2], ya + B_BAR[3])
-    d.stack(None, (qr1 + E_M2[0], ya + 1.3, qr1 + 1.5, ya + 3.5), M1, M2, ("", ""))
+    d.stack(None, (qr1 + E_M2[0], ya + 1.3, qr1 + 1.5, ya + 3.5), M1, M2)
     d.box(M2, qr1 + E_M2[0], ya + 1.3, qr1 + 1.5, yb + E_M2[3])
     hx1, hy1, hx2, hy2 = d.heads["XRr"][1]
-    d.stack(None, (hx1, hy1, hx2, hy2 + 1.5), M1, M2, ("", ""))
+    d.stack(None, (hx1, hy1, hx2, hy2 + 1.5), M1, M2)
     d.box(M2, hx1 - 0.02, ya + E_M2[1], qr1, ya + E_M2[3])
     d.box(M2, hx1 - 0.02, hy1, hx2 + 0.02, ya + E_M2[3])
 
     # IB decoupling: the line stacks up to a TopMetal1 tab on the MIM's top plate
-    cib_x, cib_y = CAP["dewmix_gm"]["XCib"]
-    cib_w, cib_l = d.caps["XCib"]
+    cib_x, cib_y, cib_w, cib_l = d.caps["XCib"]
     tab = (cib_x + cib_w - 3.5, cib_y + cib_l - 0.8, cib_x + cib_w - 0.8, ib[3])
-    d.stack(None, (tab[0], ib[1], tab[2], ib[3]), M1, TM1, ("", ""), pads={TM1: tab})
+    d.stack(None, (tab[0], ib[1], tab[2], ib[3]), M1, TM1, pads={TM1: tab})
 
     # GND: the MIMs' bottom plates down to the rail
-    d.stack(None, (cib_x + 2.0, GND_RAIL[0], cib_x + cib_w - 2.0, cib_y - 0.6), M3, M5, ("", ""))
+    d.stack(None, (cib_x + 2.0, GND_RAIL[0], cib_x + cib_w - 2.0, cib_y - 0.6), M3, M5)
     d.box(M3, -131.0, GND_RAIL[0], 0.0, GND_RAIL[1])
     for x in (-6.0, -3.0):
         d.place(d.kit_cell("ptap1"), x - 0.39, sum(GND_RAIL) / 2 - 0.39)
-        d.stack(None, (x - 0.3, sum(GND_RAIL) / 2 - 0.3, x + 0.3, sum(GND_RAIL) / 2 + 0.3), M1, M3, ("", ""))
+        d.stack(None, (x - 0.3, sum(GND_RAIL) / 2 - 0.3, x + 0.3, sum(GND_RAIL) / 2 + 0.3), M1, M3)
 
 
 def quad_wiring(d):
@@ -456,13 +457,11 @@ def quad_wiring(d):
     d.box(M1, n + 0.02, ATT_C - 2.45, p + 9.98, ATT_C - 0.13)
     d.box(M1, n + 0.02, ATT_B + 1.015, p + 9.98, VBQ_LINE[1])
     d.box(M1, n + 10.8, ATT_C - 2.45, p - 0.8, VBQ_LINE[1])
-    d.stack(None, (n + 0.02, ATT_B + 1.15, p + 9.98, VBQ_LINE[1]), M1, TM1, ("", ""),
+    d.stack(None, (n + 0.02, ATT_B + 1.15, p + 9.98, VBQ_LINE[1]), M1, TM1,
             pads={TM1: (n, VBQ_LINE[0], p + 10.0, VBQ_LINE[1])})
-    cv_x, cv_y = CAP["dewmix_quad"]["XCVBQ"]
-    cv_w = d.caps["XCVBQ"][0]
+    cv_x, cv_y, cv_w, _ = d.caps["XCVBQ"]
     d.box(TM1, cv_x + cv_w - 0.8, VBQ_LINE[0], 0.0, VBQ_LINE[1])
-    cib_x, cib_y = CAP["dewmix_gm"]["XCib"]
-    cib_l = d.caps["XCib"][1]
+    _, cib_y, _, cib_l = d.caps["XCib"]
     d.box(M5, cv_x - 0.6, cib_y + cib_l, cv_x + 1.4, cv_y)
 
     # OP: Q5's and Q7's collectors on a Metal1 bracket, the load's head on its middle
@@ -488,14 +487,13 @@ def quad_wiring(d):
     # VCC: the loads' upper heads stacked to the Metal5 rail
     for name in ("XRLP", "XRLN"):
         hx1, hy1, hx2, hy2 = d.heads[name][1]
-        d.stack(None, (hx1, hy1, hx2, hy1 + 2.5), M1, M5, ("", ""))
+        d.stack(None, (hx1, hy1, hx2, hy1 + 2.5), M1, M5)
     d.box(M5, -38.0, VCC_RAIL[0], 0.0, VCC_RAIL[1])
 
 
 def draw():
     ports, halves, q_name = read_design()
     drawing = Drawing()
-    drawing.caps = {}
     for model, devices, rename in halves:
         wanted = set(NPN[model]) | set(RES[model]) | set(CAP[model])
         if set(devices) != wanted:
@@ -511,15 +509,13 @@ def draw():
             elif name in RES[model]:
                 drawing.resistor(name, device, params, *RES[model][name])
             else:
-                if CAP[model][name] is None:
-                    CAP[model][name] = (CDC_RIGHT - number(params["w"]), CDC_TOP - number(params["l"]))
-                drawing.caps[name] = drawing.cap(params, *CAP[model][name])
+                drawing.caps[name] = drawing.cap(params, CAP[model][name])
     gm_wiring(drawing)
     quad_wiring(drawing)
 
     drawing.place(drawing.half, 0, 0, into=drawing.top)
     drawing.place(drawing.half, 0, 0, into=drawing.top, mirror=True)
-    cdc_y, cdc_l = CAP["dewmix_gm"]["XCdc"][1], drawing.caps["XCdc"][1]
+    _, cdc_y, _, cdc_l = drawing.caps["XCdc"]
     LABELS["RF"] = (TM2, 0.0, cdc_y + cdc_l / 2)
     for net, (level, x, y) in LABELS.items():
         if net not in ports:
