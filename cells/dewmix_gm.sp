@@ -8,9 +8,9 @@
 * I(Q1) I(Q3), not the sum.
 * Z_in = r + Z_X per transconductor, Z_X = (1/gm + re) || (1/gm + re + RE) = 54.4 || 124.4
 * = 37.9 ohm at 1 mA (1/gm = 25.9 ohm, re = 28.5 ohm at Nx=1), and r carries no DC. At 26-40 GHz
-* the capacitance at the pin, N1 and X (about 11 fF each on the extracted core) pulls the real
-* part down and adds reactance: the s11 bench reads 38.4-41.4 - j21-22 ohm at the pin, both
-* transconductors, at 30 GHz over the corners. r and the DC block are set on that netlist.
+* the capacitance at the pin, N1 and X (about 11 fF each) pulls the real part down and adds
+* reactance: 38.4-41.4 - j21-22 ohm at the pin for both transconductors at 30 GHz (s11, three
+* corners, extracted core), so r and the DC block are set on that netlist.
 *
 * Bias: the 100 uA sourced into IB runs down a replica of the Q3-over-Q1 stack (Qr3 over
 * Qr1, both diode-connected, Nx=1 like the main stack); the IB pin is the base line of Q3 and
@@ -30,12 +30,12 @@
 
 * --- RF input ---------------------------------------------------------------------------
 * DC block 0.43 pF (17 x 17 um, 1.5 fF/um2): -j12 ohm at 30 GHz. Its bottom plate loads N1
-* (11.2 fF on the extracted core), and a larger block loses more to that plate than it gains in
+* (11.2 fF, extracted core), and a larger block loses more to that plate than it gains in
 * reactance. Top plate (TopMetal1) on the pin, bottom plate (Metal5) on the r side.
 XCdc RF N1 cap_cmim w=17u l=17u
 * Series r: rppd 10 um wide, 1.7/10 sq x 260 ohm + 2 heads of 35 ohm.um / 10 um = 51.2 ohm
-* (head value by simulation). We swept r and the DC block on the extracted core (s11 bench,
-* l 1.3-2.0 um, block 15-19 um) for the best worst corner: -10.33 dB at fast_hot, 40 GHz.
+* (head value by simulation). We swept r (l 1.3-2.0 um) and the block (15-19 um) for the best
+* worst corner: -10.33 dB at fast_hot, 40 GHz (s11, slow_cold and fast_hot, extracted core).
 * A longer r helps fast_hot and costs slow_cold, a shorter one the other way round.
 XR N1 X GND rppd w=10u l=1.7u b=0 m=1
 
