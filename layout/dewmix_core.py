@@ -86,6 +86,7 @@ TOP_Y = 178.0
 LO_WIDTH = 6.0             # TopMetal2 LO lines, each from its column to the top edge
 
 # Port labels (I-side net: level, x, y); Q's are mirrored, and nets on the axis appear once.
+# RF's goes on the tee, at the DC block's height, once the block is placed.
 LABELS = {
     "RF": None, "GND": (M3, 0.0, sum(GND_RAIL) / 2), "VBQ": (TM1, 0.0, sum(VBQ_LINE) / 2),
     "VCC": (M5, 0.0, sum(VCC_RAIL) / 2),
