@@ -1,6 +1,6 @@
 # dewmix_gm: design notes
 
-The transconductor is a micromixer. The RF pin drives node X through a 0.75 pF MIM and a series
+The transconductor is a micromixer. The RF pin drives node X through a 0.43 pF MIM and a series
 rppd r. At X the diode Q1 and the emitter of the common-base Q3 share the signal, Q2 mirrors Q1
 through the cascode Q4, and the two collectors give the differential current to the quad. The
 input resistance is r + Z_X, and r sits after the DC block, so it carries no DC and costs the
@@ -8,7 +8,7 @@ input resistance is r + Z_X, and r sits after the DC block, so it carries no DC 
 
 ## What the first design round found and still holds
 
-- r is well under the plan's 87 ohm (62.4 ohm today). npn13G2 at Nx=1 has re = 28.5 ohm, so
+- r is well under the plan's 87 ohm (51.2 ohm today). npn13G2 at Nx=1 has re = 28.5 ohm, so
   node X is not 1/(2 gm), and block_gm reads its resistance at 30 GHz as 43.1 ohm (tt).
 - The reactance of Z_in at 30 GHz comes from the pin-side capacitance and the DC block. Nothing in
   the cell can cancel it without an inductor.
@@ -25,14 +25,14 @@ From `signoff sim signoff/dewmix.toml block_gm --corner tt`, the schematic of th
 
 | figure | value |
 |---|---|
-| Z_in at 30 GHz, per transconductor | 105.3 - j11.4 ohm |
+| Z_in at 30 GHz, per transconductor | 94.2 - j15.5 ohm |
 | resistance at node X | 43.1 ohm |
-| i_d/V_pin at 30 GHz | 9.33 mS (9.24 mS at -10 dBm) |
+| i_d/V_pin at 30 GHz | 10.35 mS (10.23 mS at -10 dBm) |
 | Q3 / Q4 collector current | 0.988 / 0.985 mA |
 | IB pin | 1.82 V |
-| S11 of the pair on the pin, 26 to 40 GHz | -24.0 dB |
-| least VCB of Q1..Q4, -10 dBm, LO off | -0.068 V |
-| largest VCE of Q1..Q4 | 0.99 V |
+| S11 of the pair on the pin, 26 to 40 GHz | -20.7 dB |
+| least VCB of Q1..Q4, -10 dBm, LO off | -0.072 V |
+| largest VCE of Q1..Q4 | 1.00 V |
 
 The whole mixer sees much less match than the block. S11 reads -10.28 dB at tt and -9.996 dB at
 slow_cold with the core extracted (s11), against -19.4 and -18.4 dB from the schematic (s11
