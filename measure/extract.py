@@ -284,8 +284,12 @@ def main(argv=None):
     c = sub.add_parser("conv", help="conversion gain, bandwidth, phase error and LO-RF isolation")
     c.add_argument("file")
     c.add_argument("--flo", type=float, required=True)
-    c.add_argument("--frf", type=float, required=True, help="RF tone for the 100 MHz IF gain")
-    c.add_argument("--fbw", type=float, required=True, help="RF tone for the band-edge IF gain")
+    rf = c.add_mutually_exclusive_group(required=True)
+    rf.add_argument("--frf", type=float, help="RF tone for the 100 MHz IF gain")
+    rf.add_argument("--fif", type=float, help="the same tone given as its offset above the LO")
+    bw = c.add_mutually_exclusive_group(required=True)
+    bw.add_argument("--fbw", type=float, help="RF tone for the band-edge IF gain")
+    bw.add_argument("--fif-bw", type=float, help="the same tone given as its offset above the LO")
     c.add_argument("--t0", type=float, required=True)
     c.add_argument("--t1", type=float, required=True)
     c.add_argument("--lo-dbm", type=float, required=True, help="LO power available at one LO pin")
@@ -310,7 +314,9 @@ def main(argv=None):
     try:
         data = load(args.file)
         if args.what == "conv":
-            figures = conversion(data, args.flo, args.frf, args.fbw, args.t0, args.t1, args.lo_dbm, args.rf_dbm,
+            frf = args.frf if args.fif is None else args.flo + args.fif
+            fbw = args.fbw if args.fif_bw is None else args.flo + args.fif_bw
+            figures = conversion(data, args.flo, frf, fbw, args.t0, args.t1, args.lo_dbm, args.rf_dbm,
                                  args.stagger)
         elif args.what == "s11":
             z = column(data, args.v) / column(data, args.i)
