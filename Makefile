@@ -1,6 +1,7 @@
 # dewmix: I/Q downconversion Gilbert micromixer, IHP SG13G2.
 #   make          the whole mixer at typical: conversion gain, phase error, isolation (schematic)
 #   make mc       the same over the 20-sample mismatch set at typical (phase_err_mc, lo_rf_iso_mc)
+#   make band     the mismatch set at the corners of the LO's band and drive (about 100 runs, outside CI)
 #   make test     measurement tests, generated-file check, and signoff run on each configuration
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
@@ -14,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp))
 
-.PHONY: all mixer mc test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
+.PHONY: all mixer mc band test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
 
 all: mixer
 
@@ -23,6 +24,9 @@ mixer: layout
 
 mc: layout
 	signoff sim signoff/dewmix.toml conv --corner tt --samples 20
+
+band: layout
+	$(PYTHON) tools/band.py --out build/band -j $(or $(JOBS),4)
 
 test: unit probes signoff
 
