@@ -13,7 +13,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
-BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(wildcard benches/blocks/*.sp))
+BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(filter-out %/quad_phase.sp,$(wildcard benches/blocks/*.sp))) quad_phase
 
 .PHONY: all mixer mc band test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
 

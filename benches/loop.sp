@@ -17,10 +17,14 @@
 * vbq_pm_deg, vbq_fu_mhz (crossover) and vbq_gm_db (gain margin, taken at the first frequency above
 * the crossover where the phase has turned 180 deg, or at 20 GHz if it never does) and vbq_t0
 * (the loop gain at 1 kHz).
+* The sum loop (dewmix_sumloop) is broken the same way at both of its outputs, between the loop and
+* the transconductors' bias pins, driven in antiphase (the loop acts on I against Q only):
+* sum_pm_deg, sum_fu_mhz, sum_gm_db and sum_t0 (the loop gain at 1 kHz), as for VBQ.
 * The other bias lines' estimated wire loads are left out here (they carry no loop signal).
 .include cells/dewmix_core.sp
 .include cells/dewmix_ifch.sp
 .include cells/dewmix_bias.sp
+.include cells/dewmix_sumloop.sp
 .param alo={sqrt(8*50*1e-3)}
 
 VCC vcc 0 {vdd}
@@ -36,11 +40,14 @@ XCLOIN loin_s loin cap_cmim w=36.5u l=36.5u
 XCLOQP loqp_s loqp cap_cmim w=36.5u l=36.5u
 XCLOQN loqn_s loqn cap_cmim w=36.5u l=36.5u
 
-XBIAS vcc 0 iref vbq vs igmi igmq iifi iifq ibufi ibufq dewmix_bias
+XBIAS vcc 0 iref vbq vs bgi bgq iifi iifq ibufi ibufq dewmix_bias
 XCWVBQ vbq 0 cparasitic c=20f
 XCORE vcc 0 rf loip loin loqp loqn vbq igmi igmq oip oin oqp oqn dewmix_core
 XCHI vcc 0 oip oin fip fin aip ain ifip ifin iifi ibufi dewmix_ifch
 XCHQ vcc 0 oqp oqn fqp fqn aqp aqn ifqp ifqn iifq ibufq dewmix_ifch
+XSUM vcc 0 oip oin oqp oqn bgi bgq gil gql dewmix_sumloop
+XCWGI igmi 0 cparasitic c=15f
+XCWGQ igmq 0 cparasitic c=15f
 RLI ifip ifin 1k
 CLI ifip ifin 200f
 RLQ ifqp ifqn 1k
@@ -59,6 +66,11 @@ IZQN 0 aqn dc 0 ac 0 180
 * probes: VBQ regulator, VS = VBQ + vz
 VZB vs vbq dc 0 ac 0
 IZB 0 vbq dc 0 ac 0
+* probes: sum loop, bias pin = loop output + vz, I and Q in antiphase
+VZGI igmi gil dc 0 ac 0
+IZGI 0 gil dc 0 ac 0
+VZGQ igmq gql dc 0 ac 0 180
+IZGQ 0 gql dc 0 ac 0 180
 
 .control
 save v(aip) v(fip) i(vzip) v(aqp) v(fqp) i(vzqp)
@@ -198,5 +210,40 @@ end
 let vbq_gm_db = -20*log10(mb[k])
 let vbq_f180_ghz = fb[k]/1e9
 print vbq_pm_deg vbq_fu_mhz vbq_gm_db vbq_f180_ghz vbq_t0
+* ---------------- sum loop
+alter @izb[acmag]=0
+alter @vzgi[acmag]=1
+alter @vzgq[acmag]=1
+save v(gil) v(igmi) i(vzgi)
+ac dec 50 1e3 20e9
+let tvs = -v(gil)/v(igmi)
+alter @vzgi[acmag]=0
+alter @vzgq[acmag]=0
+alter @izgi[acmag]=1
+alter @izgq[acmag]=1
+ac dec 50 1e3 20e9
+let tis = (1 + i(vzgi))/(-i(vzgi))
+let tvs2 = ac7.tvs
+let ts = (tvs2*tis - 1)/(tvs2 + tis + 2)
+let ms = abs(ts)
+let ps = 180/pi*cph(ts)
+let fs = real(frequency)
+meas ac sum_t0 find ms at=1e3
+meas ac sum_fu when ms=1 fall=last
+meas ac sum_ph find ps at=sum_fu
+let sum_pm_deg = 180 + sum_ph
+let sum_fu_mhz = sum_fu/1e6
+let past = (fs gt sum_fu)*(ps le -180)
+let k = 0
+let kend = length(fs) - 1
+while k < kend
+  if past[k] > 0
+    break
+  end
+  let k = k + 1
+end
+let sum_gm_db = -20*log10(ms[k])
+let sum_f180_ghz = fs[k]/1e9
+print sum_pm_deg sum_fu_mhz sum_gm_db sum_f180_ghz sum_t0
 .endc
 .end

@@ -5,9 +5,10 @@
 .include cells/dewmix_core.sp
 .include cells/dewmix_ifch.sp
 .include cells/dewmix_bias.sp
+.include cells/dewmix_sumloop.sp
 .subckt dewmix VCC GND RF LOIP LOIN LOQP LOQN IREF IFIP IFIN IFQP IFQN
 * the regulator's sense port VS on VBQ closes its loop (the loop bench breaks it there)
-XBIAS VCC GND IREF VBQ VBQ IGMI IGMQ IIFI IIFQ IBUFI IBUFQ dewmix_bias
+XBIAS VCC GND IREF VBQ VBQ BGI BGQ IIFI IIFQ IBUFI IBUFQ dewmix_bias
 XCORE VCC GND RF LOIP LOIN LOQP LOQN VBQ IGMI IGMQ OIP OIN OQP OQN dewmix_core
 * I channel: FBP/FBN on the amplifier outputs AIP/AIN close the shunt-shunt loop
 XCHI VCC GND OIP OIN AIP AIN AIP AIN IFIP IFIN IIFI IBUFI dewmix_ifch
@@ -28,4 +29,7 @@ XCWFI IIFI GND cparasitic c=15f
 XCWFQ IIFQ GND cparasitic c=15f
 XCWBI IBUFI GND cparasitic c=15f
 XCWBQ IBUFQ GND cparasitic c=15f
+* The transconductors' bias lines pass through the sum loop, which holds the I and Q sums equal.
+* It stands last so that the other blocks keep their mismatch draws.
+XSUM VCC GND OIP OIN OQP OQN BGI BGQ IGMI IGMQ dewmix_sumloop
 .ends dewmix

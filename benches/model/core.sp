@@ -34,7 +34,7 @@ XCLOQP bqp loqp cap_cmim w=36.5u l=36.5u
 XCLOQN bqn loqn cap_cmim w=36.5u l=36.5u
 
 * dewmix without its buffers, wire loads as there
-XBIAS vcc 0 iref vbq vbq igmi igmq iifi iifq ibufi ibufq dewmix_bias
+XBIAS vcc 0 iref vbq vbq bgi bgq iifi iifq ibufi ibufq dewmix_bias
 XCORE vcc 0 rf loip loin loqp loqn vbq igmi igmq oip oin oqp oqn dewmix_core
 XAI vcc 0 oip oin aip ain aip ain iifi dewmix_ifamp
 XAQ vcc 0 oqp oqn aqp aqn aqp aqn iifq dewmix_ifamp
@@ -51,6 +51,7 @@ XCWIQN oqn 0 cparasitic c=10f
 * the buffers' bias lines end in 13 k, near where the buffers' reference diodes would hold them
 XRBI ibufi 0 0 rppd w=1u l=50u b=0 m=1
 XRBQ ibufq 0 0 rppd w=1u l=50u b=0 m=1
+XSUM vcc 0 oip oin oqp oqn bgi bgq igmi igmq dewmix_sumloop
 
 .control
 set wr_singlescale
