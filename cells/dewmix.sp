@@ -1,5 +1,6 @@
 * dewmix: the IP. The drawn core, an IF channel per output (amplifier with its feedback
-* ports wired to its outputs, and buffer), the bias block and the sum loop on the transconductors' bias lines.
+* ports wired to its outputs, and buffer), the bias block, and the sum loop on the transconductors'
+* bias lines.
 *
 * Ports: VCC GND RF LOIP LOIN LOQP LOQN IREF IFIP IFIN IFQP IFQN
 .include cells/dewmix_core.sp
