@@ -65,7 +65,9 @@ set vbq_dev = "$&vbq_op_dev_mv"
 
 * ---------------- power-up from 0 V, fast ramp
 save v(xdut.vbq)
-tran 1n 5u 0 2n
+* 1 ns steps at most: with 2 ns the simulator stalled hot just after the ramp, where the regulator
+* enters regulation, once the sum loop was in
+tran 1n 5u 0 1n
 let err = abs(v(xdut.vbq) - $vbq_op)
 let stop_fast = time[length(time) - 1]
 let vbq_end_fast_v = v(xdut.vbq)[length(time) - 1]
