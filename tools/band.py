@@ -57,12 +57,22 @@ def main(argv=None):
     parser.add_argument("--out", default="build/band", help="one folder a point is made under this")
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--report", action="store_true", help="print the table of runs already made, run nothing")
+    parser.add_argument("--point", action="append", default=[], metavar="GHZ:DBM",
+                        help="run (or report) only this point, for example 40:3; may be repeated")
     parser.add_argument("--budget", type=float, default=3.0, help="worst of the set at every point, deg")
     parser.add_argument("--budget-30", type=float, default=2.0, help="worst of the set at 30 GHz and 0 dBm, deg")
     args = parser.parse_args(argv)
 
+    points = POINTS
+    if args.point:
+        try:
+            points = [(float(ghz) * 1e9, float(dbm)) for ghz, dbm in (one.split(":") for one in args.point)]
+        except ValueError:
+            raise BandError(f"--point takes GHZ:DBM, not {args.point}") from None
+        if unknown := [point for point in points if point not in POINTS]:
+            raise BandError(f"no such point in the band's set: {unknown}")
     rows, started = [], time.time()
-    for flo, plo_dbm in POINTS:
+    for flo, plo_dbm in points:
         folder = Path(args.out, point_name(flo, plo_dbm))
         wall = float("nan")
         if not args.report:
@@ -75,11 +85,14 @@ def main(argv=None):
             done = subprocess.run(command, capture_output=True, text=True)
             (folder / "band.log").write_text(done.stdout + done.stderr)
             wall = time.time() - begun
+            (folder / "wall_s.txt").write_text(f"{wall:.0f} {args.jobs}\n")
             # signoff sim exits 1 when a row is missed, which is what this target records; a run that
             # failed leaves no figures, and read_runs refuses it
             if done.returncode not in (0, 1):
                 print(done.stdout + done.stderr, file=sys.stderr)
                 raise BandError(f"signoff sim exited {done.returncode} at {folder}")
+        elif (folder / "wall_s.txt").is_file():
+            wall = float((folder / "wall_s.txt").read_text().split()[0])
         rows.append((flo, plo_dbm, summary(read_runs(folder)), wall))
 
     print()
