@@ -9,7 +9,7 @@
 * while both transconductors stay at their own operating point: the sum of the two pairs by dsum,
 * the split between them by dsplit (fractions of the nominal pair current). Step ib puts dib
 * (-5 uA unless set) into the Q transconductor's IB pin, the kind of error that a VBE mismatch
-* between its stack and replica makes (about -12 % of its sum with hold = 0).
+* between its stack and replica makes (-8 % of its sum with hold = 0, tt).
 * RF flo + 100 MHz at -30 dBm, LO flo (30 GHz unless set) at plo_dbm (0 dBm unless set) a side
 * through 50 ohm and 2 pF, Q lagging I by 90 deg.
 * Figures at each step: qp_<step>_deg (Q phase - I phase - 90 deg at 100 MHz IF) and qg_<step>_db
