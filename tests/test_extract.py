@@ -219,3 +219,30 @@ def test_staggered_windows_keep_a_steady_tone_and_whole_periods():
 def test_iq_gain_difference_keeps_its_sign_in_both_orders():
     assert conv("conv_q_leads.dat")["iq_gain_db"] == pytest.approx(20 * math.log10(3.0 / 2.5), abs=0.01)
     assert conv("conv_q_lags.dat")["iq_gain_db"] == pytest.approx(20 * math.log10(2.5 / 3.0), abs=0.01)
+
+
+def conv_cli(*tones):
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "extract.py"), "conv",
+                           str(CASES / "conv_q_leads.dat"), "--flo", "1e9", *tones,
+                           "--t0", "10e-9", "--t1", "20e-9", "--lo-dbm", "0", "--rf-dbm", "-30"],
+                          capture_output=True, text=True)
+
+
+def test_tones_given_as_offsets_above_the_lo_read_the_same():
+    absolute = conv_cli("--frf", "1.1e9", "--fbw", "1.3e9")
+    offsets = conv_cli("--fif", "100e6", "--fif-bw", "300e6")
+    assert absolute.returncode == 0 and offsets.returncode == 0, absolute.stderr + offsets.stderr
+    assert offsets.stdout == absolute.stdout
+
+
+def test_an_offset_on_the_wrong_side_reads_no_tone():
+    # 1.1 GHz read as 0.9 GHz: the record holds no tone there, so no figure is printed
+    run = conv_cli("--fif=-100e6", "--fif-bw", "300e6")
+    assert run.returncode == 1
+    assert run.stdout == ""
+
+
+def test_a_tone_given_both_ways_is_refused():
+    run = conv_cli("--frf", "1.1e9", "--fif", "100e6", "--fbw", "1.3e9")
+    assert run.returncode == 2
+    assert "not allowed with" in run.stderr

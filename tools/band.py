@@ -34,7 +34,12 @@ def read_runs(folder):
         missing = [name for name in FIGURES if name not in values]
         if missing:
             raise BandError(f"{log}: no {', '.join(missing)}")
-        runs[sample] = {name: float(values[name]) for name in FIGURES}
+        try:
+            runs[sample] = {name: float(values[name]) for name in FIGURES}
+        except ValueError as error:
+            raise BandError(f"{log}: a figure that is no number ({error})") from None
+        if any(value != value for value in runs[sample].values()):
+            raise BandError(f"{log}: a figure is NaN")
     samples = sorted(sample for sample in runs if sample)
     if samples != list(range(1, SAMPLES + 1)):
         raise BandError(f"{folder}: samples {samples}, not 1 to {SAMPLES}")
