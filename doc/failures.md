@@ -108,6 +108,26 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
 - **VBQ temperature slope too shallow** (-0.82 mV/K against -1.04). Cause: too much PTAT weight
   against the pair's VBE slope at 20 uA. Fix: divider gain 2.00 to 2.07, R2 || Rd 4.35 to 3.6 k.
 
+## dewmix_sumloop (sum loop)
+
+Figures from `signoff sim signoff/dewmix.toml currents`, `loop` and `startup` on the extracted core
+(the drawing before the wiring was redrawn).
+
+- **Loop gain of 4 with the first input pair** (gm_sum_spread 1.94 %, currents, tt, 20 samples).
+  Cause: a 40/4 um HV NMOS pair sat in strong inversion at 1.43 V of VGS with body effect. Fix:
+  400/2 um, near weak inversion: loop gain 6.0 to 6.6 over the corners and 0.72 %.
+- **Every mismatch sample drew new numbers** when the loop's instance stood before the core in
+  `dewmix` (sample 1's I split went from 3.92 % to -4.96 %). Cause: the simulator draws mismatch in
+  instance order. Fix: the loop is the last instance, so the other blocks keep their draws and the
+  sample numbers still name the same draws as before the loop.
+- **Start-up stalled** (startup, fast_hot at 85 C, the 100 ns ramp, 104 ns in). Cause: with the
+  sense capacitors between the two sense nodes alone, those nodes lagged VCC by 1.2 V while it
+  ramped and starved both transconductors. Fix: the capacitors return to VCC, from which the quads'
+  outputs hang. The stall then moved to the bias block's beta helper at the same instant, the
+  regulator's known entry point, and the fast ramp's step limit went from 2 ns to 1 ns.
+- **The sums read 2e-8 mA** on the first draft (currents, tt). Cause: the bias lines BI and BQ
+  reached no diode, so the tail mirrors had no reference. Fix: an HV NMOS diode on each line.
+
 ## Benches and measurement
 - **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
   block's helper Qh, startup, tt). Cause: the ramp's sharp corner. Fix: the supply source works
@@ -187,6 +207,16 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
 - **quad_phase stepped the wrong currents on its first run** (quad_phase, tt). Cause: ngspice's
   `vector(7)` holds 0 to 6, not zeros. Fix: `0*vector(7)`.
 
+- **bias, s11, nf and currents failed under `--schematic`.** Cause: they named the extracted core's
+  flat devices (`xqdi_xq5`), which the schematic names by level (`xqdi.xq5`), so the README's
+  schematic column came from a hand-made copy. Fix: one operating point with both spellings of a
+  switch saved sets `core_sep`, which every probe below the core's cells uses, the generated stack
+  probes and the model's core deck too. The nf groups walk the core's cells on the schematic. A
+  core found in neither view or in both leaves `core_sep` unset and the run fails.
+- **A shared include could not choose the view.** In an included control block ngspice mangled
+  `( $&vec )` and `$#var` ("bad set form"). Fix: the block sits in each deck's own control block,
+  and tests/test_stack_probes.py holds the copies equal.
+
 ## Layout (layout/dewmix_core.py)
 
 - **LVS refused the schematic: dewmix_gm defined twice, in different ways.** Cause: sign-off
@@ -202,6 +232,15 @@ the bench and corner that showed it (block benches as `signoff sim signoff/dewmi
   defaults are read from the cells, and the script stops on a device, size or `m` it does not know.
 - **The PNG showed the devices' own texts over the plan.** Fix: texts below the top cell are
   dropped before rendering (layout/png.py).
+
+- **The redrawn core lost its input match on the first run** (s11 -8.48 dB at slow_cold and 40 GHz,
+  extracted core, r 62.4 ohm, 0.75 pF). Cause: a 16 um TopMetal RF tee over a Metal3 ground strap
+  and a 2.9 um landing on r's lower head added about 8 fF at the pin and 2 fF on N1, which took the
+  pin's real part at 40 GHz from 38.8 to 33.4 ohm. Fix: a 6 um tee with nothing under it, the DC
+  block placed by its size beside the axis, a 1.5 um N1 landing, and r (l 1.3 to 2.0 um) and the
+  block (15 to 19 um) swept on the extracted core: r 51.2 ohm, 0.43 pF, -10.33 dB worst (fast_hot).
+- **DRC refused every via array as off grid** (via1_drw_Offgrid, 160 places). Cause: arrays centred
+  on their pads put the cuts on a 2.5 nm grid. Fix: array origins snap to 5 nm.
 
 ## Model and model bench (model/, benches/model/)
 
@@ -244,3 +283,8 @@ unless a line says otherwise.
   L stays above about 3 L, and a 0.2 mA sink clips at about 0.2 V of differential output, 42 mV at
   the pin, which works out near -7.7 dBm. Fix: the planted slip is the decimal point lost (451 um),
   about 25 uA a sink. It gives -9.0, -9.2 and -8.8 dBm, and cubic_fit reads 177 to 222 %.
+- **The testbench's fixed 150 ns settle failed a low coupling corner** (a held-out set with F_HP at
+  1 MHz, and a 2 MHz case). Cause: the coupling high-pass's start-up decays with 1/(2 pi F_HP), and
+  150 ns is 1.9 time constants at 2 MHz and 0.9 at 1 MHz, which left the empty bins 5 dB above the
+  IM3 product. Fix: the testbench settles for twelve time constants, at least 100 ns. Ten left only
+  42.7 dB of floor margin on the bench's tt set and moved iip3 by 0.02 dB; twelve leave 60 dB.
