@@ -3,8 +3,9 @@ dewmix: design review
 
 The plan was reviewed before the first circuit (R1 to R12, then S1 on a second reading), again on
 the first circuit's netlists and conv runs (C1 to C4), and once more on the revised plan for
-matching, the VBQ reference, the layout and the model (C5 to C9). M1 was found in the measurement
-code by a check made outside the project. Each finding below has its failing case, its severity,
+matching, the VBQ reference, the layout and the model (C5 to C9), and then on the drawn core, the LO
+band and the plan for the quadrature-RF mode (D1 to D11). M1 was found in the measurement code by a
+check made outside the project. Each finding below has its failing case, its severity,
 the fix or the reason for none, what covers it, and its latest result with the run that made it.
 
 Severity is *blocking* where a locked row fails as planned, *major* where a row is not judged as
@@ -13,11 +14,20 @@ without moving a verdict.
 
 Runs named in the table:
 
-- *signoff run* is ``signoff run signoff/dewmix.toml`` of 20 December 2026 at 23:58, whole, on the
-  extracted core (``make layout``) with the other blocks as schematics, and the model bench on the
-  same netlists. It covers the corners tt, slow_cold and fast_hot with each row's own supply and
-  temperature points, and the 20-sample mismatch set at tt. The run of 22:25, before the model,
-  gave the same figures on every row it had.
+- *signoff run* is ``signoff run signoff/dewmix.toml`` of 21 December 2026 at 06:19, whole, on the
+  redrawn core as extracted (``make layout``, capacitance only) with the other blocks as schematics
+  and the sum loop in, and the model bench on the same netlists. It covers the corners tt,
+  slow_cold and fast_hot with each row's own supply and temperature points, and the 20-sample
+  mismatch set at tt. Rows R1 to M2 quoted the run of 20 December at 23:58 on the first drawing
+  before this round; their latest results below are this run's.
+- *schematic run* is ``signoff sim signoff/dewmix.toml conv s11 nf bias loop startup currents
+  quad_phase --schematic`` of the same design, the same day.
+- *band run* is ``make band`` (tools/band.py) on the same design: conv over the 20-sample mismatch
+  set at tt at 26 and 40 GHz, each at -3 and +3 dBm, and at 30 GHz, 0 dBm.
+- *rc run* is ``signoff sim`` of s11 (three corners) and conv (tt, nominal and the 20-sample set)
+  on a scratch copy of the configuration with ``parasitics = "rc"`` on the redrawn core, before the
+  sum loop was added (it touches no net of the core), against the same benches on the same drawing
+  with capacitance only.
 - *core run* is ``signoff run signoff/dewmix_core.toml`` (DRC, LVS, row core_gm, layout fault).
 - *schematic mc run* is ``signoff sim signoff/dewmix.toml conv --corner tt --samples 20`` on the
   cells as they stood just before the core was drawn (schematic, estimated wire loads).
@@ -54,10 +64,11 @@ because the two netlists list their devices in a different order.
      - (1/gm + r)/2 read with r in series after the DC block gives r = 174 ohm, Z_in = 187 ohm and
        about 7 dB of gain.
      - blocking
-     - Z_in = r + 1/(2 gm) = 100 ohm with r in series, carrying no DC. With npn13G2's re and the
-       70 ohm mirror degeneration r is 62.4 ohm.
+     - Z_in = r + 1/(2 gm) = 100 ohm with r in series, carrying no DC. With npn13G2's re, the
+       70 ohm mirror degeneration and the drawn core's pin-side capacitance r is 51.2 ohm behind a
+       0.43 pF DC block (62.4 ohm and 0.75 pF on the first drawing).
      - block_gm: gm_zin_re_ohm, gm_id_per_vpin_ms at 30 GHz.
-     - Re(Z_in) 105.3 ohm and i_d/V_pin 9.33 mS at 30 GHz (block_gm, tt, schematic with no wiring);
+     - Re(Z_in) 94.2 ohm and i_d/V_pin 10.35 mS at 30 GHz (block_gm, tt, schematic with no wiring);
        the drawn wiring is judged in s11 and core_gm on the extracted core.
    * - R3
      - The IF current share taken as constant: at 1.5 GHz the IF amplifier's input rises to about
@@ -65,7 +76,7 @@ because the two netlists list their devices in a different order.
      - blocking
      - Share budgeted in place; IF amplifier open-loop GBW at least 20 GHz.
      - block_ifamp in place; row if_bw.
-     - if_bw 0.204 dB worst (slow_cold), 0.061 to 0.204 dB (signoff run, extracted core).
+     - if_bw 0.201 dB worst (slow_cold), 0.057 to 0.201 dB (signoff run, extracted core).
    * - R4
      - s11 and nf could not hold the quads switched: AC-coupled LO pins leave every base at VBQ.
      - major
@@ -81,7 +92,7 @@ because the two netlists list their devices in a different order.
      - FBP/FBN ports at the far ends of Rf, closed in ``dewmix``; the loop bench breaks each loop
        between the amplifier output and FB by double injection.
      - Row ifamp_pm, differential and common mode, both channels.
-     - 69.27 deg worst (slow_cold), 69.27 to 70.63 deg (signoff run).
+     - 71.2 deg worst (slow_cold), 71.2 to 72.8 deg (signoff run).
    * - R6
      - An IF band from DC to 1.5 GHz: the coupling capacitors cut 1 MHz by about 28 dB.
      - minor
@@ -94,21 +105,20 @@ because the two netlists list their devices in a different order.
      - blocking
      - Binding cases tabled, VBQ re-centred.
      - Row vce_max at 3.465 V, -40 and 85 C.
-     - 1.424 V worst (fast_hot at 85 C, the output buffer's sink), 1.326 to 1.424 V (signoff run).
+     - 1.433 V worst (fast_hot at 85 C), 1.319 to 1.433 V (signoff run).
    * - R8
      - Headroom hot not watched: at 3.135 V, 85 C, wcs the loads drop more and the quad's VCB at the
        LO peak nears the limit.
      - major
      - Project row headroom_hot.
      - Row headroom_hot.
-     - -0.0765 V worst (slow_cold), -0.142 V before the attenuator (signoff run).
+     - -0.0815 V worst (slow_cold), -0.142 V before the attenuator (signoff run).
    * - R9
      - The bias bench ran one state, so LO off and a large RF swing were never judged.
      - major
      - bias takes the worst of LO off, LO running and LO with RF at -10 dBm, in one transient.
      - Rows headroom, headroom_hot and vce_max.
-     - headroom -0.248 V worst (slow_cold at -40 C, the transconductor's Q3), as R7 and R8
-       (signoff run).
+     - headroom -0.252 V worst (slow_cold at -40 C), as R7 and R8 (signoff run).
    * - R10
      - The model switched by the LO's sign alone (2/pi) and had no IF high-pass: model_gain fails
        at every corner.
@@ -118,17 +128,16 @@ because the two netlists list their devices in a different order.
        amplifiers (benches/model/core.sp), and the chain from an AC run in place with the quads
        held switched (benches/model/chain.sp).
      - Row model_gain (model bench).
-     - 0.028 to 0.031 dB (signoff run). eta reads 0.914 to 0.923, the chain's high-pass 14.6 to
-       15.8 MHz. The blocks alone give 12.72 to 13.85 dB against conv's 12.74 to 13.87 dB.
+     - 0.026 to 0.030 dB (signoff run).
    * - R11
      - S11 closed only at typical: 60 fF at the pin with Z_in 10 % high gives -7.7 dB at
        slow_cold.
      - blocking
      - Pin side at most 45 fF, node side at most 100 fF, Z_in within 10 %.
      - Row s11 at every corner; block_gm prints the pin-side and node capacitance.
-     - -9.996 dB worst (slow_cold, 40 GHz), -10.29 dB at tt (signoff run, extracted core). The
-       stretch row (-10 dB) is missed by 0.004 dB (signoff/pending); the schematic with estimated
-       wire loads read -11.25 dB.
+     - -10.37 dB worst (fast_hot, 40 GHz), -10.37 to -10.53 dB, so the stretch row (-10 dB) is met
+       too (signoff run, redrawn core). The first drawing read -9.996 dB at slow_cold; the
+       schematic reads -17.2 dB (schematic run).
    * - R12
      - An NF estimate from one .noise at 100 MHz misses the RF-side sources.
      - minor
@@ -136,7 +145,7 @@ because the two netlists list their devices in a different order.
        gain. On the extracted core the renumbered resistors join their groups by the nets they
        touch.
      - Row nf_stretch; tests/test_noise.py.
-     - 16.72 to 17.33 dB, stretch met (signoff run, extracted core).
+     - 16.30 to 16.97 dB, stretch met (signoff run, extracted core).
    * - S1
      - The IIP3 row could pass without seeing the IF chain's distortion, with the cubic taken from
        the core alone.
@@ -147,9 +156,8 @@ because the two netlists list their devices in a different order.
        both, and project row cubic_fit holds their spread to 25 % (the IIP3 of either level
        alone then lies within 1 dB of the fit's).
      - Rows iip3 and cubic_fit; block_ifamp_lin for the IF chain alone.
-     - iip3 5.86 dBm worst (fast_hot), 6.75 at tt, 8.22 at slow_cold; cubic_fit 0.9 to 4.7 %
-       (signoff run). Two equal tones on the transistors read 6.2 to 8.0 dBm at tt from -30 to
-       -6 dBm a tone (make datasheet).
+     - iip3 5.16 dBm worst (fast_hot), 5.89 at tt, 7.23 at slow_cold; cubic_fit 2.3 to 5.7 %
+       (signoff run).
    * - C1
      - phase_err_mc read 10.8 deg worst of 20. The quad's conversion phase followed its DC current
        (-16.2 deg for -30 % of the sum), whose VBE-defined bias spread by about 10 %.
@@ -160,9 +168,10 @@ because the two netlists list their devices in a different order.
        schematic, both with conv's single late window, which still held a settling term (M2).
      - Row phase_err_mc; block_quad_phase (phase against the sum and the split); bench currents
        and project row gm_sum_spread.
-     - 2.56 deg worst (sample 2), 0.05 to 2.56 deg; I/Q gain difference 0.54 dB worst (signoff
-       run, extracted core). 1.92 deg worst on the schematic (schematic mc run). gm_sum_spread
-       5.7 % (8.6 to 11.2 % on the first circuit's cells).
+     - 1.48 deg worst (sample 17), 0.12 to 1.48 deg; I/Q gain difference 0.36 dB worst (signoff
+       run, redrawn core with the sum loop). 1.82 deg worst on the schematic (schematic run).
+       gm_sum_spread 0.51 % (5.7 % before the sum loop, 8.6 to 11.2 % on the first circuit's
+       cells). The LO band is D2.
    * - C2
      - The VBQ generator is a self-biased reference inside a regulating loop, and no row showed
        its start-up or its margin.
@@ -197,23 +206,23 @@ because the two netlists list their devices in a different order.
      - blocking
      - Degeneration kept to 70 mV; the rest comes from the quad's lower phase sensitivity (C1).
      - Rows phase_err_mc and headroom.
-     - headroom -0.248 V (slow_cold at -40 C, Q3), phase_err_mc as C1 (signoff run).
+     - headroom -0.252 V (slow_cold at -40 C), phase_err_mc as C1 (signoff run).
    * - C6
      - A loop on the quad's output common mode sees only the sum, never the split.
      - major
-     - No loop was built: with the attenuator and the degeneration the row is met. A loop on each
-       transconductor's sum would add margin, at the cost of a level shift, since the quads'
-       outputs sit near VCC.
-     - Row gm_sum_spread; the I/Q gain difference over the set.
-     - As C1.
+     - The sum loop of D2 acts on the sums alone and equalises I against Q, which is what the
+       phase follows; the split stays with the mirror's degeneration, and the I/Q gain difference
+       follows the split. The loop's HV NMOS pair takes its inputs near VCC directly, so it needs
+       no level shift.
+     - Rows gm_sum_spread and sum_pm; the I/Q gain difference over the set.
+     - As C1 and D2.
    * - C7
      - vbq_pm could not be broken in place: the loop closed inside dewmix_bias.
      - blocking
      - A sense port VS on dewmix_bias (the top of its divider), wired to VBQ in ``dewmix``; the
        loop bench breaks it there with both quads (4 pF, four LO attenuators) as load.
      - Row vbq_pm.
-     - 71.2 deg worst (fast_hot), 71.2 to 79.7 deg (signoff run); crossover 6.7 to 9.7 MHz, gain
-       margin 12.6 dB or more (loop, schematic).
+     - 71.3 deg worst (fast_hot), 71.3 to 79.7 deg (signoff run).
    * - C8
      - vbq_startup against a plain operating point cannot see a latch that the operating point
        lands in too.
@@ -221,8 +230,7 @@ because the two netlists list their devices in a different order.
      - The reference is an operating point steered by .nodeset and checked within 50 mV of the
        design line, else the run prints no figure. Two ramps from 0 V, 100 ns and 20 us.
      - Row vbq_startup.
-     - 0.004 mV worst, reference points 13.4 mV or less from the line (signoff run). With the
-       start-up device removed on a scratch copy VBQ ends at 1.97 V and the bench reads 738 mV
+     - 0.0046 mV worst (signoff run). With the start-up device removed on a scratch copy VBQ ends at 1.97 V and the bench reads 738 mV
        (startup, tt at -40 C).
    * - C9
      - Two planned faults could not fail, and a model fault reruns the model at every corner:
@@ -238,10 +246,9 @@ because the two netlists list their devices in a different order.
        reltol 5e-4, so the 1 ps figure was the outlier; nominal 0.054 and 0.065 deg). The model
        bench's compression runs last 25 ns, not conv's 45 ns.
      - The faults checks of both sign-off runs; CPU time per bench in the README.
-     - All three faults caught (signoff run, core run). With the model fault, iip3 reads -9.03
-       dBm at tt, -9.23 at slow_cold and -8.75 at fast_hot, and cubic_fit 177 to 222 % (signoff
-       sim on a patched copy). The model bench takes 3.3, 4.5 and 3.7 CPU-minutes at tt,
-       slow_cold and fast_hot, 11.5 in all; conv 1.16 a run on the extracted core.
+     - All three faults caught (signoff run, core run). With the model fault on the first
+       drawing, iip3 read -9.03 dBm at tt, -9.23 at slow_cold and -8.75 at fast_hot, and
+       cubic_fit 177 to 222 % (signoff sim on a patched copy).
    * - M1
      - With no RF tone at the pin (an RF path open or shorted) extract.py printed gains of
        hundreds of dB from numerical residue, which passed the gain rows.
@@ -261,3 +268,125 @@ because the two netlists list their devices in a different order.
      - tests/test_extract.py (a record with decaying offsets); a check against an 85 ns run.
      - Within 0.09 deg and 0.01 dB of the settled figures (75 to 85 ns) on all 20 samples
        (conv, tt, schematic).
+   * - D1
+     - Every terminal drop of the first drawn core was a 0.6 um pad holding one Via1 cut, and the
+       signal tracks ran on Metal3. Extracted with resistance, the same GDS read 34.8 ohm from X to
+       Q3's emitter, 32 ohm in each quad base and 37 ohm in the outputs; S11 -7.92 dB at slow_cold
+       and 40 GHz, gain 10.68 dB at tt, isolation 52.6 dB. Sign-off extracts capacitance only, so
+       no row saw it.
+     - blocking
+     - The wiring redrawn to a per-net budget (D9): via arrays sized from it, X on a Metal1 sheet
+       under a Metal2 sheet with one level change, the RF tee and the LO lines on TopMetal2. r and
+       the DC block were retuned on the new extracted core (51.2 ohm and 0.43 pF, from 62.4 ohm and
+       0.75 pF). ``make layout`` prints each net's estimate and stops on a net over budget.
+     - The layout script's per-net table; the rc run; rows s11, cg_i, cg_q, lo_rf_iso and
+       phase_err_mc.
+     - RF path 1.06 ohm at 9 ohm a cut (2.12 ohm at 20), every other net 0.33 to 1.96 ohm
+       (``make layout``). rc run against capacitance only, same drawing: gain 14.01 against
+       14.28 dB at tt, S11 -10.86 against -10.45 dB at slow_cold, isolation 84.1 against 108.0 dB
+       at tt, worst samples 2.26 and 1.37 against 2.47 and 1.45 deg. Magic's resistances run
+       higher than the script's (1.93 ohm on X, 3.31 ohm on OIN), most likely because Magic counts
+       the HBT cell's own emitter contacts, which the budget gives to the device; this was not
+       checked further.
+   * - D2
+     - phase_err_mc was met only at the bench's LO (30 GHz, 0 dBm). The quad's phase step for
+       -30 % of its sum grows with the LO's frequency and drive, and with the LO at 40 GHz and
+       +3 dBm the worst sample read 4.07 deg.
+     - blocking
+     - conv takes the LO's frequency and drive as parameters (flo, plo_dbm), and ``make band``
+       runs the mismatch set at 26 and 40 GHz, each at -3 and +3 dBm, and at 30 GHz, 0 dBm. The
+       sum loop (``dewmix_sumloop``) holds the I and Q transconductors' summed quad currents equal:
+       100 k rppd sense each quad's output common mode, an HV NMOS pair (400/2 um) compares the two
+       and steers the bias block's 200 uA between the transconductors' bias pins through two
+       degenerated HV PMOS mirrors. Loop gain 6.0 to 6.6. Attempt 1 of 3 met the budget.
+     - ``make band``; rows phase_err_mc, gm_sum_spread, sum_pm and phase_hold.
+     - Band run, merged design, worst of 20: 1.33 deg (26 GHz, -3 dBm), 1.46 (26 GHz, +3 dBm),
+       1.65 (40 GHz, -3 dBm), 2.50 (40 GHz, +3 dBm), 1.48 deg at 30 GHz, 0 dBm; budget 3 and 2 deg.
+       Before the loop, on the first drawing: 2.08, 2.50, 3.07, 4.07 and 2.56 deg; attempt 1 on
+       the first drawing: 1.08, 1.08, 1.43, 1.71 and 1.15 deg (band runs of the sum-loop design
+       work). gm_sum_spread 0.51 % (5.7 % before) (signoff run); sum_pm 91.3 to 93.3 deg, crossover 2.7 to 3.6 MHz.
+   * - D3
+     - Figures in comments and documents no longer matched the cells: the quad's -3.6 deg for
+       -30 % of its current, Z_X = 43 ohm in dewmix_gm, and the first circuit's block notes.
+     - minor
+     - The quad's comment quotes block_quad_phase as it runs now (-2.0 deg for -30 %, +1.07 deg for
+       +30 %, tt, schematic cells). dewmix_gm's comment works Z_X from its own numbers
+       (54.4 || 124.4 = 37.9 ohm at DC) beside block_gm's 43.1 ohm at 30 GHz. doc/blocks/ was
+       rewritten for the blocks as they are, each figure naming its run and view.
+     - The documents.
+     - Done (block runs of this round, tt).
+   * - D4
+     - Within each LO pair the drawn lines differed (LOIP's track 53 um, LOIN's 17 um), which set
+       the LO's common-mode leak to RF.
+     - major
+     - Both LO lines of a pair on TopMetal2, 118.8 um each from pin to attenuator; the Q half is
+       the mirror image. ``make layout`` prints the lengths and stops when they differ.
+     - Rows lo_rf_iso and lo_rf_iso_mc; the layout script's length line.
+     - lo_rf_iso 103.3 dB worst (slow_cold), 103.3 to 114.5 dB; lo_rf_iso_mc 78.5 dB worst (sample 4)
+       (signoff run). The first drawing read 79.9 and 74.7 dB.
+   * - D5
+     - bias, s11, nf and currents probed the extracted core's flat names and failed under
+       ``signoff sim --schematic``, so the README's schematic column came from a hand-made copy.
+     - minor
+     - Each deck finds the view itself: one operating point with both spellings of a switch saved
+       sets ``core_sep``, and every probe below the core's cells uses it (the generated stack
+       probes and the model's core deck too); a core found in neither or both spellings fails the
+       run. The nf groups walk the core's cells on the schematic.
+     - tests/test_stack_probes.py (both views, the worst device at either end, a renamed core that
+       must fail); tests/test_noise.py (schematic cases); the README's schematic column.
+     - Every bench ran on both views at the three corners (schematic run and signoff run).
+   * - D6
+     - The model testbench settled for a fixed 150 ns, so a parameter set with a 1 MHz coupling
+       corner failed its floor check although its equations held.
+     - minor
+     - Settling is twelve time constants of F_HP, at least 100 ns.
+     - tests/test_model.py with a 1 MHz case (tests/cases/model/).
+     - Passed (pytest). The bench's tt set now settles for 130 ns.
+   * - D7
+     - In the quadrature-RF mode TI and TQ are separate nodes, so 1 fF of difference between the I
+       and Q feeds turns one branch about 0.54 deg, and 1 um of difference between the LO split's
+       branches about 0.07 deg. A schematic coupler and split make both phase rows symmetric by
+       construction.
+     - blocking
+     - To come with the quadrature-RF mode: the feeds from the coupler to RFI and RFQ and both LO
+       split branches drawn in dewmix_core_qrf, the script printing the I-to-Q differences (about
+       1 fF and 5 um), the EM solve's reference planes at the core's pins.
+     - Rows qrf_phase_err and qrf_phase_err_mc on the extracted qrf core (signoff/pending).
+     - Not built. The coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so
+       their drawn plates belong in the difference table.
+   * - D8
+     - The planned coupler fault (a termination returned to VCC) cannot fail: no DC flows in the
+       coupler and the supply is an AC ground.
+     - major
+     - To come with the quadrature-RF mode: the through and isolated ports exchanged, aimed at
+       qrf_function_tt.
+     - The faults check of ``signoff run`` (signoff/pending, qrf-fault).
+     - Not built.
+   * - D9
+     - Four cuts a level cannot meet the wiring budget: 2.25 ohm a level change, and the DC block's
+       plate to X crosses four levels.
+     - blocking
+     - Arrays sized from the budget (63 cuts a level on the DC block's stack, 126 on the LO
+       stacks, 36 to 216 Via1 cuts a drop), the fewest level changes, the estimate printed at 9
+       and 20 ohm a cut, the device cell's own emitter array counted as the device's.
+     - The layout script's per-net table; the rc run.
+     - As D1.
+   * - D10
+     - The CI budget assumed all 8 cores busy, while a run uses about 4.5 of them.
+     - major
+     - Budget in wall minutes; ``.ci/run`` prints each phase's wall time; the coupler fault aims at
+       a one-run row and the quadrature-RF model rows carry no fault (to come with the mode).
+     - ``bash .ci/run`` on a fresh clone, timed.
+     - @CITIME@
+   * - D11
+     - The LO band's mechanism is frequency-driven (about f^1.4, drive^0.3 to 0.65), not the LO's
+       slew, so more attenuation buys little, and the band's points skipped 40 GHz at +3 dBm.
+     - major
+     - The band target covers 26 and 40 GHz each at -3 and +3 dBm. Project row phase_hold guards
+       the mechanism at every corner: the Q channel's phase step against I, with the LO at 40 GHz
+       and +3 dBm, for -5 uA into the Q transconductor's bias pin (about -8 % of its sum without the
+       loop), at most 0.5 deg.
+     - Row phase_hold (quad_phase bench, the bias lines through the sum loop).
+     - 0.118 to 0.173 deg, 0.173 at fast_hot (signoff run). With the bias pins fed directly, as in the first drawn core,
+       the same step reads 1.11, 0.75 and 1.39 deg at tt, slow_cold and fast_hot (quad_phase with
+       hold=0, first drawing).
