@@ -15,77 +15,107 @@ biased at 3.135 V cold and every HBT under 1.5 V of collector-emitter stress at 
 takes its LO through an 8 dB resistive attenuator (50 ohm at the pin): at full swing the emitter
 pair slews at every LO crossing and the conversion phase follows the pair's current, which
 mismatch spreads, so the attenuated LO is what holds the I/Q phase error over the mismatch set.
+The phase's pull by the current grows with the LO's frequency and drive, so a sum loop
+(`dewmix_sumloop`) holds the I and Q transconductors' summed quad currents equal: it senses each
+quad's output common mode and steers the bias block's two 100 uA lines between the two
+transconductors. That keeps the I/Q phase error over the mismatch set within 2.5 deg from 26 to
+40 GHz of LO and -3 to +3 dBm of drive.
 
 ```
             IREF (bench, 100 uA)
-        +-----v------+   IGMI IGMQ   VBQ (sense VS)   IIFI IIFQ   IBUFI IBUFQ
-        | dewmix_bias |---------------+-----------------+----------+
-        +------------+                |                 |          |
+        +-----v------+  BGI BGQ  +----------------+  IGMI IGMQ (the transconductors' bias pins)
+        | dewmix_bias |----------| dewmix_sumloop |---------------+   <- senses OI, OQ (common mode)
+        +------------+           +----------------+               |
+              |  VBQ (sense VS)   IIFI IIFQ   IBUFI IBUFQ            |
  RF --+-||-r-[dewmix_gm I]--i_d--[dewmix_quad I]--OI--[dewmix_ifamp I]--[dewmix_buf I]--IFI -> 1k||200f
  50R  |                                ^ LOI (DC-coupled, 8 dB attenuator to VBQ)  ^FBI (feedback break)
       +-||-r-[dewmix_gm Q]--i_d--[dewmix_quad Q]--OQ--[dewmix_ifamp Q]--[dewmix_buf Q]--IFQ -> 1k||200f
                                        ^ LOQ                                       ^FBQ
         '------------- dewmix_core (drawn) ------------'
 ```
-
 The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating conditions, electrical
 characteristics over the corners, the mismatch spread, the main curves and the behavioural model's
 parameters.
 
-The core, drawn by `layout/dewmix_core.py` (243 x 192 um; I and Q mirrored about the RF feed,
-DRC-clean and LVS-matched in `signoff/dewmix_core.toml`):
+The core, drawn by `layout/dewmix_core.py` (262 x 176 um; I and Q mirrored about the RF feed,
+DRC-clean and LVS-matched in `signoff/dewmix_core.toml`). Its wiring keeps every signal net's
+series resistance within 2 ohm on the RF path and 3 ohm elsewhere at 9 ohm a via cut (the RF
+path reads 1.06 ohm), with via arrays sized for it and the RF tee and LO lines on TopMetal2;
+`make layout` prints each net's estimate and stops on a net over budget or on unequal LO lines.
 
 ![dewmix_core layout](doc/dewmix_core.png)
 
 ## Results
 
-The figures below come from `signoff run signoff/dewmix.toml` of 20 December 2026 at 23:58 on the
-**extracted core**, with the bias block, the IF amplifiers and the buffers as schematics (verdict
-SIGNOFF PASS; the stretch row s11_stretch, which gates nothing, is missed and listed in
-`signoff/pending`). Rows iip3, model_gain and cubic_fit come from the real-number model, whose
-parameters the model bench takes from block runs of the same netlists at each corner. The run of
-`bash .ci/run` on a fresh clone gave the same figures. The corners are tt (3.3 V,
-27 C), slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the
-rows' own supply and temperature points. The schematic column is `signoff sim ... --schematic`
-on the same cells, whose core then has no wiring at all; bias, s11 and nf ran so in a copy whose
-probes and noise groups take the schematic's hierarchical names. The mismatch rows and
-gm_sum_spread in that column come instead from 20-sample schematic runs made with the estimated
-wire loads that the cells carried before the core was drawn. Sample numbers of the schematic and
-the extracted netlists do not name the same draws.
+The figures below come from `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19 on the
+**extracted core** (capacitance only), with the bias block, the sum loop, the IF amplifiers and the
+buffers as schematics. Every row of `dewmix` passed; the verdict is SIGNOFF OPEN because the
+quadrature-RF mode's rows (qrf_*), whose benches are not built yet, stand on `signoff/pending`.
+Rows iip3, model_gain and cubic_fit come from the real-number model, whose parameters the model
+bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V, 27 C),
+slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own
+supply and temperature points. The schematic column is `signoff sim signoff/dewmix.toml conv s11
+nf bias loop startup currents quad_phase --schematic` of the same day on the same cells, whose core
+then has no wiring at all. Sample numbers of the schematic and the extracted netlists do not name
+the same draws.
 
 | row | figure | limit | extracted: worst | where | range | schematic: worst | status |
 |---|---|---|---|---|---|---|---|
-| cg_i / cg_q | conv.cg_i_db / cg_q_db | >= 8 dB | 12.74 / 12.74 dB | fast_hot | 12.74-13.87 dB | 13.05 dB | met |
-| function_tt | conv.cg_min_db | >= 8 dB | 13.51 dB | tt | | 13.77 dB | met |
-| function | conv.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 12.61 dB | slow_cold at 85 C | 12.61-14.26 dB | 12.96 dB | met |
-| if_bw | conv.bw_dev_db (1.5 GHz against 100 MHz IF) | <= 3 dB | 0.204 dB | slow_cold | 0.061-0.204 dB | 0.202 dB | met |
-| phase_err | conv.phase_err_deg | <= 3 deg | 0.004 deg | tt | | 0.004 deg | met |
-| phase_err_mc | conv.phase_err_deg, 20 mismatch samples at tt | <= 3 deg | 2.56 deg | sample 2 | 0.05-2.56 deg | 1.92 deg | met |
-| lo_rf_iso | conv.lo_rf_iso_db | >= 40 dB | 79.9 dB | fast_hot | 79.9-81.5 dB | 161 dB | met |
-| lo_rf_iso_mc | conv.lo_rf_iso_db, 20 mismatch samples | >= 40 dB | 74.7 dB | sample 13 | 74.7-85.6 dB | 81.5 dB | met |
-| s11 | s11.s11_max_db, 26-40 GHz, quads held | <= -8 dB | -10.00 dB | slow_cold, 40 GHz | -10.29 to -10.00 dB | -18.4 dB | met |
-| s11_stretch | as s11 | <= -10 dB | -9.996 dB | slow_cold | | -18.4 dB | missed by 0.004 dB (stretch, gates nothing) |
-| nf_stretch | nf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 17.33 dB | fast_hot | 16.72-17.33 dB | 17.32 dB | met (stretch) |
-| headroom | bias.vcb_min_v at 3.135 V, -40 C | >= -0.3 V | -0.248 V | slow_cold | | -0.247 V | met |
-| headroom_hot | bias.vcb_min_v at 3.135 V, 85 C (project row) | >= -0.3 V | -0.077 V | slow_cold | -0.077 to -0.072 V | -0.080 V | met |
-| vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.424 V | fast_hot at 85 C | 1.326-1.424 V | 1.435 V | met |
-| power | bias.p_mw, LO running, LO excluded | <= 120 mW | 79.9 mW | tt | | 79.9 mW | met |
-| ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 69.3 deg | slow_cold | 69.3-70.6 deg | 68.3 deg | met |
-| vbq_pm | loop.vbq_pm_deg, broken at the sense port VS | >= 45 deg | 71.2 deg | fast_hot | 71.2-79.7 deg | 71.3 deg | met |
-| vbq_startup | startup.vbq_err_mv, each corner at -40 and 85 C | <= 20 mV | 0.004 mV | fast_hot at 85 C | | | met |
-| gm_sum_spread | currents.sum_iq_pct, sigma over 20 samples (project row) | <= 8 % | 5.7 % | tt | | 6.6 % | met |
-| core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | 1.92 mS | slow_cold | 1.92-2.14 mS | | met |
-| iip3 | model.iip3_dbm, two tones 30.1 and 30.11 GHz (model) | >= -8 dBm | 5.86 dBm | fast_hot | 5.86-8.22 dBm | not run | met |
-| model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.031 dB | slow_cold | 0.028-0.031 dB | not run | met |
-| cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 4.7 % | tt | 0.9-4.7 % | not run | met |
+| cg_i / cg_q | conv.cg_i_db / cg_q_db | >= 8 dB | 13.48 / 13.48 dB | fast_hot | 13.48-14.69 dB | 13.93 dB | met |
+| function_tt | conv.cg_min_db | >= 8 dB | 14.30 dB | tt | | 14.68 dB | met |
+| function | conv.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 13.34 dB | slow_cold at 85 C | 13.34-15.09 dB | 13.85 dB | met |
+| if_bw | conv.bw_dev_db (1.5 GHz against 100 MHz IF) | <= 3 dB | 0.201 dB | slow_cold | 0.057-0.201 dB | 0.199 dB | met |
+| phase_err | conv.phase_err_deg | <= 3 deg | 0.003 deg | fast_hot | | 0.004 deg | met |
+| phase_err_mc | conv.phase_err_deg, 20 mismatch samples at tt | <= 3 deg | 1.48 deg | sample 17 | 0.12-1.48 deg | 1.82 deg | met |
+| lo_rf_iso | conv.lo_rf_iso_db | >= 40 dB | 103.3 dB | slow_cold | 103.3-114.5 dB | 164 dB | met |
+| lo_rf_iso_mc | conv.lo_rf_iso_db, 20 mismatch samples | >= 40 dB | 78.5 dB | sample 4 | 78.5-107.1 dB | 80.9 dB | met |
+| s11 | s11.s11_max_db, 26-40 GHz, quads held | <= -8 dB | -10.37 dB | fast_hot, 40 GHz | -10.53 to -10.37 dB | -17.2 dB | met |
+| s11_stretch | as s11 | <= -10 dB | -10.37 dB | fast_hot | | -17.2 dB | met (stretch) |
+| nf_stretch | nf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 16.97 dB | fast_hot | 16.30-16.97 dB | 16.43 dB | met (stretch) |
+| headroom | bias.vcb_min_v at 3.135 V, -40 C | >= -0.3 V | -0.252 V | slow_cold | | -0.251 V | met |
+| headroom_hot | bias.vcb_min_v at 3.135 V, 85 C (project row) | >= -0.3 V | -0.081 V | slow_cold | -0.081 to -0.075 V | -0.085 V | met |
+| vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.433 V | fast_hot at 85 C | 1.319-1.433 V | 1.446 V | met |
+| power | bias.p_mw, LO running, LO excluded | <= 120 mW | 81.5 mW | tt | | 81.5 mW | met |
+| ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 71.2 deg | slow_cold | 71.2-72.8 deg | 70.7 deg | met |
+| vbq_pm | loop.vbq_pm_deg, broken at the sense port VS | >= 45 deg | 71.3 deg | fast_hot | 71.3-79.7 deg | 71.5 deg | met |
+| vbq_startup | startup.vbq_err_mv, each corner at -40 and 85 C | <= 20 mV | 0.005 mV | slow_cold at 85 C | | 0.005 mV | met |
+| sum_pm | loop.sum_pm_deg, the sum loop broken at both outputs (project row) | >= 45 deg | 91.3 deg | tt | 91.3-93.3 deg | 91.4 deg | met |
+| phase_hold | quad_phase.qp_ib_step_deg, LO 40 GHz at +3 dBm, -5 uA into IGMQ (project row) | <= 0.5 deg | 0.173 deg | fast_hot | 0.118-0.173 deg | 0.173 deg | met |
+| gm_sum_spread | currents.sum_iq_pct, sigma over 20 samples (project row) | <= 8 % | 0.51 % | tt | | 0.82 % | met |
+| core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | @COREGM@ | slow_cold | @COREGMRANGE@ | | met |
+| iip3 | model.iip3_dbm, two tones 30.1 and 30.11 GHz (model) | >= -8 dBm | 5.16 dBm | fast_hot | 5.16-7.23 dBm | not run | met |
+| model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.030 dB | slow_cold | 0.026-0.030 dB | not run | met |
+| cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 5.7 % | slow_cold | 2.3-5.7 % | not run | met |
+| qrf_* | the quadrature-RF mode's rows | | | | | | pending (mode not built) |
 
-Extraction costs 0.25 to 0.35 dB of gain and brings LO-to-RF isolation from the schematic's
-numerical residue down to a real 80 dB, set by the drawn LO lines' small asymmetry. S11 loses
-most: the drawn RF tee, DC-block plates and node wiring hold more pin-side capacitance than the
-estimates did (those gave -11.25 dB at slow_cold), which leaves the stretch row 0.004 dB short.
-The I/Q gain difference over the mismatch set is 0.54 dB at worst (extracted core). The model
-agrees with the whole circuit within 0.031 dB; two equal tones on the transistors read 6.2 to
-8.0 dBm of IIP3 at tt against the model's 6.75 dBm (`make datasheet`).
+Extraction costs about 0.4 dB of gain and brings LO-to-RF isolation from the schematic's numerical
+residue down to a real 103 dB. S11 loses most, since the drawn RF tee, DC-block plates and node
+wiring hold pin-side capacitance that the schematic lacks; r and the DC block are set on the
+extracted core for the best worst corner. The I/Q gain difference over the mismatch set is 0.36 dB
+at worst (extracted core).
+
+**Wiring resistance.** Sign-off extracts capacitance only. A scratch run with `parasitics = "rc"`
+on the drawn core (before the sum loop, which touches no net of the core) read 14.01 dB of gain
+against 14.28 dB at tt, S11 -10.86 against -10.45 dB at slow_cold, 84.1 against 108.0 dB of
+isolation at tt, and 2.26 and 1.37 deg on the two worst mismatch samples against 2.47 and 1.45 deg
+(doc/design_review.rst, D1).
+
+### The LO band
+
+`make band` runs conv over the 20-sample mismatch set at tt at each corner of the LO's band and
+drive, one folder a point (about 105 runs, 26 minutes on 6 cores). The run of 21 December 2026
+(extracted core, the design above):
+
+| LO | drive | worst phase error of 20 | worst I/Q gain difference | least gain | least LO-RF isolation |
+|---|---|---|---|---|---|
+| 26 GHz | -3 dBm | 1.33 deg | 0.54 dB | 12.98 dB | 77.6 dB |
+| 26 GHz | +3 dBm | 1.46 deg | 0.37 dB | 14.04 dB | 82.5 dB |
+| 40 GHz | -3 dBm | 1.65 deg | 0.55 dB | 12.66 dB | 73.7 dB |
+| 40 GHz | +3 dBm | 2.50 deg | 0.38 dB | 13.64 dB | 78.2 dB |
+| 30 GHz | 0 dBm | 1.48 deg | 0.36 dB | 13.68 dB | 78.5 dB |
+
+Before the sum loop the same points read 2.08, 2.50, 3.07, 4.07 and 2.56 deg (first drawing). The
+budget is 3 deg at every point and 2 deg at 30 GHz, 0 dBm.
 
 CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
 machine (one thread a run). The model bench prints its own; the other rows were read from each run
@@ -122,7 +152,9 @@ current, draws the core, prints `signoff/pending`, and runs `signoff run` on eac
 (the drawn core and its picture), `make blocks` (every block bench at the three corners),
 `make chain` (the plan's gain chain against conv), `make crossings` (the corner crossings,
 outside CI; doc/design_review.rst, finding C3, has their results), `make model` (the model bench
-at the three corners) and `make datasheet` (the datasheet's plots, about 10 minutes on 8 cores).
+at the three corners), `make datasheet` (the datasheet's plots, about 10 minutes on 8 cores) and
+`make band` (the mismatch set at the corners of the LO's band and drive, outside CI, about
+26 minutes on 6 cores).
 
 **Required tools.** ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (5.046) and
 Icarus Verilog (13) for the model, Python 3 with numpy, pytest and matplotlib, KLayout's Python
@@ -135,13 +167,13 @@ project's sign-off command. Only a run whose last line is
 
 | path | what |
 |---|---|
-| `cells/` | one block a file: `dewmix_gm`, `dewmix_quad` (drawn together as `dewmix_core`, 2 gm + 2 quads), `dewmix_ifamp`, `dewmix_buf`, `dewmix_bias` (the sign-off cells with the core), and the levels above: `dewmix_ifch` (IF amplifier and buffer, feedback ports out), `dewmix` (the IP) |
+| `cells/` | one block a file: `dewmix_gm`, `dewmix_quad` (drawn together as `dewmix_core`, 2 gm + 2 quads), `dewmix_ifamp`, `dewmix_buf`, `dewmix_bias`, `dewmix_sumloop` (the sign-off cells with the core), and the levels above: `dewmix_ifch` (IF amplifier and buffer, feedback ports out), `dewmix` (the IP) |
 | `layout/` | `dewmix_core.py` (the core drawn with klayout.db from the kit's npn13G2 cell and PCells), `png.py` (its picture) |
-| `benches/` | the sign-off benches: `conv`, `s11`, `nf`, `bias`, `loop`, `startup`, `currents`, and `core_gm` (the core alone); `stack_probes.inc` is generated by `tools/stack_probes.py` |
+| `benches/` | the sign-off benches: `conv`, `s11`, `nf`, `bias`, `loop`, `startup`, `currents`, and `core_gm` (the core alone); `stack_probes.inc` is generated by `tools/stack_probes.py`. Every bench runs on the extracted core and on `--schematic` |
 | `benches/model/` | the model bench's transistor decks: `core` (the quads' currents, core loaded by the IF amplifiers), `chain` (the IF chain's transimpedance in place), `compress` (the whole channel at one level), and `twotone` (two equal tones, for the datasheet) |
 | `model/` | `dewmix_model.sv` (the real-number model), `tb_dewmix_model.sv` (its self-checking testbench), `sim.py` (runs it in Verilator and Icarus and compares them), `bench.py` and `deck.py` (the `model` command bench) |
-| `benches/blocks/` | block benches (design aids that no row uses), listed in `signoff/dewmix.toml` as `block_NAME` and run by `signoff sim` or `make blocks` |
-| `tools/` | `datasheet.py` (the datasheet's plots, `make datasheet`), `chain.py`, `stack_probes.py` |
+| `benches/blocks/` | block benches, listed in `signoff/dewmix.toml` as `block_NAME` and run by `signoff sim` or `make blocks`; `quad_phase` is listed without the prefix, because row phase_hold runs it |
+| `tools/` | `datasheet.py` (the datasheet's plots, `make datasheet`), `band.py` (`make band`), `chain.py`, `stack_probes.py` |
 | `measure/` | `extract.py` (tones by single-bin DFT, gain, phase error, isolation, S11), `noise.py` (the two-part DSB noise estimate) |
 | `tests/` | pytest tests of the measurement code, the model and its bench, and the datasheet generator; cases in `tests/cases/` (generated by the scripts beside them); planted faults in `tests/faults/` |
 | `signoff/` | `dewmix.limits.toml` (the locked limits, a copy), `dewmix.toml` (the configuration), `dewmix_core.toml` (the drawn core: DRC, LVS, row core_gm), `pending` (open items) |
@@ -150,7 +182,8 @@ project's sign-off command. Only a run whose last line is
 
 ## What is not done yet
 
-`signoff/pending`, which `make test` prints, holds one item: the stretch row s11_stretch, missed by
-0.004 dB on the extracted core (it gates nothing). The RF and LO feeds from the pads to the core are
+The quadrature-RF mode (`dewmix_qrf`: a lumped 90-degree coupler on chip ahead of the
+transconductors and one LO for both quads) is not built yet. Its rows (qrf_*) and parts stand on
+`signoff/pending`, which `make test` prints. The RF and LO feeds from the pads to the core are
 estimated wire loads in `cells/dewmix.sp`; no inductance is simulated, and the noise figure is a
 .noise estimate, since ngspice has no periodic noise analysis.
