@@ -9,34 +9,41 @@
 * port), so TI feeds the I transconductor and TQ the Q one, and for RF above the LO the Q
 * channel's IF leads the I channel's.
 *
-* Why this form. A single-section lumped branch-line, worked on the same ideal elements at 50/100
-* ohm, held quadrature only near 30 GHz (7 deg off at 26 GHz, S11 above -8 dB over 36 GHz, by
-* the plan's figures), so the coupled pair is used. The pair alone cannot take 50 ohm in and give
-* 100 ohm out: a search over every capacitor a two-loop coupler can carry (ground and cross, both
-* loops, both ends) found no element set that is matched, isolated and in quadrature at once with
-* those terminations. The transform therefore sits outside the pair. We put one at each output
-* rather than one at the RF port, because equal loads on TI and TQ then reflect into ISO and
-* not back to RF, so S11 is the pair's own match and the transconductors' -j43 ohm does not
-* reach the pin; its cost is a second tail loop (0.2 dB of the loss).
+* Why this form. A single-section lumped branch-line with the same 50/100 ohm terminations and
+* inductors of Q 17, searched on ideal elements, loses 1.65 dB at 30.1 GHz, is 12.6 deg off
+* quadrature at 26 GHz and 19 deg at 40 GHz, and its S11 reaches -7.6 dB at 26 GHz (TQ then lags).
+* The coupled pair holds quadrature over the band, but alone it cannot take 50 ohm in and give
+* 100 ohm out with only ground and cross capacitors: no such set was matched, isolated and in
+* quadrature at once. One more capacitor, RF to ISO, makes it so at 30.1 GHz (k 0.5, 348 pH, 53 fF
+* a capacitor), but its isolation falls to -5 dB and its mismatch loss rises to 1.7 dB at 40 GHz,
+* and k 0.5 would need the loops pulled apart. So the transform sits outside the pair, one tail
+* at each output rather than one at RF: equal loads on TI and TQ then reflect into ISO, not back
+* to RF, so S11 is the pair's own match and the transconductors' reactance never reaches the
+* pin. The tails cost about 0.2 dB of the loss, and one loop more than a transform at RF would.
 *
 * Design working (30.1 GHz, ideal elements first). An even/odd split of the symmetric coupler
 * gives k = 1/sqrt(2) for 3 dB, wL = sqrt(2) Z0 (374 pH at 50 ohm), w Cg = 1/Z0e (44 fF a node)
-* and w(Cg + 2 Cm) = 1/Z0o (106 fF of cross capacitance at each end). Each tail is the
-* low-pass L-section from 50 to 100 ohm: w Lt = 50 ohm (265 pH), and w Ct = 1/100 ohm (53 fF) at
-* TI or TQ. With loss and the loops' own capacitance in the model, the set was then searched for
-* 90 deg and 0 dB at 30.1 GHz together with the match over 26-40 GHz. The loops' substrate and
-* cross capacitance stand in for most of the ground MIMs, and the sizes below came out of that
-* search on the model (the python circuit solver used for it is not kept; block_hybrid reads the
-* cell as it is).
+* and w(Cg + 2 Cm) = 1/Z0o (106 fF of cross capacitance at each end). Each tail is the low-pass
+* L-section from 50 to 100 ohm: w Lt = 50 ohm (265 pH), and w Ct = 1/100 ohm (53 fF) at TI or TQ.
+* With the loops' loss and capacitance in, the set was searched again for 90 deg and 0 dB at
+* 30.1 GHz with the match over 26-40 GHz (a nodal model of these equations, not kept), which
+* shrank the loop to 332 pH and left most ground capacitance to the loops themselves. The last
+* step, XCTI, was set in block_hybrid to centre the quadrature into the transconductors over the
+* corners and both temperature ends.
 *
-* Checks of the loop's inductance (tools/spiral.py on the pair's loop, d_out 128.6 um, w 8 um):
-* current sheet 332 pH, Grover's square loop with 3 um of thickness 304 pH, the partial-inductance
-* sum 305 pH (TopMetal2) and 314 pH (TopMetal1). The current-sheet form has no thickness and reads
-* 8 to 9 % high for one turn of 3 um metal; the cell uses it, and the EM solve of the drawn pair
-* settles which is right (L 8 % low moves the quadrature by about 0.7 deg). The kit's inductor2
-* PCell gives no estimate to compare: its lEstim stays 33.303 pH (its default octagon, w 2 um,
-* d 15.48 um, one turn) whatever the geometry, and its code holds no estimator. For that default
-* octagon the current sheet (octagonal coefficients) reads 35.2 pH, 6 % above it.
+* block_hybrid (tt, slow_cold, fast_hot, each also at -40 and 85 C; schematic), at 30.1 GHz into
+* the transconductors: TQ against TI 90 -0.42 to +0.40 deg, TQ over TI -0.28 to +0.35 dB, excess
+* loss 0.49 to 0.73 dB, S11 -18.4 dB or better over 26-40 GHz, isolation 22 dB or more.
+*
+* Checks of the loop's inductance (tools/spiral.py, pair loop d_out 128.6 um, w 8 um): current
+* sheet 332 pH, Grover's square loop with 3 um of thickness 303 pH, the partial-inductance sum
+* 304 pH (TopMetal2) and 313 pH (TopMetal1). The current-sheet form has no thickness and reads 6 to
+* 9 % high for one turn of thick metal; the cell uses it, and the EM solve of the drawn pair
+* settles which is right. Note that this matters: with L 8.5 % lower, block_hybrid moves the
+* quadrature by +0.4 deg at tt and reads 1.29 deg at slow_cold, 85 C, and -0.6 dB at fast_hot.
+* The kit's inductor2 PCell gives no estimate to compare: its lEstim stays 33.303 pH (its default
+* octagon, w 2 um, d 15.48 um, one turn) whatever the geometry, and its code holds no estimator.
+* For that default octagon the current sheet (octagonal coefficients) reads 35.2 pH, 6 % above.
 .subckt dewmix_hybrid RF TI TQ GND
 
 * drawn geometry (um), read by tools/spiral.py and by the layout
@@ -59,9 +66,10 @@ XRISO ISO GND GND rppd w=10u l=1.65u b=0 m=1
 * --- 50 to 100 ohm tails ------------------------------------------------------------------
 XTAILI THRU TI GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
 XTAILQ CPL TQ GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
-* TQ takes 13 fF more than TI: loop B's larger ground capacitance at CPL lowers that branch's
-* impedance level, and the larger shunt here puts the two outputs back in balance
-XCTI TI GND cap_cmim w=4.27u l=4.27u
+* Each branch turns about 0.53 deg per fF here, so these two set the quadrature. TQ takes 13 fF
+* more than TI: loop B's larger ground capacitance at CPL lowers that branch's impedance level,
+* and the larger shunt here puts the two outputs back in balance.
+XCTI TI GND cap_cmim w=4.21u l=4.21u
 XCTQ TQ GND cap_cmim w=5.15u l=5.15u
 .ends dewmix_hybrid
 
