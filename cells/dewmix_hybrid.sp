@@ -13,7 +13,7 @@
 * inductors of Q 17, searched on ideal elements, loses 1.65 dB at 30.1 GHz, is 12.6 deg off
 * quadrature at 26 GHz and 19 deg at 40 GHz, and its S11 reaches -7.6 dB at 26 GHz (TQ then lags).
 * The coupled pair holds quadrature over the band, but alone it cannot take 50 ohm in and give
-* 100 ohm out with only ground and cross capacitors: no such set was matched, isolated and in
+* 100 ohm out with only ground and cross capacitors: a search found no set matched, isolated and in
 * quadrature at once. One more capacitor, RF to ISO, makes it so at 30.1 GHz (k 0.5, 348 pH, 53 fF
 * a capacitor), but its isolation falls to -5 dB and its mismatch loss rises to 1.7 dB at 40 GHz,
 * and k 0.5 would need the loops pulled apart. So the transform sits outside the pair, one tail
@@ -76,7 +76,9 @@ XCTQ TQ GND cap_cmim w=5.15u l=5.15u
 
 * Stacked pair of square one-turn loops: A (A1 to A2) on TopMetal2 over B (B1 to B2) on
 * TopMetal1, same footprint, A1 over B1. One turn each, so neither loop needs an underpass.
-* dout is the outer side and w the width, in um.
+* dout is the outer side and w the width, in um. Not in the model: the loops' gap and feeds, the
+* substrate's loss (the capacitance goes straight to GND), and any coupling to the tail loops,
+* which must stand well apart from the pair. The EM solve of the drawing brings all three.
 *
 * Layer stack (the kit's interconnect description, typical): TopMetal2 3 um thick, its bottom
 * 11.23 um up; TopMetal1 2 um thick, its bottom 6.43 um up, so the loops' centres are 5.3 um
