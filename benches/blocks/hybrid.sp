@@ -2,8 +2,8 @@ dewmix_hybrid block bench: quadrature, balance, loss, S11 and isolation, 20 to 4
 * Copy G: the coupler into two dewmix_gm as drawn, each on its own pin (TI, TQ), with the bias
 * and quad stand-ins of the gm block bench. Copy R: a second coupler into 100 ohm resistors.
 * Each copy is fed by its own 50 ohm source. Figures at 30.1 GHz and the worst over 26-40 GHz:
-* TQ against TI less 90 deg, TQ over TI in dB, excess loss (power into the two loads against
-* the source's available power, less 3 dB), S11 at RF and isolation (RF to ISO).
+* TQ against TI less 90 deg, TQ over TI in dB, excess loss (the power into both loads against
+* the source's available power), S11 at RF and isolation (RF to ISO).
 * The runner adds the corner libraries, .temp and .param vdd after the title line.
 .include cells/dewmix_hybrid.sp
 .include cells/dewmix_gm.sp
