@@ -390,3 +390,17 @@ because the two netlists list their devices in a different order.
      - 0.118 to 0.173 deg, 0.173 at fast_hot (signoff run). With the bias pins fed directly, as in the first drawn core,
        the same step reads 1.11, 0.75 and 1.39 deg at tt, slow_cold and fast_hot (quad_phase with
        hold=0, first drawing).
+   * - Q1
+     - The coupler's loop model takes L from the current-sheet expression, which has no metal
+       thickness. For one turn of 3 um TopMetal2 it reads 332 pH, where Grover's loop formula gives
+       303 pH and the segment sum 304 pH (TopMetal2) and 313 pH (TopMetal1). With L 8.5 % lower the
+       coupler reads 1.29 deg off quadrature at slow_cold, 85 C and -0.6 dB of balance at fast_hot,
+       outside its budget; k +-5 % moves the quadrature about 1 deg.
+     - major
+     - None yet. The EM solve of the drawn coupler decides; if it agrees with the segment sum, L
+       comes from that sum and the coupler is resized.
+     - block_hybrid; the EM check of the drawn coupler (signoff/pending, qrf-coupler-drawn).
+     - block_hybrid at 30.1 GHz into the transconductors, three corners at -40 and 85 C:
+       quadrature -0.42 to +0.40 deg, balance -0.28 to +0.35 dB, excess loss 0.49 to 0.73 dB,
+       S11 -18.4 dB or better over 26 to 40 GHz (block_hybrid, schematic). Over 26 to 40 GHz the
+       quadrature departs 2.2 to 3.3 deg and the balance 1.5 to 1.8 dB at the band edges.

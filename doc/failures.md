@@ -128,6 +128,24 @@ Figures from `signoff sim signoff/dewmix.toml currents`, `loop` and `startup` on
 - **The sums read 2e-8 mA** on the first draft (currents, tt). Cause: the bias lines BI and BQ
   reached no diode, so the tail mirrors had no reference. Fix: an HV NMOS diode on each line.
 
+## dewmix_hybrid (coupler of the quadrature-RF mode)
+
+Figures from `signoff sim signoff/dewmix.toml block_hybrid` (schematic, the project's loop model)
+unless a line says otherwise.
+
+- **The coupled pair alone could not step 50 ohm to 100 ohm** (a nodal search on ideal elements at
+  30.1 GHz). Held to 90 deg and 0 dB, the best set left the isolation at -10.5 dB, so 0.41 dB went
+  into the isolated port with lossless elements. Cause: two coupled loops with ground and cross
+  capacitors alone cannot change the impedance level. Fix: the pair at 50 ohm with a tail loop and
+  a MIM to ground on each output.
+- **Quadrature off centre into the transconductors** (three corners at -40 and 85 C). Centred on
+  100 ohm loads, the transconductors read -0.03 to +0.85 deg (slow_cold at 85 C worst). Cause:
+  their input is not 100 ohm real, and each output shunt turns its branch 0.53 deg per fF. Fix:
+  XCTI 4.27 to 4.21 um: -0.42 to +0.40 deg.
+- **The bench's first figures were misread** (tt). ngspice's K element reports M as its
+  `coefficient`, not k; `@r[resistance]` is the nominal value, so R(T) is built from tc1, tc2 and
+  `temper`; a band mask on the complex frequency vector read 0 and now uses `real(frequency)`.
+
 ## Benches and measurement
 - **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
   block's helper Qh, startup, tt). Cause: the ramp's sharp corner. Fix: the supply source works
