@@ -4,7 +4,8 @@ dewmix: design review
 The plan was reviewed before the first circuit (R1 to R12, then S1 on a second reading), again on
 the first circuit's netlists and conv runs (C1 to C4), and once more on the revised plan for
 matching, the VBQ reference, the layout and the model (C5 to C9), and then on the drawn core, the LO
-band and the plan for the quadrature-RF mode (D1 to D11). M1 was found in the measurement code by a
+band and the plan for the quadrature-RF mode (D1 to D11). Q1 was found while designing the
+quadrature-RF mode's coupler. M1 was found in the measurement code by a
 check made outside the project. Each finding below has its failing case, its severity,
 the fix or the reason for none, what covers it, and its latest result with the run that made it.
 
