@@ -6,7 +6,9 @@ drives two Gilbert micromixers, I and Q, that share the pin; each quad is switch
 an external 30 GHz quadrature LO, and each channel has a shunt-feedback IF amplifier and an
 emitter-follower buffer with a differential output into 1 kOhm || 200 fF. The RF input needs no
 balun or matching network, because each micromixer's input resistance matches the line. A bias
-block takes a 100 uA reference current and generates the quads' bias VBQ on chip.
+block takes a 100 uA reference current and generates the quads' bias VBQ on chip. A sum loop holds
+the I and Q transconductors' DC currents equal, which keeps the I/Q phase error small over
+mismatch across an LO band of 26 to 40 GHz and -3 to +3 dBm of drive.
 
 ## Block diagram
 
@@ -14,6 +16,10 @@ block takes a 100 uA reference current and generates the quads' bias VBQ on chip
                     IREF (100 uA)
              +----------v----------+
              |     dewmix_bias      |  IGM, IIF, IBUF (100 uA each), VBQ (2.64 V at 3.3 V, 27 C)
+             +---------------------+
+                        | IGM (2 x 100 uA)
+             +---------------------+
+             |    dewmix_sumloop    |  steers IGMI against IGMQ from the quads' output common mode
              +---------------------+
    RF  --+--[ gm I ]--[ quad I ]--[ IF amp I ]--[ buffer I ]-- IFIP / IFIN
   50 ohm |             LOIP/LOIN
@@ -23,7 +29,7 @@ block takes a 100 uA reference current and generates the quads' bias VBQ on chip
 ```
 
 The core (both transconductors, both quads with their loads and LO attenuators) is drawn; the IF
-amplifiers, buffers and bias block are schematics.
+amplifiers, buffers, bias block and sum loop are schematics.
 
 ![dewmix_core layout](dewmix_core.png)
 
@@ -41,7 +47,7 @@ amplifiers, buffers and bias block are schematics.
 | IFQP, IFQN | output | 1.44 V | Q IF output, differential |
 
 The DC levels come from an operating point of the whole circuit at tt with the RF and LO sources
-at rest (extracted core, the conv bench's deck). It draws 24.2 mA there.
+at rest (extracted core, the conv bench's deck of the signoff run). It draws 24.7 mA there.
 
 ## Operating conditions
 
@@ -51,8 +57,8 @@ at rest (extracted core, the conv bench's deck). It draws 24.2 mA there.
 | Temperature | -40 | 27 | 85 | C |
 | Reference current into IREF | | 100 | | uA |
 | RF frequency (input match) | 26 | | 40 | GHz |
-| LO frequency (as simulated) | | 30 | | GHz |
-| LO drive, available at each LO pin through 50 ohm and a DC block | | 0 | | dBm |
+| LO frequency | 26 | 30 | 40 | GHz |
+| LO drive, available at each LO pin through 50 ohm and a DC block | -3 | 0 | +3 | dBm |
 | IF load, differential | | 1 kOhm \|\| 200 fF | | |
 
 The LO phases are in exact quadrature in every simulation, so the phase error below comes from the
@@ -60,7 +66,7 @@ circuit and its mismatch alone.
 
 ## Electrical characteristics
 
-Minimum and maximum are taken over the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V,
+The LO sits at 30 GHz and 0 dBm unless a line says otherwise. Minimum and maximum are taken over the corners tt (3.3 V, 27 C), slow_cold (ss, wcs, 3.135 V,
 -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), and over -40 and 85 C where the row asks for both;
 typical is tt. *Extracted* means the drawn core as extracted (capacitance only) with the other
 blocks as schematics; *model* means the real-number model with parameters from the extracted
@@ -68,26 +74,31 @@ core's block runs at the same corner. The runs are named below the table.
 
 | parameter | conditions | min | typ | max | unit | from | run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm, IF 100 MHz, pin to load | 12.61 | 13.51 | 14.26 | dB | extracted | signoff run |
-| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | -0.20 | -0.13 | -0.06 | dB | extracted | signoff run |
-| IF low corner, -3 dB | chain in place | 14.6 | 14.6 | 15.8 | MHz | extracted | make datasheet |
-| IF high corner, -3 dB | chain in place | 5.66 | 6.65 | 7.73 | GHz | extracted | make datasheet |
-| Two-tone IIP3 | 30.1 and 30.11 GHz, -35 dBm a tone | 5.86 | 6.75 | 8.22 | dBm | model | signoff run |
-| Two-tone IIP3 | 30.2 and 30.3 GHz, -30 to -6 dBm a tone, tt | 6.2 | | 8.0 | dBm | extracted | make datasheet |
+| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm, IF 100 MHz, pin to load | 13.34 | 14.30 | 15.09 | dB | extracted | signoff run |
+| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | -0.20 | -0.12 | -0.06 | dB | extracted | signoff run |
+| IF low corner, -3 dB | chain in place | 14.7 | 14.7 | 15.9 | MHz | extracted | signoff run (model bench) |
+| IF high corner, -3 dB | chain in place | 5.62 | 6.57 | 7.58 | GHz | extracted | signoff run (model bench) |
+| Two-tone IIP3 | 30.1 and 30.11 GHz, -35 dBm a tone | 5.16 | 5.89 | 7.23 | dBm | model | signoff run |
+| Two-tone IIP3 | 30.2 and 30.3 GHz, -30 to -6 dBm a tone, tt | 2.8 | | 6.6 | dBm | extracted | make datasheet |
 | Input 1 dB compression | single tone, tt | above -4 | | | dBm | extracted | make datasheet |
-| Model gain against the transistors | RF 30.1 GHz at -30 dBm | | 0.03 | 0.031 | dB | model, extracted | signoff run |
-| S11 | 26 to 40 GHz, quads held switched | | -10.28 | -9.996 | dB | extracted | signoff run |
-| Noise figure, DSB | .noise estimate, quads held switched | 16.7 | 17.0 | 17.3 | dB | extracted | signoff run |
-| LO-to-RF isolation | 30 GHz, 0 dBm LO | 79.9 | 80.6 | 81.5 | dB | extracted | signoff run |
-| I/Q phase error, nominal | | | 0.004 | 0.004 | deg | extracted | signoff run |
-| Supply power | tt, LO running, LO power excluded | | 79.9 | | mW | extracted | signoff run |
+| Model gain against the transistors | RF 30.1 GHz at -30 dBm | | 0.028 | 0.030 | dB | model, extracted | signoff run |
+| S11 | 26 to 40 GHz, quads held switched | | -10.53 | -10.37 | dB | extracted | signoff run |
+| Noise figure, DSB | .noise estimate, quads held switched | 16.3 | 16.6 | 17.0 | dB | extracted | signoff run |
+| LO-to-RF isolation | 30 GHz, 0 dBm LO | 103.3 | 107.5 | 114.5 | dB | extracted | signoff run |
+| I/Q phase error, nominal | | | 0.003 | 0.003 | deg | extracted | signoff run |
+| I/Q phase error, worst of 20 mismatch samples | tt, LO 26 to 40 GHz, -3 to +3 dBm | | 1.48 | 2.50 | deg | extracted | band run |
+| Supply power | tt, LO running, LO power excluded | | 81.5 | | mW | extracted | signoff run |
 | Least collector-base voltage | 3.135 V, -40 C | -0.25 | | | V | extracted | signoff run |
-| Largest collector-emitter voltage | 3.465 V, -40 and 85 C | | | 1.42 | V | extracted | signoff run |
-| IF amplifier phase margin | both channels, DM and CM | 69.3 | | | deg | extracted | signoff run |
-| VBQ regulator phase margin | | 71.2 | | | deg | extracted | signoff run |
+| Largest collector-emitter voltage | 3.465 V, -40 and 85 C | | | 1.43 | V | extracted | signoff run |
+| IF amplifier phase margin | both channels, DM and CM | 71.2 | | | deg | extracted | signoff run |
+| VBQ regulator phase margin | | 71.3 | | | deg | extracted | signoff run |
+| Sum loop phase margin | broken at both outputs | 91.3 | | | deg | extracted | signoff run |
 
 Runs:
-- *signoff run*: `signoff run signoff/dewmix.toml` of 20 December 2026 at 23:58 (SIGNOFF PASS).
+- *signoff run*: `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19. Every row of this
+  mode passed; the verdict was open only on the quadrature-RF mode's rows, which are not built yet.
+- *band run*: `make band` of 21 December 2026, conv over the 20-sample mismatch set at tt at the
+  corners of the LO's band and drive (section LO band below).
 - *make datasheet*: `make datasheet` (tools/datasheet.py), which runs the model and s11 benches at the
   three corners, then level sweeps of the whole channel and of the model at tt. The plots below
   come from this run.
@@ -98,12 +109,25 @@ Over the 20-sample mismatch set at tt (conv, extracted, signoff run):
 
 | figure | mean | standard deviation | least | largest | unit |
 |---|---|---|---|---|---|
-| Conversion gain, I | 13.38 | 0.25 | 12.73 | 13.79 | dB |
-| Conversion gain, Q | 13.46 | 0.19 | 13.13 | 13.72 | dB |
-| Q gain less I gain | 0.07 | 0.24 | -0.35 | 0.54 | dB |
-| Q phase less I phase | 90.27 | 0.96 | 87.44 | 91.42 | deg |
-| I/Q phase error | 0.75 | 0.63 | 0.05 | 2.56 | deg |
-| LO-to-RF isolation | | | 74.7 | 85.6 | dB |
+| Conversion gain, I | 14.21 | 0.24 | 13.68 | 14.55 | dB |
+| Conversion gain, Q | 14.25 | 0.23 | 13.70 | 14.76 | dB |
+| Q gain less I gain | 0.04 | 0.20 | -0.36 | 0.36 | dB |
+| Q phase less I phase | 89.79 | 0.70 | 88.56 | 91.48 | deg |
+| I/Q phase error | 0.59 | 0.41 | 0.12 | 1.48 | deg |
+| LO-to-RF isolation | | | 78.5 | 107.1 | dB |
+
+### LO band
+
+The same set at the corners of the LO's band and drive (band run, extracted core). Each figure is
+the worst of the 20 samples; the LO drive is the power available at each LO pin.
+
+| LO | drive | I/Q phase error | I/Q gain difference | least gain | least LO-to-RF isolation |
+|---|---|---|---|---|---|
+| 26 GHz | -3 dBm | 1.33 deg | 0.54 dB | 12.98 dB | 77.6 dB |
+| 26 GHz | +3 dBm | 1.46 deg | 0.37 dB | 14.04 dB | 82.5 dB |
+| 30 GHz | 0 dBm | 1.48 deg | 0.36 dB | 13.68 dB | 78.5 dB |
+| 40 GHz | -3 dBm | 1.65 deg | 0.55 dB | 12.66 dB | 73.7 dB |
+| 40 GHz | +3 dBm | 2.50 deg | 0.38 dB | 13.64 dB | 78.2 dB |
 
 ## Curves
 
@@ -118,13 +142,17 @@ S11 against frequency, the quads held switched:
 ![S11](datasheet_s11.png)
 
 Gain against input level at tt, on the transistors and in the model. The model's cubic comes from
-the transistors' compression at -16 and -10 dBm against -30 dBm; the gain falls 0.83 dB by -4 dBm.
+the transistors' compression at -16 and -10 dBm against -30 dBm; the gain falls 0.98 dB by -4 dBm.
 
 ![compression](datasheet_compression.png)
 
 Two-tone output and third-order product against input level at tt. The transistors' tones are
 30.2 and 30.3 GHz, 100 MHz apart so that a 10 ns window holds every product (the plot shows the
-one at 100 MHz IF); the model's are 30.1 and 30.11 GHz, as its testbench measures IIP3.
+one at 100 MHz IF); the model's are 30.1 and 30.11 GHz, as its testbench measures IIP3. At the lowest
+levels the transistors' third-order product rises with a slope under 3 and reads IIP3 3 dB under
+the model's (2.8 dBm at -30 dBm a tone), while single-tone compression and the model agree; a
+second-order path through the tones' 100 MHz beat would do this, but its source has not been
+traced. The first drawing read 6.2 to 8.0 dBm here, with r 62.4 ohm.
 
 ![two-tone intermodulation](datasheet_im3.png)
 
@@ -140,15 +168,15 @@ block runs of the extracted core; these are the sets of the signoff run:
 
 | parameter | tt | slow_cold | fast_hot | unit |
 |---|---|---|---|---|
-| T_IN | 1.0138 | 1.0396 | 0.9961 | |
-| A1 | 9.115 | 8.616 | 9.430 | mS |
-| A3/A1 (4k/3) | -2.735 | -1.855 | -3.481 | 1/V^2 |
-| ETA | 0.9212 | 0.9230 | 0.9141 | |
-| GQ | -0.003 | -0.0004 | -0.003 | dB |
-| PHQ_DEG | -0.018 | -0.005 | -0.027 | deg |
-| F_HP | 14.64 | 14.76 | 15.84 | MHz |
-| F_P | 6.65 | 5.66 | 7.73 | GHz |
-| ZT | 953 | 1051 | 850 | ohm |
+| T_IN | 0.9724 | 0.9968 | 0.9579 | |
+| A1 | 10.049 | 9.531 | 10.345 | mS |
+| A3/A1 (4k/3) | -3.624 | -2.536 | -4.426 | 1/V^2 |
+| ETA | 0.9159 | 0.9186 | 0.9080 | |
+| GQ | -0.004 | -0.001 | -0.002 | dB |
+| PHQ_DEG | -0.017 | 0.013 | -0.027 | deg |
+| F_HP | 14.68 | 14.78 | 15.88 | MHz |
+| F_P | 6.57 | 5.62 | 7.58 | GHz |
+| ZT | 952 | 1050 | 849 | ohm |
 | G_BUF | 0.938 | 0.936 | 0.940 | |
 
 ## Not simulated
@@ -160,6 +188,11 @@ block runs of the extracted core; these are the sets of the signoff run:
   transient. The noise figure is an estimate from .noise with the quads held switched (an IF-side
   and an RF-side part, the method printed beside the figure).
 - Mismatch at the slow and fast corners. The mismatch set runs at tt only.
-- LO frequencies other than 30 GHz, and LO drive other than 0 dBm.
+- LO frequencies other than 30 GHz and drives other than 0 dBm, except in the band run's
+  conversion runs at tt (phase, gain and isolation above). S11, noise, compression and the
+  corners are taken with the LO at 30 GHz and 0 dBm.
+- Wiring resistance. Extraction is capacitance only; the core's wiring is drawn so that its
+  resistance stays under 2 ohm on the RF path and 3 ohm elsewhere, and a run with resistance
+  extracted moved the gain by 0.28 dB and S11 by 0.4 dB (the review table, D1).
 - The IF amplifiers, buffers and bias block as drawn: they stay schematics, with estimated wire
   loads.
