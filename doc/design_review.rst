@@ -378,7 +378,10 @@ because the two netlists list their devices in a different order.
      - Budget in wall minutes; ``.ci/run`` prints each phase's wall time; the coupler fault aims at
        a one-run row and the quadrature-RF model rows carry no fault (to come with the mode).
      - ``bash .ci/run`` on a fresh clone, timed.
-     - @CITIME@
+     - ``bash .ci/run`` on a fresh clone took 18 min 40 s (unit tests 198 s, signoff run of dewmix
+       902 s with spec 642 s and faults 260 s, dewmix_core 17 s). The conv runs read 1.48
+       CPU-minutes each with eight at a time (1.05 alone); making them cheaper for the mode's 29
+       more runs is still to do.
    * - D11
      - The LO band's mechanism is frequency-driven (about f^1.4, drive^0.3 to 0.65), not the LO's
        slew, so more attenuation buys little, and the band's points skipped 40 GHz at +3 dBm.

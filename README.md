@@ -82,7 +82,7 @@ the same draws.
 | sum_pm | loop.sum_pm_deg, the sum loop broken at both outputs (project row) | >= 45 deg | 91.3 deg | tt | 91.3-93.3 deg | 91.4 deg | met |
 | phase_hold | quad_phase.qp_ib_step_deg, LO 40 GHz at +3 dBm, -5 uA into IGMQ (project row) | <= 0.5 deg | 0.173 deg | fast_hot | 0.118-0.173 deg | 0.173 deg | met |
 | gm_sum_spread | currents.sum_iq_pct, sigma over 20 samples (project row) | <= 8 % | 0.51 % | tt | | 0.82 % | met |
-| core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | @COREGM@ | slow_cold | @COREGMRANGE@ | | met |
+| core_gm | core_gm.gc_min_ms, the core alone (signoff/dewmix_core.toml) | >= 1.5 mS | 2.11 mS | slow_cold | 2.11-2.31 mS | | met |
 | iip3 | model.iip3_dbm, two tones 30.1 and 30.11 GHz (model) | >= -8 dBm | 5.16 dBm | fast_hot | 5.16-7.23 dBm | not run | met |
 | model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.030 dB | slow_cold | 0.026-0.030 dB | not run | met |
 | cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 5.7 % | slow_cold | 2.3-5.7 % | not run | met |
@@ -118,24 +118,29 @@ Before the sum loop the same points read 2.08, 2.50, 3.07, 4.07 and 2.56 deg (fi
 budget is 3 deg at every point and 2 deg at 30 GHz, 0 dBm.
 
 CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
-machine (one thread a run). The model bench prints its own; the other rows were read from each run
-folder's times in the CI run before the model existed, and their decks have not changed since.
+machine (one thread a run, eight runs at a time), read from each run folder's file times; the model
+bench prints its own. Runs that share the cores read longer than a run alone (conv takes about
+1.05 CPU-minutes a run at 30 GHz and 1.6 at 40 GHz alone, by the band runs).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 33.7 (1.16 a run) |
-| bias | 13 | 1.9 |
-| startup | 6 | 1.3 |
-| nf | 3 | 1.0 |
+| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 43.0 (1.48 a run) |
+| bias | 13 | 3.8 |
+| startup | 6 | 3.0 |
+| quad_phase | 3 (row phase_hold, LO at 40 GHz) | 1.4 |
+| nf | 3 | 1.2 |
+| loop | 3 | 0.4 |
 | currents | 20 | 0.3 |
-| loop | 3 | 0.2 |
 | s11 | 3 | 0.1 |
-| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 11.9 (3.5 tt, 4.6 slow_cold, 3.9 fast_hot) |
-| whole `signoff run signoff/dewmix.toml` | | about 61 CPU-minutes (the run of 23:58, timed by the shell), about 14 minutes wall in CI (spec 537 s, faults 285 s, the model fault rerunning the model bench at the three corners) |
-| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | about 26 s wall |
+| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 14.7 (4.9 tt, 5.4 slow_cold, 4.4 fast_hot) |
+| whole `signoff run signoff/dewmix.toml` | | 902 s wall in CI (spec 642 s, faults 260 s, the model fault rerunning the model bench at the three corners) |
+| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | 17 s wall |
 
-`bash .ci/run` on a fresh clone, with an empty HOME, took 15 min 5 s in all (exit 0; 117 tests
-passed; SIGNOFF PASS for dewmix and for dewmix_core).
+`bash .ci/run` on a fresh clone of 7d49fc9 with a copy of the shared documents beside it, an empty
+HOME and CI=true, took 18 min 40 s in all (exit 0): set-up 2 s, unit tests 198 s (157 passed),
+signoff run of dewmix 902 s (SIGNOFF OPEN: every row of `dewmix` passed, the qrf_* rows are
+pending), of dewmix_core 17 s (SIGNOFF PASS). A helper's layout work shared one core during the
+run. The figures were those of the 06:19 run, row for row.
 
 ## The two commands
 
