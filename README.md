@@ -139,7 +139,7 @@ bench prints its own. Runs that share the cores read longer than a run alone (co
 `bash .ci/run` on a fresh clone of 7d49fc9 with a copy of the shared documents beside it, an empty
 HOME and CI=true, took 18 min 40 s in all (exit 0): set-up 2 s, unit tests 198 s (157 passed),
 signoff run of dewmix 902 s (SIGNOFF OPEN: every row of `dewmix` passed, the qrf_* rows are
-pending), of dewmix_core 17 s (SIGNOFF PASS). A helper's layout work shared one core during the
+pending), of dewmix_core 17 s (SIGNOFF PASS). One core ran other work during the
 run. The figures were those of the 06:19 run, row for row.
 
 ## The two commands
