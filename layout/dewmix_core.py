@@ -133,17 +133,17 @@ def resolved(params, scope):
             for key, value in params.items()}
 
 
-def read_design():
+def read_design(core="dewmix_core"):
     """The core's two halves: for each I-side instance its cell, its devices, and its nets as
     I-side names (ports take the core's net, inner nets keep the cell's name)."""
     cells = {}
     for path in sorted(CELLS.glob("dewmix_*.sp")):
         cells.update(subcircuits(path))
-    ports, _, instances = cells["dewmix_core"]
+    ports, _, instances = cells[core]
     halves, q_name = [], {}
     for name, (nodes, model, overrides) in instances.items():
         if model.lower() not in ("dewmix_gm", "dewmix_quad"):
-            sys.exit(f"dewmix_core.py: no placement for {name} ({model}) in dewmix_core")
+            sys.exit(f"dewmix_core.py: no placement for {name} ({model}) in {core}")
         twin = name[:-1] + "Q" if name.endswith("I") else None
         if twin is None:
             continue
@@ -166,18 +166,20 @@ def read_design():
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, name="dewmix_core"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
         self.kit = db.Layout()
         self.kit.read(str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-        self.top = self.layout.create_cell("dewmix_core")
-        self.half = self.layout.create_cell("dewmix_core_half")
+        self.top = self.layout.create_cell(name)
+        self.half = self.layout.create_cell(f"{name}_half")
         self.fixed, self.pcells, self.heads, self.caps = {}, {}, {}, {}
         self.parts = {}       # net: [(kind, level, amount, node, node)], kind "wire" (squares) or "cut"
         self.terminals = {}   # net: [first terminal, others...]
         self.lo_length = {}
+        self.drawn = {}       # net: [(level, rect)], the counted tracks and pads in the half
+        self.paths = {}       # net: the track's middle from the pin to the far end, in the half
 
     @staticmethod
     def nm(value):
@@ -195,6 +197,7 @@ class Drawing:
         over the rect's width across it."""
         x1, y1, x2, y2 = rect
         self.box(level, *rect)
+        self.drawn.setdefault(net, []).append((level, rect))
         across = abs(y2 - y1) if run == "x" else abs(x2 - x1)
         self.parts.setdefault(net, []).append(("wire", level, abs(ends[1] - ends[0]) / across, *nodes))
 
@@ -220,6 +223,8 @@ class Drawing:
         pad = {level: pads.get(level, rect) for level in range(low, high + 1)}
         for level in range(low, high + 1):
             self.box(level, *pad[level])
+            if net:
+                self.drawn.setdefault(net, []).append((level, pad[level]))
         node = nodes[0]
         for level in range(low, high):
             _, _, _, below, above = CUT[level]
@@ -313,7 +318,25 @@ class Drawing:
 # Wiring of the I half
 
 
-def gm_wiring(d):
+def rf_tee(d):
+    """RF: TopMetal2 from the pin on the axis to the DC block's plate, TopVia2 onto a TopMetal1 tab."""
+    _, cdc_y, _, cdc_l = d.caps["XCdc"]
+    rf_y = cdc_y + cdc_l / 2
+    d.wire("RF", TM2, (-12.0, rf_y - 3.0, 0.0, rf_y + 3.0), "x", (0.0, -9.0), ("pin", "rf2"))
+    rf_tab(d, "RF")
+
+
+def rf_tab(d, net):
+    """TopVia2 from the feed's end onto a TopMetal1 tab on the DC block's plate."""
+    cdc_x, cdc_y, cdc_w, cdc_l = d.caps["XCdc"]
+    rf_y = cdc_y + cdc_l / 2
+    d.stack(net, (-12.0, rf_y - 3.0, -6.0, rf_y + 3.0), TM1, TM2, ("rf1", "rf2"))
+    d.wire(net, TM1, (cdc_x + cdc_w - 0.8, rf_y - 3.0, -6.0, rf_y + 3.0), "x", (-9.0, cdc_x + cdc_w - 0.5),
+           ("rf1", "Cdc.top"))
+    d.terminal(net, "pin", "Cdc.top")
+
+
+def gm_wiring(d, feed=rf_tee):
     """Transconductor: RF feed, DC block, series r, the micromixer and its bias replica."""
     q1, q2, qr1 = (NPN["dewmix_gm"][name][0] for name in ("XQ1", "XQ2", "XQr1"))
     ya, yb = ROW_A, ROW_B
@@ -321,13 +344,7 @@ def gm_wiring(d):
     nx1, ny1, nx2, ny2 = d.heads["XR"][0]     # r's lower head (N1)
     cdc_x, cdc_y, cdc_w, cdc_l = d.caps["XCdc"]
 
-    # RF: TopMetal2 from the pin to the DC block's plate, TopVia2 onto a TopMetal1 tab
-    rf_y = cdc_y + cdc_l / 2
-    d.wire("RF", TM2, (-12.0, rf_y - 3.0, 0.0, rf_y + 3.0), "x", (0.0, -9.0), ("pin", "rf2"))
-    d.stack("RF", (-12.0, rf_y - 3.0, -6.0, rf_y + 3.0), TM1, TM2, ("rf1", "rf2"))
-    d.wire("RF", TM1, (cdc_x + cdc_w - 0.8, rf_y - 3.0, -6.0, rf_y + 3.0), "x", (-9.0, cdc_x + cdc_w - 0.5),
-           ("rf1", "Cdc.top"))
-    d.terminal("RF", "pin", "Cdc.top")
+    feed(d)
 
     # N1: the plate's Metal5 runs on to a Via1-4 stack on r's lower head
     d.stack("N1", (nx1, ny2 - N1_LANDING, nx2, ny2), M1, M5, ("r.N1", "n5"),
@@ -414,7 +431,25 @@ def gm_wiring(d):
         d.stack(None, (x - 0.3, sum(GND_RAIL) / 2 - 0.3, x + 0.3, sum(GND_RAIL) / 2 + 0.3), M1, M3)
 
 
-def quad_wiring(d):
+def lo_landing(d, net, x, lo_band):
+    """A column's LO heads on one landing, stacked to TopMetal2; the landing's middle and pad."""
+    landing = (x + 0.02, lo_band[0], x + 9.98, lo_band[1])
+    big = (x, lo_band[0] - 1.1, x + 10.0, lo_band[1] + 0.9)
+    d.stack(net, landing, M1, TM2, ("att", "lo7"), pads={M5: big, TM1: big, TM2: big})
+    d.terminal(net, "pin", "att")
+    return (lo_band[0] + lo_band[1]) / 2, big
+
+
+def lo_lines(d, lo_band):
+    """LO: each column's landing on a TopMetal2 line up to the top edge."""
+    for net, x in (("LOIP", COLUMN["P"]), ("LOIN", COLUMN["N"])):
+        middle, big = lo_landing(d, net, x, lo_band)
+        line = (x + 5.0 - LO_WIDTH / 2, big[1], x + 5.0 + LO_WIDTH / 2, TOP_Y)
+        d.wire(net, TM2, line, "y", (middle, TOP_Y), ("lo7", "pin"))
+        d.lo_length[net] = TOP_Y - middle
+
+
+def quad_wiring(d, lo=lo_lines):
     """Quad: bases from the attenuators, collectors to the loads, LO feeds and VBQ."""
     q5, q6, q7, q8 = (NPN["dewmix_quad"][name][0] for name in ("XQ5", "XQ6", "XQ7", "XQ8"))
     yq = ROW_Q
@@ -443,16 +478,7 @@ def quad_wiring(d):
     d.stack("BN", (n + 0.02, b_band[0], n + 9.98, b_band[1]), M1, M3, ("att", "bnc"))
     d.terminal("BN", "att", "Q6.B", "Q7.B")
 
-    # LO: each column's LO heads on one landing, stacked to TopMetal2 and up to the top edge
-    for net, x in (("LOIP", p), ("LOIN", n)):
-        landing = (x + 0.02, lo_band[0], x + 9.98, lo_band[1])
-        big = (x, lo_band[0] - 1.1, x + 10.0, lo_band[1] + 0.9)
-        d.stack(net, landing, M1, TM2, ("att", "lo7"), pads={M5: big, TM1: big, TM2: big})
-        middle = (lo_band[0] + lo_band[1]) / 2
-        line = (x + 5.0 - LO_WIDTH / 2, big[1], x + 5.0 + LO_WIDTH / 2, TOP_Y)
-        d.wire(net, TM2, line, "y", (middle, TOP_Y), ("lo7", "pin"))
-        d.terminal(net, "pin", "att")
-        d.lo_length[net] = TOP_Y - middle
+    lo(d, lo_band)
 
     # VBQ: Metal1 bars over both columns' end heads, joined in the gap, stacked to TopMetal1
     d.box(M1, n + 0.02, ATT_C - 2.45, p + 9.98, ATT_C - 0.13)
@@ -492,9 +518,10 @@ def quad_wiring(d):
     d.box(M5, -38.0, VCC_RAIL[0], 0.0, VCC_RAIL[1])
 
 
-def draw():
-    ports, halves, q_name = read_design()
-    drawing = Drawing()
+def build(core="dewmix_core", feed=rf_tee, lo=lo_lines):
+    """Devices and wiring of the I half, and the half placed twice, Q as its mirror image."""
+    ports, halves, q_name = read_design(core)
+    drawing = Drawing(core)
     for model, devices, rename in halves:
         wanted = set(NPN[model]) | set(RES[model]) | set(CAP[model])
         if set(devices) != wanted:
@@ -511,11 +538,16 @@ def draw():
                 drawing.resistor(name, device, params, *RES[model][name])
             else:
                 drawing.caps[name] = drawing.cap(params, CAP[model][name])
-    gm_wiring(drawing)
-    quad_wiring(drawing)
+    gm_wiring(drawing, feed)
+    quad_wiring(drawing, lo)
 
     drawing.place(drawing.half, 0, 0, into=drawing.top)
     drawing.place(drawing.half, 0, 0, into=drawing.top, mirror=True)
+    return drawing, ports, q_name
+
+
+def draw():
+    drawing, ports, q_name = build()
     _, cdc_y, _, cdc_l = drawing.caps["XCdc"]
     LABELS["RF"] = (TM2, 0.0, cdc_y + cdc_l / 2)
     for net, (level, x, y) in LABELS.items():
@@ -533,29 +565,9 @@ def draw():
 
 
 def report(d):
-    """Each signal net's counted wiring and its worst series resistance at 9 and 20 ohm a cut."""
-    box = d.top.dbbox()
-    print(f"dewmix_core: {box.width():.1f} x {box.height():.1f} um")
-    levels = [M1, M2, M3, M4, M5, TM1, TM2]
-    print(f"{'net':6}" + "".join(f"{NAME[lv] + ' sq':>9}" for lv in levels)
-          + "  cuts a level (arrays in series)".ljust(44) + f"{'9 ohm':>8}{'20 ohm':>8}  budget  to")
-    over = []
-    for net in ("RF", "N1", "X", "E1", "E2", "Y", "EPI", "ENI", "OIP", "OIN", "LOIP", "LOIN", "BP", "BN"):
-        squares = {lv: sum(p[2] for p in d.parts[net] if p[0] == "wire" and p[1] == lv) for lv in levels}
-        arrays = " ".join(f"{VIA[p[1]]}:{p[2]}" for p in d.parts[net] if p[0] == "cut")
-        typical, far = d.resistance(net, CUT_OHM)
-        worst, _ = d.resistance(net, CUT_OHM_MAX)
-        budget = "rf" if net in ("RF", "N1", "X") else f"{NET_BUDGET:g}"
-        print(f"{net:6}" + "".join(f"{squares[lv]:9.2f}" if squares[lv] else f"{'':9}" for lv in levels)
-              + f"  {arrays:42}{typical:8.2f}{worst:8.2f}  {budget:6}  {far}")
-        if net not in ("RF", "N1", "X") and typical > NET_BUDGET:
-            over.append(f"{net} {typical:.2f} ohm")
-    rf = sum(d.resistance(net, CUT_OHM)[0] for net in ("RF", "N1", "X"))
-    rf_max = sum(d.resistance(net, CUT_OHM_MAX)[0] for net in ("RF", "N1", "X"))
-    print(f"RF path, pin to the plate, the plate to r, r to Q3's emitter or Q1: {rf:.2f} ohm "
-          f"({rf_max:.2f} at 20 ohm a cut), budget {RF_BUDGET:g} ohm")
-    if rf > RF_BUDGET:
-        over.append(f"RF path {rf:.2f} ohm")
+    """The per-net table, the LO lines, and the exit on any net over budget."""
+    over = net_table(d, ("RF", "N1", "X", "E1", "E2", "Y", "EPI", "ENI", "OIP", "OIN", "LOIP", "LOIN", "BP", "BN"),
+                     ("RF", "N1", "X"))
     print("LO lines (TopMetal2, pin to the attenuators' stack): "
           + ", ".join(f"{net} {length:.1f} um" for net, length in d.lo_length.items())
           + "; the Q half is the mirror image")
@@ -563,6 +575,34 @@ def report(d):
         over.append("LO lines of unequal length")
     if over:
         sys.exit("dewmix_core.py: over the wiring budget: " + ", ".join(over))
+
+
+def net_table(d, nets, rf_path):
+    """Each signal net's counted wiring and its worst series resistance at 9 and 20 ohm a cut; the
+    nets over budget."""
+    box = d.top.dbbox()
+    print(f"{d.top.name}: {box.width():.1f} x {box.height():.1f} um")
+    levels = [M1, M2, M3, M4, M5, TM1, TM2]
+    print(f"{'net':6}" + "".join(f"{NAME[lv] + ' sq':>9}" for lv in levels)
+          + "  cuts a level (arrays in series)".ljust(44) + f"{'9 ohm':>8}{'20 ohm':>8}  budget  to")
+    over = []
+    for net in nets:
+        squares = {lv: sum(p[2] for p in d.parts[net] if p[0] == "wire" and p[1] == lv) for lv in levels}
+        arrays = " ".join(f"{VIA[p[1]]}:{p[2]}" for p in d.parts[net] if p[0] == "cut")
+        typical, far = d.resistance(net, CUT_OHM)
+        worst, _ = d.resistance(net, CUT_OHM_MAX)
+        budget = "rf" if net in rf_path else f"{NET_BUDGET:g}"
+        print(f"{net:6}" + "".join(f"{squares[lv]:9.2f}" if squares[lv] else f"{'':9}" for lv in levels)
+              + f"  {arrays:42}{typical:8.2f}{worst:8.2f}  {budget:6}  {far}")
+        if net not in rf_path and typical > NET_BUDGET:
+            over.append(f"{net} {typical:.2f} ohm")
+    rf = sum(d.resistance(net, CUT_OHM)[0] for net in rf_path)
+    rf_max = sum(d.resistance(net, CUT_OHM_MAX)[0] for net in rf_path)
+    print(f"RF path, pin to the plate, the plate to r, r to Q3's emitter or Q1: {rf:.2f} ohm "
+          f"({rf_max:.2f} at 20 ohm a cut), budget {RF_BUDGET:g} ohm")
+    if rf > RF_BUDGET:
+        over.append(f"RF path {rf:.2f} ohm")
+    return over
 
 
 if __name__ == "__main__":
