@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dewmix_core as core  # noqa: E402
-from dewmix_core import M1, TM2, TOP_Y, COLUMN, GND_RAIL, LO_WIDTH, METAL, NAME, db  # noqa: E402
+from dewmix_core import M1, TM2, TOP_Y, COLUMN, GND_RAIL, LO_WIDTH, METAL, db  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTION = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
@@ -19,7 +19,8 @@ MAX_UM = 5.0
 FEED_X = -9.0
 EDGE = GND_RAIL[0]
 
-# LO split: LON's tee along the top edge, LOP's nested under it, 5 um apart (TM2.bR for lines over 5 um)
+# LO split: LON's tee along the top edge, LOP's nested under it, 5 um apart (TM2.bR for lines over 5 um).
+# LOP's pin is then enclosed by LON's tee on TopMetal2, so the level above must reach it on a lower metal.
 LON_BAR = (TOP_Y - LO_WIDTH, TOP_Y)
 LOP_BAR = (LON_BAR[0] - 5.0 - LO_WIDTH, LON_BAR[0] - 5.0)
 
@@ -146,9 +147,9 @@ def extracted(path):
 
     def side(net):
         name = net.lower()
-        if name in ("rfi", "oip", "oin", "igmi") or name.startswith(("xgmi_", "xqdi_")):
+        if name in ("rfi", "oip", "oin", "igmi", "epi", "eni") or name.startswith(("xgmi_", "xqdi_")):
             return "I"
-        if name in ("rfq", "oqp", "oqn", "igmq") or name.startswith(("xgmq_", "xqdq_")):
+        if name in ("rfq", "oqp", "oqn", "igmq", "epq", "enq") or name.startswith(("xgmq_", "xqdq_")):
             return "Q"
         match = re.fullmatch(r"net_(n?)[0-9_]+", name)
         return ("I" if match[1] else "Q") if match else None
@@ -216,6 +217,7 @@ def report(d):
         sys.exit("dewmix_core_qrf.py: " + ", ".join(over))
 
 
+# after signoff extract: dewmix_core_qrf.py --extracted build/extracted/dewmix_core_qrf.spice
 if __name__ == "__main__":
     if sys.argv[1:2] == ["--extracted"]:
         extracted(sys.argv[2])
