@@ -353,8 +353,15 @@ because the two netlists list their devices in a different order.
        split branches drawn in dewmix_core_qrf, the script printing the I-to-Q differences (about
        1 fF and 5 um), the EM solve's reference planes at the core's pins.
      - Rows qrf_phase_err and qrf_phase_err_mc on the extracted qrf core (signoff/pending).
-     - Not built. The coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so
-       their drawn plates belong in the difference table.
+     - The qrf core is drawn (``layout/dewmix_core_qrf.py``, signoff/dewmix_core_qrf.toml, DRC and
+       LVS passed): I against Q, the RF feeds read 24.47 um and 3.93 fF each and the LO branches
+       157.82 / 182.82 um and 20.49 / 22.90 fF each (script estimate from the kit's extraction
+       figures), 0.00 difference; extracted, RFI and RFQ hold 7.10 fF each. Within the LO pair
+       LON's branch is 25 um longer than LOP's, the same for both quads. Row core_qrf_gm 1.91 to
+       2.09 mS, I/Q phase error 0.023 to 0.045 deg with ideal quadrature drive (core run of the
+       qrf configuration). The rows qrf_phase_err and qrf_phase_err_mc wait for the top level. The
+       coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so their drawn
+       plates belong in the difference table once the coupler is drawn.
    * - D8
      - The planned coupler fault (a termination returned to VCC) cannot fail: no DC flows in the
        coupler and the supply is an AC ground.
