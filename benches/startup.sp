@@ -52,6 +52,11 @@ Btemp tk 0 v=temper
 .param vbqs={2.64 + 0.25*(vdd - 3.3)}
 .nodeset v(xdut.vbq)={vbqs} v(xdut.xbias.f)={0.490*vbqs} v(xdut.xbias.t)={0.755*vbqs}
 + v(xdut.xbias.e)=0.55 v(xdut.xbias.x)={vdd - 1.05}
+* the sum loop's nodes too: without them the operating point failed hot at 3.135 V with fast HBTs
+* and slow passives (a corner crossing)
++ v(xdut.xsum.si)={vdd - 0.49} v(xdut.xsum.sq)={vdd - 0.49} v(xdut.xsum.s)={vdd - 1.52}
++ v(xdut.xsum.di)={vdd - 1.13} v(xdut.xsum.dq)={vdd - 1.13}
++ v(xdut.igmi)=1.72 v(xdut.igmq)=1.72 v(xdut.bgi)=1.13 v(xdut.bgq)=1.13
 
 .control
 * ---------------- intended state

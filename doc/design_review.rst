@@ -188,7 +188,15 @@ because the two netlists list their devices in a different order.
        CI: ss HBTs with bcs passives, ff HBTs with wcs passives (each at both supply and both
        temperature ends), fast and hot at 3.135 V, slow and cold at 3.465 V.
      - ``make crossings`` (crossings/dewmix_crossings.toml, crossings/run.sh, crossings/summary.py).
-     - 80 of 82 runs within every row and budget (crossings, extracted core). Worst: headroom
+     - Crossings of the redrawn core with the sum loop (``make crossings``, 21 December): 78 of 82
+       runs within every row and budget at first. Two startup runs printed nothing (fast HBTs with
+       slow passives at 85 C and 3.135 V, and fast and hot at 3.135 V, 85 C): their steered
+       operating point no longer converged once the sum loop was in. With the sum loop's nodes
+       added to the bench's .nodeset both read 0.0035 and 0.0010 mV, reference points 29.8 and
+       13.7 mV from the line, and the signoff corners' figures did not move (startup, three
+       corners). The same two IF amplifier input impedance misses as before remain (65.0 and
+       63.5 ohm). Worst there: headroom -0.241 V, vce_max 1.444 V, ifamp_pm 70.4 deg, vbq_pm
+       70.6 deg, sum_pm 82.2 deg. Earlier, on the first drawing: 80 of 82 runs. Worst: headroom
        -0.236 V (fast HBTs with slow passives, 3.135 V, -40 C); vce_max 1.435 V (slow HBTs with fast
        passives, 3.465 V, 85 C); ifamp_pm 68.4 deg; vbq_pm 70.6 deg; vbq_startup 0.005 mV with the
        reference point 29.8 mV from the line. Missed: the IF amplifier's input impedance budget

@@ -125,6 +125,12 @@ Figures from `signoff sim signoff/dewmix.toml currents`, `loop` and `startup` on
   ramped and starved both transconductors. Fix: the capacitors return to VCC, from which the quads'
   outputs hang. The stall then moved to the bias block's beta helper at the same instant, the
   regulator's known entry point, and the fast ramp's step limit went from 2 ns to 1 ns.
+- **The startup bench's reference point failed at two corner crossings** (fast HBTs with slow
+  passives at 85 C and 3.135 V, and fast and hot at 3.135 V, 85 C; make crossings): the steered
+  operating point ran out of gmin and source stepping, and the run printed nothing. Cause: the
+  bench's .nodeset steered the bias block only, and the sum loop's nodes started far off. Fix: the
+  sum loop's sense, tail and mirror nodes and the bias lines in the .nodeset (values from a
+  converged neighbouring point): both read 0.004 mV or less, and the signoff corners did not move.
 - **The sums read 2e-8 mA** on the first draft (currents, tt). Cause: the bias lines BI and BQ
   reached no diode, so the tail mirrors had no reference. Fix: an HV NMOS diode on each line.
 
