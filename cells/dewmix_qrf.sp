@@ -29,6 +29,12 @@ XHYB RF TI TQ GND dewmix_hybrid
 * LO match, one L-section a side from the pin's 50 ohm down to the two attenuators' 25 ohm:
 * shunt MIM at the pin, series loop into the core. The loop keeps the DC path to the attenuators,
 * so the s11 and nf benches can still hold the quads switched through the pins.
+* Lossless it would be 133 pH and 106 fF, but the core's LO branches and the bases' capacitance
+* lower the load's reactance, and the loop was raised to 175 pH in block_lo_match. The loop is
+* 15 um wide because its loss comes straight off the base swing (Q 23, against 14 for an 8 um
+* loop of the same inductance).
+* block_lo_match (extracted core, tt, slow_cold, fast_hot): return loss at 30 GHz 27.2, 24.2,
+* 19.3 dB, 10.9 dB or better over 26-40 GHz; each quad's bases 0.0855, 0.0890, 0.0815 V pk.
 XCMP LOP GND cap_cmim w=7.6u l=7.6u
 XCMN LON GND cap_cmim w=7.6u l=7.6u
 XLMP LOP LOPC GND dewmix_spiral dout={geo_lomatch_dout} w={geo_lomatch_w}
