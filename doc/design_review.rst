@@ -367,17 +367,22 @@ because the two netlists list their devices in a different order.
        figures), 0.00 difference; extracted, RFI and RFQ hold 7.10 fF each. Within the LO pair
        LON's branch is 25 um longer than LOP's, the same for both quads. Row core_qrf_gm 1.91 to
        2.09 mS, I/Q phase error 0.023 to 0.045 deg with ideal quadrature drive (core run of the
-       qrf configuration). The rows qrf_phase_err and qrf_phase_err_mc wait for the top level. The
-       coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so their drawn
+       qrf configuration). With the top level (schematic coupler and LO match, extracted qrf core)
+       qrf_phase_err reads 0.66 deg worst (slow_cold) and qrf_phase_err_mc 1.48 deg worst of 20
+       (conv_qrf). The quads' phase step at the mode's LO level (3 dB less drive) is 12 % smaller
+       for -30 % of the sum (-1.76 against -1.99 deg at 30 GHz, quad_phase, tt, schematic cells),
+       beside the coupler's -0.42 to +0.40 deg (block_hybrid). The coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so their drawn
        plates belong in the difference table once the coupler is drawn.
    * - D8
      - The planned coupler fault (a termination returned to VCC) cannot fail: no DC flows in the
        coupler and the supply is an AC ground.
      - major
-     - To come with the quadrature-RF mode: the through and isolated ports exchanged, aimed at
-       qrf_function_tt.
-     - The faults check of ``signoff run`` (signoff/pending, qrf-fault).
-     - Not built.
+     - The through and isolated ports exchanged where the coupler instantiates its pair
+       (tests/faults/coupler_through_isolated_swapped.patch), aimed at qrf_function_tt, one
+       conv_qrf run.
+     - The faults check of ``signoff run``.
+     - On a patched copy the I channel read -8.7 dB against 12.7 dB at tt (conv_qrf), failing
+       qrf_function_tt; caught in the faults check of the CI run.
    * - D9
      - Four cuts a level cannot meet the wiring budget: 2.25 ohm a level change, and the DC block's
        plate to X crosses four levels.

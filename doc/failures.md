@@ -152,6 +152,13 @@ unless a line says otherwise.
   `coefficient`, not k; `@r[resistance]` is the nominal value, so R(T) is built from tc1, tc2 and
   `temper`; a band mask on the complex frequency vector read 0 and now uses `real(frequency)`.
 
+- **The LO match was sized for a plain 25 ohm load** (dewmix_qrf, block_lo_match, tt, extracted
+  qrf core). The first cut (a 130 pH loop, 12 um wide) read 14.1 dB of return loss at 30 GHz and
+  0.0841 V pk at the bases. Cause: the core's drawn LO branches and the quads' base capacitance make
+  the load 25 ohm in parallel with a capacitance, so the series loop must supply more reactance.
+  Fix: the loop sized in block_lo_match, 175 pH and 15 um wide for less loss: 27.2 dB and
+  0.0855 V pk. At fast_hot the bases still swing only 0.0815 V pk (signoff/pending, qrf-top).
+
 ## Benches and measurement
 - **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
   block's helper Qh, startup, tt). Cause: the ramp's sharp corner. Fix: the supply source works
