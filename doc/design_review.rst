@@ -398,10 +398,11 @@ because the two netlists list their devices in a different order.
      - Budget in wall minutes; ``.ci/run`` prints each phase's wall time; the coupler fault aims at
        a one-run row and the quadrature-RF model rows carry no fault (to come with the mode).
      - ``bash .ci/run`` on a fresh clone, timed.
-     - ``bash .ci/run`` on a fresh clone took 18 min 40 s (unit tests 198 s, signoff run of dewmix
-       902 s with spec 642 s and faults 260 s, dewmix_core 17 s). The conv runs read 1.48
-       CPU-minutes each with eight at a time (1.05 alone); making them cheaper for the mode's 29
-       more runs is still to do.
+     - ``bash .ci/run`` on a fresh clone took 24 min 21 s with the quadrature-RF benches and the
+       coupler's fault in (unit tests 200 s, signoff run of dewmix 1226 s with spec 705 s and
+       faults 520 s, the two drawn cores 19 and 12 s); before them 18 min 40 s. conv reads 1.36
+       CPU-minutes a run and conv_qrf 1.00 with eight runs at a time. No conv run was made
+       cheaper, so the margin to 30 minutes is 5.6 minutes.
    * - D11
      - The LO band's mechanism is frequency-driven (about f^1.4, drive^0.3 to 0.65), not the LO's
        slew, so more attenuation buys little, and the band's points skipped 40 GHz at +3 dBm.

@@ -49,8 +49,8 @@ path reads 1.06 ohm), with via arrays sized for it and the RF tee and LO lines o
 
 The figures below come from `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19 on the
 **extracted core** (capacitance only), with the bias block, the sum loop, the IF amplifiers and the
-buffers as schematics. Every row of `dewmix` passed; the verdict is SIGNOFF OPEN because the
-quadrature-RF mode's rows (qrf_*), whose benches are not built yet, stand on `signoff/pending`.
+buffers as schematics. Every row of `dewmix` passed; the verdict is SIGNOFF OPEN because rows of the
+quadrature-RF mode (qrf_*) were pending then; the mode's own results follow in its section.
 Rows iip3, model_gain and cubic_fit come from the real-number model, whose parameters the model
 bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V, 27 C),
 slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own
@@ -119,28 +119,77 @@ budget is 3 deg at every point and 2 deg at 30 GHz, 0 dBm.
 
 CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
 machine (one thread a run, eight runs at a time), read from each run folder's file times; the model
-bench prints its own. Runs that share the cores read longer than a run alone (conv takes about
-1.05 CPU-minutes a run at 30 GHz and 1.6 at 40 GHz alone, by the band runs).
+bench prints its own. Runs that share the cores read longer than a run alone.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 43.0 (1.48 a run) |
-| bias | 13 | 3.8 |
-| startup | 6 | 3.0 |
-| quad_phase | 3 (row phase_hold, LO at 40 GHz) | 1.4 |
-| nf | 3 | 1.2 |
-| loop | 3 | 0.4 |
+| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 39.4 (1.36 a run) |
+| conv_qrf | 29 (as conv) | 29.1 (1.00 a run) |
+| bias | 13 | 2.8 |
+| startup | 6 | 2.3 |
+| nf / nf_qrf | 3 / 3 | 1.3 / 1.0 |
+| quad_phase | 3 (row phase_hold, LO at 40 GHz) | 1.2 |
+| loop | 3 | 0.3 |
 | currents | 20 | 0.3 |
-| s11 | 3 | 0.1 |
-| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 14.7 (4.9 tt, 5.4 slow_cold, 4.4 fast_hot) |
-| whole `signoff run signoff/dewmix.toml` | | 902 s wall in CI (spec 642 s, faults 260 s, the model fault rerunning the model bench at the three corners) |
-| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | 17 s wall |
+| s11 / s11_qrf | 3 / 3 | 0.1 / 0.1 |
+| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 12.7 (4.2 tt, 4.7 slow_cold, 3.9 fast_hot) |
+| whole `signoff run signoff/dewmix.toml` | | 1226 s wall in CI (spec 705 s, faults 520 s: headroom at its points, the model fault rerunning the model bench at the three corners, the coupler fault one conv_qrf run) |
+| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | 19 s wall |
+| `signoff run signoff/dewmix_core_qrf.toml` (DRC, LVS, core_qrf_gm) | | 12 s wall |
 
-`bash .ci/run` on a fresh clone of 7d49fc9 with a copy of the shared documents beside it, an empty
-HOME and CI=true, took 18 min 40 s in all (exit 0): set-up 2 s, unit tests 198 s (157 passed),
-signoff run of dewmix 902 s (SIGNOFF OPEN: every row of `dewmix` passed, the qrf_* rows are
-pending), of dewmix_core 17 s (SIGNOFF PASS). One core ran other work during the
-run. The figures were those of the 06:19 run, row for row.
+`bash .ci/run` on a fresh clone of be009e8 with a copy of the shared documents beside it, an empty
+HOME and CI=true, took 24 min 21 s in all (exit 0): set-up 2 s, unit tests 200 s (157 passed),
+signoff run of dewmix 1226 s (SIGNOFF OPEN: every row passed but qrf_iip3 and qrf_model_gain, whose
+bench is not built; the three faults caught), of dewmix_core 19 s and of dewmix_core_qrf 12 s (both
+SIGNOFF PASS). Its figures for `dewmix` were those of the 06:19 run, row for row, and the
+quadrature-RF mode's are those of its section below. The conv runs read 1.36 CPU-minutes each
+with eight at a time (about 1.05 alone, by the band runs).
+
+## Quadrature-RF mode (dewmix_qrf)
+
+`dewmix_qrf` is a second top level on the same blocks. The RF pin feeds a lumped 3 dB 90-degree
+coupler on chip (`dewmix_hybrid`: two stacked one-turn loops with MIMs, 50 ohm in, 100 ohm out, the
+isolated port in 50 ohm rppd), whose through port drives the I transconductor and whose coupled
+port, 90 deg ahead, drives the Q one. One differential LO (LOP, LON) then switches both quads in
+phase, through an L-section a side (a shunt MIM and a one-turn TopMetal2 loop) that brings the two
+quads' attenuators, 25 ohm in parallel, back to 50 ohm. No quadrature LO generator is needed
+upstream. The core (`dewmix_core_qrf`) is drawn by the same code as `dewmix_core`, with RFI and RFQ
+apart and the LO split drawn, so extraction holds every feed that sets the quadrature. The coupler
+and the LO match are schematics with the project's loop model, since the kit has no inductor model.
+
+```
+ RF --[dewmix_hybrid]--TI (100 ohm)--RFI-[gm I]--[quad I]--OI--[IF amp I]--[buffer I]-- IFIP/IFIN
+ 50R      |     '------TQ (100 ohm)--RFQ-[gm Q]--[quad Q]--OQ--[IF amp Q]--[buffer Q]-- IFQP/IFQN
+          isolated: 50 ohm rppd           ^ LOP/LON, both quads in phase (LO match, drawn split)
+          '-- dewmix_core_qrf (drawn): RFI and RFQ apart, their feeds and the LO split --'
+ bias, sum loop and IF chains as in dewmix
+```
+
+Results from the `signoff run` of the CI run on a fresh clone of be009e8 (the qrf core extracted,
+the coupler, LO match, bias, sum loop and IF chains as schematics):
+
+| row | figure | limit | worst | where | range | status |
+|---|---|---|---|---|---|---|
+| qrf_cg_i / qrf_cg_q | conv_qrf.cg_i_db / cg_q_db | >= 8 dB | 11.64 / 11.44 dB | fast_hot | 11.44-13.93 dB | met |
+| qrf_function_tt | conv_qrf.cg_min_db | >= 8 dB | 12.70 dB | tt | | met |
+| qrf_function | conv_qrf.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 11.44 dB | fast_hot at 85 C | 11.44-13.39 dB | met |
+| qrf_if_bw | conv_qrf.bw_dev_db | <= 3 dB | 0.33 dB | slow_cold | 0.24-0.33 dB | met |
+| qrf_phase_err | conv_qrf.phase_err_deg | <= 3 deg | 0.66 deg | slow_cold | 0.12-0.66 deg | met |
+| qrf_phase_err_mc | conv_qrf.phase_err_deg, 20 samples at tt | <= 3 deg | 1.48 deg | sample 4 | 0.01-1.48 deg | met |
+| qrf_lo_rf_iso | conv_qrf.lo_rf_iso_db | >= 40 dB | 98.2 dB | slow_cold | 98.2-103.5 dB | met |
+| qrf_lo_rf_iso_mc | conv_qrf.lo_rf_iso_db, 20 samples | >= 40 dB | 78.3 dB | sample 16 | 78.3-98.6 dB | met |
+| qrf_s11 / qrf_s11_stretch | s11_qrf.s11_max_db, 26-40 GHz | <= -8 / -10 dB | -16.20 dB | slow_cold | -17.02 to -16.20 dB | met |
+| qrf_nf_stretch | nf_qrf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 17.71 dB | fast_hot | 17.37-17.71 dB | met (stretch) |
+| qrf_iip3, qrf_model_gain | model_qrf | | | | | pending (bench not built) |
+| core_qrf_gm | core_qrf_gm.gc_min_ms, the qrf core alone (signoff/dewmix_core_qrf.toml) | >= 1.5 mS | 1.91 mS | slow_cold | 1.91-2.09 mS | met |
+
+The coupler costs about 1.6 dB of gain against `dewmix` at tt (12.70 against 14.30 dB). Its
+quadrature at 30.1 GHz stays within 0.42 deg and 0.35 dB of balance at every corner and
+temperature end (block_hybrid). The LO match reads 27.2 dB of return loss at 30 GHz at tt, and each
+quad's bases swing 0.0855 V pk at tt but 0.0815 V pk at fast_hot, under the 0.085 V pk the plan
+asks for (block_lo_match; on `signoff/pending`). The inductance of the coupler's loops is taken
+from the current-sheet expression, which a segment sum puts 6 to 9 % lower; the EM solve of the
+drawn coupler is to settle it (doc/design_review.rst, Q1).
 
 ## The two commands
 
@@ -187,13 +236,9 @@ project's sign-off command. Only a run whose last line is
 
 ## What is not done yet
 
-The quadrature-RF mode (`dewmix_qrf`: a lumped 90-degree coupler on chip ahead of the
-transconductors and one LO for both quads) is not built yet. Its coupler, `cells/dewmix_hybrid.sp`,
-stands as a schematic with its own loop model and AC bench (block_hybrid: 90 deg within 0.42 deg
-and 0.35 dB at 30.1 GHz, 0.73 dB of excess loss at most, at every corner and temperature end). Its
-core, `dewmix_core_qrf`, is drawn and signed off alone (`signoff/dewmix_core_qrf.toml`: DRC, LVS and
-row core_qrf_gm, 1.91 mS worst against 1.5 mS; the I and Q feeds and LO branches are equal to
-0.01 um and 0.01 fF). The top level with its LO match, the mode's rows (qrf_*), the coupler's fault
-and the drawn coupler stand on `signoff/pending`, which `make test` prints. The RF and LO feeds from the pads to the core are
+`signoff/pending`, which `make test` prints, lists what is open: the quadrature-RF mode's model
+bench (rows qrf_iip3 and qrf_model_gain), the LO swing at the quads' bases at fast_hot in that mode
+(0.0815 V pk against 0.085), the coupler and LO match drawn with their EM check, and the datasheet's
+LO-band pages for the mode. The RF and LO feeds from the pads to the core are
 estimated wire loads in `cells/dewmix.sp`; no inductance is simulated, and the noise figure is a
 .noise estimate, since ngspice has no periodic noise analysis.

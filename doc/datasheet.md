@@ -156,6 +156,44 @@ traced. The first drawing read 6.2 to 8.0 dBm here, with r 62.4 ohm.
 
 ![two-tone intermodulation](datasheet_im3.png)
 
+## Quadrature-RF mode
+
+In the quadrature-RF mode (`dewmix_qrf`) an on-chip lumped 90-degree coupler splits the RF input
+ahead of the transconductors, and one differential LO switches both quads in phase. The blocks
+behind the coupler are those of `dewmix`; the qrf core differs only in its RF and LO wiring. The
+coupler and the LO match are schematics with the project's loop model for their inductors.
+
+| pin | direction | DC level (tt) | description |
+|---|---|---|---|
+| VCC, GND | supply | 3.3 V, 0 V | as in dewmix |
+| RF | input | 0 V | RF input, 50 ohm, into the coupler |
+| LOP, LON | input | 2.64 V (VBQ) | LO, differential, 50 ohm a side through an L-section match onto both quads' attenuators; needs an external DC block |
+| IREF | input | 1.74 V | reference current, 100 uA sourced into the pin |
+| IFIP, IFIN, IFQP, IFQN | output | 1.44 V | I and Q IF outputs, differential; Q leads I by 90 deg for RF above the LO |
+
+The DC levels are those of `dewmix`, whose DC circuit this mode shares. Electrical
+characteristics over the corners (conv_qrf, s11_qrf and nf_qrf in the signoff run of a CI run on
+21 December 2026, the qrf core extracted; block benches on schematics):
+
+| parameter | conditions | min | typ | max | unit | from |
+|---|---|---|---|---|---|---|
+| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm, LO 30 GHz at 0 dBm | 11.44 | 12.70 | 13.93 | dB | extracted |
+| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | -0.33 | -0.29 | 0.05 | dB | extracted |
+| S11 | 26 to 40 GHz, quads held switched | | -16.7 | -16.2 | dB | extracted |
+| Noise figure, DSB | .noise estimate, quads held switched | 17.4 | 17.5 | 17.7 | dB | extracted |
+| LO-to-RF isolation | 30 GHz, 0 dBm LO | 98.2 | 100.3 | 103.5 | dB | extracted |
+| I/Q phase error, nominal | | | 0.12 | 0.66 | deg | extracted |
+| I/Q phase error, worst of 20 mismatch samples | tt | | | 1.48 | deg | extracted |
+| Coupler quadrature error | 30.1 GHz, into the transconductors | -0.42 | -0.16 | 0.40 | deg | schematic |
+| Coupler amplitude balance | 30.1 GHz | -0.28 | 0.05 | 0.35 | dB | schematic |
+| Coupler excess loss | 30.1 GHz | 0.49 | 0.58 | 0.73 | dB | schematic |
+| LO port return loss | 30 GHz | 19.3 | 27.2 | | dB | extracted core, schematic match |
+| LO swing at each quad's bases | 0 dBm available a side | 0.0815 | 0.0855 | 0.0890 | V pk | extracted core, schematic match |
+
+The coupler's figures come from block_hybrid at the three corners and at -40 and 85 C, the LO
+match's from block_lo_match at the three corners. The model of this mode (rows qrf_iip3 and
+qrf_model_gain), the drawn coupler and its EM check are not done yet.
+
 ## Behavioural model
 
 `model/dewmix_model.sv` is a real-number SystemVerilog model that runs in Verilator and Icarus
