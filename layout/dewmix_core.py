@@ -546,21 +546,27 @@ def build(core="dewmix_core", feed=rf_tee, lo=lo_lines):
     return drawing, ports, q_name
 
 
+def write(drawing, ports, q_name, labels, out):
+    """Port labels (Q's mirrored from I's), a label for every port, and the GDS."""
+    name = drawing.top.name
+    for net, (level, x, y) in labels.items():
+        if net not in ports:
+            sys.exit(f"{name}: label {net} is no port of {name}")
+        drawing.label(level, x, y, net)
+        if q_name.get(net, net) != net:
+            drawing.label(level, -x, y, q_name[net])
+    unlabelled = set(ports) - set(labels) - {q_name.get(net) for net in labels}
+    if unlabelled:
+        sys.exit(f"{name}: ports {sorted(unlabelled)} have no label")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(out))
+
+
 def draw():
     drawing, ports, q_name = build()
     _, cdc_y, _, cdc_l = drawing.caps["XCdc"]
     LABELS["RF"] = (TM2, 0.0, cdc_y + cdc_l / 2)
-    for net, (level, x, y) in LABELS.items():
-        if net not in ports:
-            sys.exit(f"dewmix_core.py: label {net} is no port of dewmix_core")
-        drawing.label(level, x, y, net)
-        if q_name.get(net, net) != net:
-            drawing.label(level, -x, y, q_name[net])
-    unlabelled = set(ports) - set(LABELS) - {q_name.get(net) for net in LABELS}
-    if unlabelled:
-        sys.exit(f"dewmix_core.py: ports {sorted(unlabelled)} have no label")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(OUT))
+    write(drawing, ports, q_name, LABELS, OUT)
     report(drawing)
 
 

@@ -185,17 +185,7 @@ def draw(out):
     labels = dict(core.LABELS, **LABELS)
     for net in ("RF", "LOIP", "LOIN"):
         del labels[net]
-    for net, (level, x, y) in labels.items():
-        if net not in ports:
-            sys.exit(f"dewmix_core_qrf.py: label {net} is no port of dewmix_core_qrf")
-        drawing.label(level, x, y, net)
-        if q_name.get(net, net) != net:
-            drawing.label(level, -x, y, q_name[net])
-    unlabelled = set(ports) - set(labels) - {q_name.get(net) for net in labels}
-    if unlabelled:
-        sys.exit(f"dewmix_core_qrf.py: ports {sorted(unlabelled)} have no label")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(out))
+    core.write(drawing, ports, q_name, labels, out)
     report(drawing)
 
 
