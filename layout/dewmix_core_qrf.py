@@ -174,7 +174,7 @@ def extracted(path):
         rows.append((net, coupled["I"] - coupled["Q"]))
     over = [f"{net} {diff:+.2f} fF" for net, diff in rows if abs(diff) > MAX_FF]
     if over:
-        sys.exit("dewmix_core_qrf.py: I and Q differ by more than the plan allows: " + ", ".join(over))
+        sys.exit(f"dewmix_core_qrf.py: I and Q differ by more than {MAX_FF:g} fF: " + ", ".join(over))
 
 
 # ---------------------------------------------------------------------------------------------
