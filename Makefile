@@ -1,21 +1,22 @@
 # dewmix: I/Q downconversion Gilbert micromixer, IHP SG13G2.
 #   make          the whole mixer at typical: conversion gain, phase error, isolation (schematic)
 #   make mc       the same over the 20-sample mismatch set at typical (phase_err_mc, lo_rf_iso_mc)
-#   make band     the mismatch set at the corners of the LO's band and drive (about 100 runs, outside CI)
+#   make band     the mismatch set at the corners of the LO's band and drive, both modes (outside CI)
+#   make band-sweep  nominal runs across the LO band and drive, both modes, and their plot
 #   make test     measurement tests, generated-file check, and signoff run on each configuration
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
 #   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
 #   make layout   the drawn cores, build/layout/dewmix_core.gds and dewmix_core_qrf.gds
 #   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
-#   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
+#   make datasheet  the datasheet's plots in doc/ (model, s11, level and LO-band sweeps; about 20 minutes)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(filter-out %/quad_phase.sp,$(wildcard benches/blocks/*.sp))) quad_phase
 
-.PHONY: all mixer mc band test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
+.PHONY: all mixer mc band band-sweep test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
 
 all: mixer
 
@@ -26,7 +27,13 @@ mc: layout
 	signoff sim signoff/dewmix.toml conv --corner tt --samples 20
 
 band: layout
-	$(PYTHON) tools/band.py --out build/band -j $(or $(JOBS),$(shell nproc))
+	$(PYTHON) tools/band.py --mode dewmix --out build/band -j $(or $(JOBS),$(shell nproc))
+	$(PYTHON) tools/band.py --mode qrf --out build/band -j $(or $(JOBS),$(shell nproc))
+
+band-sweep: layout
+	$(PYTHON) tools/band.py --mode dewmix --sweep --out build/band -j $(or $(JOBS),$(shell nproc))
+	$(PYTHON) tools/band.py --mode qrf --sweep --out build/band -j $(or $(JOBS),$(shell nproc))
+	$(PYTHON) tools/band.py --plot doc/datasheet_band.png --out build/band
 
 # each phase of make test prints its wall time
 TIMED = (t0=$$(date +%s); status=0; $(1) || status=$$?; echo "== $(2) took $$(( $$(date +%s) - t0 )) s"; exit $$status)
@@ -62,7 +69,7 @@ layout:
 model: layout
 	signoff sim signoff/dewmix.toml model --corner $(CORNERS) --out build/model
 
-datasheet: layout-png
+datasheet: layout-png band-sweep
 	$(PYTHON) tools/datasheet.py --out build/datasheet
 
 layout-png: layout

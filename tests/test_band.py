@@ -79,3 +79,32 @@ def test_a_figure_that_is_no_number_fails(tmp_path, value):
         "".join(f"{name} = {value}\n" for name in band.FIGURES))
     with pytest.raises(band.BandError, match="no number|NaN"):
         band.read_runs(tmp_path)
+
+
+def write_sweep(folder, points, bench="conv_qrf"):
+    for flo, plo in points:
+        place = folder / "spec" / bench / f"tt_flo_{flo:.1f}_plo_dbm_{plo:.1f}_temp_27.0"
+        place.mkdir(parents=True)
+        (place / "post.log").write_text("".join(f"{key} = {value}\n"
+                                                for key, value in figures(flo / 1e10, cg=plo).items()))
+
+
+def test_sweep_points_read_back_by_frequency_and_drive(tmp_path):
+    points = [(40e9, -3.0), (26e9, 0.0), (40e9, 3.0)]
+    write_sweep(tmp_path, points)
+    runs = band.read_sweep(tmp_path, "conv_qrf", [(26e9, 0.0), (40e9, 3.0), (40e9, -3.0)])
+    assert list(runs) == [(26e9, 0.0), (40e9, 3.0), (40e9, -3.0)]
+    assert runs[(40e9, -3.0)]["cg_min_db"] == -3.0 and runs[(26e9, 0.0)]["phase_err_deg"] == pytest.approx(2.6)
+
+
+def test_a_sweep_point_not_run_fails(tmp_path):
+    write_sweep(tmp_path, [(26e9, 0.0)])
+    with pytest.raises(band.BandError, match="no run at 28 GHz"):
+        band.read_sweep(tmp_path, "conv_qrf", [(26e9, 0.0), (28e9, 0.0)])
+
+
+def test_a_sweep_folder_of_another_kind_fails(tmp_path):
+    write_sweep(tmp_path, [(26e9, 0.0)])
+    (tmp_path / "spec" / "conv_qrf" / "tt_flo_26000000000.0_temp_27.0_sample_3").mkdir()
+    with pytest.raises(band.BandError, match="not a nominal run"):
+        band.read_sweep(tmp_path, "conv_qrf", [(26e9, 0.0)])
