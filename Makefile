@@ -6,7 +6,7 @@
 #   make blocks   every block bench at the three corners (design aid, not sign-off)
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
 #   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
-#   make layout   the drawn cores, build/layout/dewmix_core.gds and dewmix_core_qrf.gds
+#   make layout   the drawn cores and coupler, build/layout/dewmix_core.gds, dewmix_core_qrf.gds, dewmix_hybrid.gds
 #   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
 #   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
 PYTHON  ?= python3
@@ -55,9 +55,10 @@ crossings: layout
 
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/dewmix_core.gds build/layout/dewmix_core_qrf.gds
+	rm -f build/layout/dewmix_core.gds build/layout/dewmix_core_qrf.gds build/layout/dewmix_hybrid.gds
 	$(KLAYOUT_PYTHON) layout/dewmix_core.py build/layout/dewmix_core.gds
 	$(KLAYOUT_PYTHON) layout/dewmix_core_qrf.py build/layout/dewmix_core_qrf.gds
+	$(KLAYOUT_PYTHON) layout/dewmix_hybrid.py build/layout/dewmix_hybrid.gds
 
 model: layout
 	signoff sim signoff/dewmix.toml model --corner $(CORNERS) --out build/model
@@ -68,6 +69,7 @@ datasheet: layout-png
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core.gds doc/dewmix_core.png 900
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core_qrf.gds doc/dewmix_core_qrf.png 900
+	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_hybrid.gds doc/dewmix_hybrid.png 900
 
 clean:
 	rm -rf build

@@ -1,77 +1,112 @@
-* dewmix_hybrid: lumped 3 dB 90-degree coupler for the quadrature-RF mode, IHP SG13G2.
-*
-* Two stacked one-turn loops, loop A on TopMetal2 from RF to THRU and loop B on TopMetal1 from
-* CPL to ISO, A's ends over B's ends, so k comes from the stacking alone and the 2.8 um of oxide
-* between the loops gives part of the cross capacitance. MIM capacitors add the rest. The pair is
-* a 50 ohm coupler (RF and ISO), and at each output a TopMetal2 tail loop with a MIM to ground at
-* its far end steps THRU and CPL up to the 100 ohm of TI and TQ. ISO is terminated in 50 ohm of
-* rppd. TQ leads TI by 90 deg (the coupled port of a backward-wave coupler leads its through
-* port), so TI feeds the I transconductor and TQ the Q one, and for RF above the LO the Q
-* channel's IF leads the I channel's.
-*
-* Why this form. A single-section lumped branch-line with the same 50/100 ohm terminations and
-* inductors of Q 17, searched on ideal elements, loses 1.65 dB at 30.1 GHz, is 12.6 deg off
-* quadrature at 26 GHz and 19 deg at 40 GHz, and its S11 reaches -7.6 dB at 26 GHz (TQ then lags).
-* The coupled pair holds quadrature over the band, but alone it cannot take 50 ohm in and give
-* 100 ohm out with only ground and cross capacitors: a search found no set matched, isolated and in
-* quadrature at once. One more capacitor, RF to ISO, makes it so at 30.1 GHz (k 0.5, 348 pH, 53 fF
-* a capacitor), but its isolation falls to -5 dB and its mismatch loss rises to 1.7 dB at 40 GHz,
-* and k 0.5 would need the loops pulled apart. So the transform sits outside the pair, one tail
-* at each output rather than one at RF: equal loads on TI and TQ then reflect into ISO, not back
-* to RF, so S11 is the pair's own match and the transconductors' reactance never reaches the
-* pin. The tails cost about 0.2 dB of the loss, and one loop more than a transform at RF would.
-*
-* Design working (30.1 GHz, ideal elements first). An even/odd split of the symmetric coupler
-* gives k = 1/sqrt(2) for 3 dB, wL = sqrt(2) Z0 (374 pH at 50 ohm), w Cg = 1/Z0e (44 fF a node)
-* and w(Cg + 2 Cm) = 1/Z0o (106 fF of cross capacitance at each end). Each tail is the low-pass
-* L-section from 50 to 100 ohm: w Lt = 50 ohm (265 pH), and w Ct = 1/100 ohm (53 fF) at TI or TQ.
-* With the loops' loss and capacitance in, the set was searched again for 90 deg and 0 dB at
-* 30.1 GHz with the match over 26-40 GHz (a nodal model of these equations, not kept), which
-* shrank the loop to 332 pH and left most ground capacitance to the loops themselves. The last
-* step, XCTI, was set in block_hybrid to centre the quadrature into the transconductors over the
-* corners and both temperature ends.
-*
-* block_hybrid (tt, slow_cold, fast_hot, each also at -40 and 85 C; schematic), at 30.1 GHz into
-* the transconductors: TQ against TI 90 -0.42 to +0.40 deg, TQ over TI -0.28 to +0.35 dB, excess
-* loss 0.49 to 0.73 dB, S11 -18.4 dB or better over 26-40 GHz, isolation 22 dB or more.
-*
-* Checks of the loop's inductance (tools/spiral.py, pair loop d_out 128.6 um, w 8 um): current
-* sheet 332 pH, Grover's square loop with 3 um of thickness 303 pH, the partial-inductance sum
-* 304 pH (TopMetal2) and 313 pH (TopMetal1). The current-sheet form has no thickness and reads 6 to
-* 9 % high for one turn of thick metal; the cell uses it, and the EM solve of the drawn pair
-* settles which is right. Note that this matters: with L 8.5 % lower, block_hybrid moves the
-* quadrature by +0.4 deg at tt and reads 1.29 deg at slow_cold, 85 C, and -0.6 dB at fast_hot.
-* The kit's inductor2 PCell gives no estimate to compare: its lEstim stays 33.303 pH (its default
-* octagon, w 2 um, d 15.48 um, one turn) whatever the geometry, and its code holds no estimator.
-* For that default octagon the current sheet (octagonal coefficients) reads 35.2 pH, 6 % above.
+* dewmix_hybrid: lumped 3 dB 90-degree coupler of the quadrature-RF mode (doc/blocks/hybrid.md)
 .subckt dewmix_hybrid RF TI TQ GND
 
 * drawn geometry (um), read by tools/spiral.py and by the layout
 .param geo_pair_dout = 128.6
 .param geo_pair_w = 8
-.param geo_tail_dout = 110.7
+.param geo_tail_dout = 62.5
 .param geo_tail_w = 8
+* the pair's lower edge over the RF landing's, the loops' gaps, the tails' distance from the pair
+.param geo_pair_bottom = 36
+.param geo_gap = 8
+.param geo_tail_space = 40
+* hairpins: the THRU and CPL runs geo_lead_rise over the loops, the TI and TQ runs one space
+* above them, the pins geo_pin_x either side of the axis and geo_pin_rise over the runs
+.param geo_lead_rise = 30
+.param geo_lead_w = 10
+.param geo_feed_w = 8
+.param geo_hairpin_space = 5
+.param geo_pin_x = 9
+.param geo_pin_rise = 19.4
+
+* track lengths along their middles
+.param len_rf = {geo_gap/2 + geo_pair_bottom + geo_pair_dout - 6}
+.param hp_rise = {geo_pair_w/2 + geo_lead_rise + geo_lead_w/2}
+.param hp_run = {geo_pair_dout/2 + geo_tail_space + geo_tail_w/2 - geo_gap/2 - geo_pair_w/2}
+.param hp_drop = {geo_tail_w/2 + geo_lead_rise + geo_lead_w/2}
+.param hp_up = {geo_tail_w/2 + geo_lead_rise + geo_lead_w + geo_hairpin_space + geo_feed_w/2}
+.param hp_back = {geo_pair_dout/2 + geo_tail_space + 1.5*geo_tail_w + geo_gap - geo_pin_x}
+.param hp_overlap = {geo_pair_dout/2 + geo_tail_space + geo_tail_w/2 - geo_pin_x}
+.param hp_apart = {geo_lead_w/2 + geo_hairpin_space + geo_feed_w/2}
+.param hp_risers = {geo_tail_w + geo_gap}
+
+* --- RF feed, from the pad's landing up the inside of the pair ------------------------------
+XFRF RF RFE GND dewmix_lead len={len_rf} w={geo_pair_w}
 
 * --- coupled pair -------------------------------------------------------------------------
-XPAIR RF THRU CPL ISO GND dewmix_spiral_pair dout={geo_pair_dout} w={geo_pair_w}
+XPAIR RFE THRU CPL ISO GND dewmix_spiral_pair dout={geo_pair_dout} w={geo_pair_w}
 * cross capacitance: 25 fF of overlap at each end from the stack, so the RF end needs 89 fF more;
 * the far end is already near its value
-XCX1 RF CPL cap_cmim w=7.67u l=7.67u
+XCX1 RFE CPL cap_cmim w=7.67u l=7.67u
 XCX2 THRU ISO cap_cmim w=2.04u l=2.04u
 * ISO ground: loop B's own 29 fF at that end is short of the 64 fF it needs
 XCISO ISO GND cap_cmim w=4.8u l=4.8u
 * 50 ohm: 1.65/10 sq x 260 ohm + two 3.5 ohm heads
 XRISO ISO GND GND rppd w=10u l=1.65u b=0 m=1
 
-* --- 50 to 100 ohm tails ------------------------------------------------------------------
-XTAILI THRU TI GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
-XTAILQ CPL TQ GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
-* Each branch turns about 0.53 deg per fF here, so these two set the quadrature. TQ takes 13 fF
+* --- 50 to 100 ohm tails, each between its hairpin's lead and feed -------------------------
+XHPI THRU THRUT TIT TI GND dewmix_hairpin rise={hp_rise} run={hp_run} drop={hp_drop} up={hp_up}
++ back={hp_back} pin={geo_pin_rise} overlap={hp_overlap} apart={hp_apart} risers={hp_risers}
++ wl={geo_lead_w} wf={geo_feed_w} space={geo_hairpin_space}
+XHPQ CPL CPLT TQT TQ GND dewmix_hairpin rise={hp_rise} run={hp_run} drop={hp_drop} up={hp_up}
++ back={hp_back} pin={geo_pin_rise} overlap={hp_overlap} apart={hp_apart} risers={hp_risers}
++ wl={geo_lead_w} wf={geo_feed_w} space={geo_hairpin_space}
+XTAILI THRUT TIT GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
+XTAILQ CPLT TQT GND dewmix_spiral dout={geo_tail_dout} w={geo_tail_w}
+* Each branch turns about 0.5 deg per fF here, so these two set the quadrature. TQ takes 18 fF
 * more than TI: loop B's larger ground capacitance at CPL lowers that branch's impedance level,
 * and the larger shunt here puts the two outputs back in balance.
-XCTI TI GND cap_cmim w=4.21u l=4.21u
-XCTQ TQ GND cap_cmim w=5.15u l=5.15u
+XCTI TI GND cap_cmim w=3.38u l=3.38u
+XCTQ TQ GND cap_cmim w=4.81u l=4.81u
 .ends dewmix_hybrid
+
+
+* A straight TopMetal2 feed (P1 to P2), len long and w wide (um): the segment and capacitance forms
+* of the loops below.
+.subckt dewmix_lead P1 P2 GND len=100 w=8
+.param sl = {len*1e-6}
+.param sw = {w*1e-6}
+.param l = {spiral_ls(sl, sw, 3e-6)}
+.param r = {spiral_r(sl, sw, 0.011, 3e-6)}
+.param c = {cap_cpara*(3.233e-6*sw + 2*31.175e-12)*sl}
+R1 P1 N1 {r} tc1=0.002 tc2=-2e-6
+L1 N1 P2 {l}
+C1 P1 GND {c/2}
+C2 P2 GND {c/2}
+.ends dewmix_lead
+
+
+* A tail's hairpin on TopMetal2: the lead from the pair's end (P1) rises, runs out and drops into
+* the tail (P2); the feed leaves the tail's other end (P3), rises, runs back one space above the lead
+* and rises to the pin (P4). Lengths in um along the middles. The runs and the two risers at the
+* tail carry opposite currents, so their mutuals take off much of the runs' inductance. Left out:
+* the mutuals of segments further apart than the runs' length, and any coupling to the loops.
+* The runs' facing edges use the kit's Magic sidewall figure for TopMetal2 (227.323 aF, offset
+* 1.893 um).
+.subckt dewmix_hairpin P1 P2 P3 P4 GND rise=39 run=100.3 drop=39 up=53 back=115.3 pin=19.4
++ overlap=99.3 apart=14 risers=16 wl=10 wf=8 space=5
+.param sl = {wl*1e-6}
+.param sf = {wf*1e-6}
+.param len_lead = {(rise + run + drop)*1e-6}
+.param len_feed = {(up + back + pin)*1e-6}
+.param ll = {spiral_ls(rise*1e-6, sl, 3e-6) + spiral_ls(run*1e-6, sl, 3e-6) + spiral_ls(drop*1e-6, sl, 3e-6)}
+.param lf = {spiral_ls(up*1e-6, sf, 3e-6) + spiral_ls(back*1e-6, sf, 3e-6) + spiral_ls(pin*1e-6, sf, 3e-6)}
+.param m = {spiral_mp(overlap*1e-6, apart*1e-6) + spiral_mp(drop*1e-6, risers*1e-6)}
+.param cl = {cap_cpara*(3.233e-6*sl + 2*31.175e-12)*len_lead}
+.param cf = {cap_cpara*(3.233e-6*sf + 2*31.175e-12)*len_feed}
+.param cs = {cap_cpara*227.323e-18*overlap/(space + 1.893)}
+RLD P1 NL {spiral_r(len_lead, sl, 0.011, 3e-6)} tc1=0.002 tc2=-2e-6
+LLD NL P2 {ll}
+RFD P3 NF {spiral_r(len_feed, sf, 0.011, 3e-6)} tc1=0.002 tc2=-2e-6
+LFD NF P4 {lf}
+KLF LLD LFD {-m/sqrt(ll*lf)}
+CL1 P1 GND {cl/2}
+CL2 P2 GND {cl/2}
+CF1 P3 GND {cf/2}
+CF2 P4 GND {cf/2}
+CS1 P1 P4 {cs/2}
+CS2 P2 P3 {cs/2}
+.ends dewmix_hairpin
 
 
 * Stacked pair of square one-turn loops: A (A1 to A2) on TopMetal2 over B (B1 to B2) on
