@@ -111,9 +111,10 @@ CS2 P2 P3 {cs/2}
 
 * Stacked pair of square one-turn loops: A (A1 to A2) on TopMetal2 over B (B1 to B2) on
 * TopMetal1, same footprint, A1 over B1. One turn each, so neither loop needs an underpass.
-* dout is the outer side and w the width, in um. Not in the model: the loops' gap and feeds, the
-* substrate's loss (the capacitance goes straight to GND), and any coupling to the tail loops,
-* which must stand well apart from the pair. The EM solve of the drawing brings all three.
+* dout is the outer side and w the width, in um. Not in the model: the loops' gap, the ends'
+* overlap with the leads, the substrate's loss (the capacitance goes straight to GND), and any
+* coupling to the tail loops and the RF feed inside the pair. The EM solve of the drawing brings
+* them all.
 *
 * Layer stack (the kit's interconnect description, typical): TopMetal2 3 um thick, its bottom
 * 11.23 um up; TopMetal1 2 um thick, its bottom 6.43 um up, so the loops' centres are 5.3 um

@@ -7,7 +7,7 @@ sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve
 import dewmix_core as core  # noqa: E402
 import dewmix_core_qrf as qrf  # noqa: E402
 import spiral  # noqa: E402
-from dewmix_core import M1, M3, M5, TM1, TM2, METAL, CUT, CUT_OHM, LABEL_PURPOSE, NAME, db  # noqa: E402
+from dewmix_core import M1, M2, M3, M4, M5, TM1, TM2, METAL, CUT, CUT_OHM, LABEL_PURPOSE, NAME, db  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "dewmix_hybrid.sp"
@@ -203,6 +203,7 @@ def draw_rf(d, h):
     d.stack("RF", (x1, high, x2, high + w), M5, TM2, ("inside5", "inside"))
     d.wire("RF", TM2, (x1, high, x2, h.top - w), "y", (high + w / 2, h.top - w / 2), ("inside", "A1"))
     d.terminal("RF", "pad", "A1")
+    d.paths["RF"] = [(0.0, middle), ((x1 + x2) / 2, middle), ((x1 + x2) / 2, h.top - w / 2)]
 
 
 def cap_at(d, params, x0, y0):
@@ -359,12 +360,12 @@ def draw():
 # Connectivity, in place of LVS
 
 
-LEVELS = [M1, 2, M3, 4, M5, TM1, TM2]
+LEVELS = [M1, M2, M3, M4, M5, TM1, TM2]
 
 
 def nets_of(d, ends, bodies):
-    """The drawing's nets with every loop's body taken out (its ends stay), as {(level, index):
-    net}, each level's merged pieces, and each net's labels."""
+    """The drawing's nets with every loop's body taken out (its ends stay): a function giving the
+    net under a point on a level, and {net: its labels}."""
     layout, top = d.layout, d.top
     pieces, index = {}, {}
     for level in LEVELS:
@@ -498,7 +499,7 @@ def report(d, h):
               f"difference {length_i - length_q:+.2f} um {ff_i - ff_q:+.2f} fF")
         if abs(length_i - length_q) > MAX_UM or abs(ff_i - ff_q) > MAX_FF:
             over.append(f"TI and TQ differ by {length_i - length_q:+.2f} um, {ff_i - ff_q:+.2f} fF")
-    print(f"  THRU lead {path_length(d.paths['THRU']):.1f} um, {qrf.branch_capacitance(d, 'THRU', flat, figures):.2f} fF; "
+    print(f"  RF feed {path_length(d.paths['RF']):.1f} um; THRU lead {path_length(d.paths['THRU']):.1f} um, {qrf.branch_capacitance(d, 'THRU', flat, figures):.2f} fF; "
           f"CPL's the same but for its first {SPACE + h.lead:g} um on TopMetal1, "
           f"{qrf.branch_capacitance(d, 'CPL', flat, figures):.2f} fF")
 
