@@ -158,6 +158,17 @@ unless a line says otherwise.
   the load 25 ohm in parallel with a capacitance, so the series loop must supply more reactance.
   Fix: the loop sized in block_lo_match, 175 pH and 15 um wide for less loss: 27.2 dB and
   0.0855 V pk. At fast_hot the bases still swing only 0.0815 V pk (signoff/pending, qrf-top).
+- **The drawn feeds were not in the model** (block_hybrid, tt, on the first drawing). A one-turn
+  loop ends beside its start, so each branch needs about 180 um of track between its loop end and
+  the core's pin, and RF about 163 um from the pad landing to loop A. With those feeds modelled on
+  the first drawn geometry, the coupler read -2.86 deg and 1.33 dB at 30.1 GHz. Fix: the feeds are
+  in the cell as equations of their drawn geometry (dewmix_lead for RF, dewmix_hairpin for each
+  branch's lead and return, with their mutual inductance and sidewall capacitance), and the tails
+  were centred again (62.5 um loops, XCTI 3.38 um, XCTQ 4.81 um): -0.78 to +0.83 deg and -0.33 to
+  +0.30 dB over the three corners at -40 and 85 C.
+- **DRC on the first drawing** (signoff/dewmix_hybrid.toml). TM1.b at the output shunts' tabs, which
+  stopped 0.8 um short of their plates, and TM1.a at XCX2, whose PCell draws only 1.26 um of
+  TopMetal1 on a 2.04 um MIM. Fix: each tab overlaps its plate, and a neck covers the whole plate.
 
 ## Benches and measurement
 - **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
