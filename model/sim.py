@@ -21,6 +21,7 @@ FIGURES = (
     "q_minus_i_deg", "phase_err_deg",
     "im3_lo_i_dbc", "im3_hi_i_dbc", "im3_lo_q_dbc", "im3_hi_q_dbc",
     "iip3_dbm", "iip3_expect_dbm",
+    "rf_i_gain_db", "rf_q_gain_db", "rf_i_deg_f1", "rf_i_deg_f2", "rf_q_deg_f1", "rf_q_deg_f2",
 )
 AGREE_LIMIT = 0.01
 TIMEOUT_S = 600
@@ -199,9 +200,16 @@ def simulate(params_path, out_dir, plusargs=()):
     return Result({name: first[name] for name in FIGURES}, runs, agree)
 
 
+def _difference(name, first, second):
+    # a phase near 180 deg may print as -180 in the other simulator
+    if "_deg" in name:
+        return abs(math.remainder(first - second, 360.0))
+    return abs(first - second)
+
+
 def compare(first, second):
     """Largest difference of the figures of two runs, and the figures further apart than allowed."""
-    differences = {name: abs(first[name] - second[name]) for name in FIGURES}
+    differences = {name: _difference(name, first[name], second[name]) for name in FIGURES}
     apart = [f"{name}: verilator {first[name]:.4f}, icarus {second[name]:.4f}"
              for name, difference in differences.items() if not difference <= AGREE_LIMIT]
     return max(differences.values()), apart

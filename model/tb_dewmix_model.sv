@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 
-// Self-checking testbench of dewmix_model: conversion gain, I/Q balance and two-tone IIP3.
+// Self-checking testbench of dewmix_model: conversion gain, I/Q balance, two-tone IIP3, and each
+// branch's gain and phase at both tones (the coupler stage's, when it is on).
 module tb_dewmix_model;
 
   `include "dewmix_model_params.svh"
@@ -37,28 +38,41 @@ module tb_dewmix_model;
   localparam real IIP3_TOL_DB  = 0.05;
   localparam real IQ_TOL_DB    = 0.01;
   localparam real PHASE_TOL    = 0.05;
+  localparam real BRANCH_TOL_DB  = 0.001;
+  localparam real BRANCH_TOL_DEG = 0.01;
   localparam real FLOOR_MIN_DB = 30.0;
 
   logic clk;
-  real  rf_one, rf_two, lo_i, lo_q;
-  real  pin_one, if_i_one, if_q_one;
-  real  pin_two, if_i_two, if_q_two;
+  real  rf_one, rf_one_q, rf_two, rf_two_q, lo_i, lo_q;
+  real  pin_one, rf_i_one, rf_q_one, if_i_one, if_q_one;
+  real  pin_two, rf_i_two, rf_q_two, if_i_two, if_q_two;
 
   dewmix_model #(
     .TS(TS), .T_IN(P_T_IN), .A1(P_A1), .A3(P_A3), .ETA(P_ETA), .GQ(P_GQ),
-    .PHQ_DEG(P_PHQ_DEG), .F_HP(P_F_HP), .F_P(P_F_P), .ZT(P_ZT), .G_BUF(P_G_BUF)
+    .PHQ_DEG(P_PHQ_DEG), .F_HP(P_F_HP), .F_P(P_F_P), .ZT(P_ZT), .G_BUF(P_G_BUF),
+    .COUPLER(P_COUPLER), .G_TI(P_G_TI), .PH_TI_DEG(P_PH_TI_DEG), .G_TQ(P_G_TQ),
+    .PH_TQ_DEG(P_PH_TQ_DEG)
   ) one_tone (
-    .clk(clk), .rf_inc(rf_one), .lo_i(lo_i), .lo_q(lo_q),
-    .rf_pin(pin_one), .if_i(if_i_one), .if_q(if_q_one)
+    .clk(clk), .rf_inc(rf_one), .rf_inc_q(rf_one_q), .lo_i(lo_i), .lo_q(lo_q),
+    .rf_pin(pin_one), .rf_i(rf_i_one), .rf_q(rf_q_one), .if_i(if_i_one), .if_q(if_q_one)
   );
 
   dewmix_model #(
     .TS(TS), .T_IN(P_T_IN), .A1(P_A1), .A3(P_A3), .ETA(P_ETA), .GQ(P_GQ),
-    .PHQ_DEG(P_PHQ_DEG), .F_HP(P_F_HP), .F_P(P_F_P), .ZT(P_ZT), .G_BUF(P_G_BUF)
+    .PHQ_DEG(P_PHQ_DEG), .F_HP(P_F_HP), .F_P(P_F_P), .ZT(P_ZT), .G_BUF(P_G_BUF),
+    .COUPLER(P_COUPLER), .G_TI(P_G_TI), .PH_TI_DEG(P_PH_TI_DEG), .G_TQ(P_G_TQ),
+    .PH_TQ_DEG(P_PH_TQ_DEG)
   ) two_tone (
-    .clk(clk), .rf_inc(rf_two), .lo_i(lo_i), .lo_q(lo_q),
-    .rf_pin(pin_two), .if_i(if_i_two), .if_q(if_q_two)
+    .clk(clk), .rf_inc(rf_two), .rf_inc_q(rf_two_q), .lo_i(lo_i), .lo_q(lo_q),
+    .rf_pin(pin_two), .rf_i(rf_i_two), .rf_q(rf_q_two), .if_i(if_i_two), .if_q(if_q_two)
   );
+
+  // what each transconductor takes per volt of incident wave, its phase, and Q's IF against I's
+  localparam real G_I    = (P_COUPLER != 0) ? P_G_TI : P_T_IN;
+  localparam real G_Q    = (P_COUPLER != 0) ? P_G_TQ : P_T_IN;
+  localparam real TH_I   = (P_COUPLER != 0) ? P_PH_TI_DEG : 0.0;
+  localparam real TH_Q   = (P_COUPLER != 0) ? P_PH_TQ_DEG + P_PHQ_DEG : 0.0;
+  localparam real IQ_DEG = (P_COUPLER != 0) ? TH_Q - TH_I : 90.0 + P_PHQ_DEG;
 
   int  n, failures, tenths;
   real t, a_one, a_two, power;
@@ -68,16 +82,17 @@ module tb_dewmix_model;
   // single-bin DFT sums, cosine and sine parts (real variables start at 0.0)
   real pin_c, pin_s, i_c, i_s, q_c, q_s;
   real pin_1_c, pin_1_s, pin_2_c, pin_2_s;
+  real rf_i_1_c, rf_i_1_s, rf_i_2_c, rf_i_2_s, rf_q_1_c, rf_q_1_s, rf_q_2_c, rf_q_2_s;
   real i_80_c, i_80_s, i_90_c, i_90_s, i_100_c, i_100_s;
   real i_110_c, i_110_s, i_120_c, i_120_s, i_130_c, i_130_s;
   real q_80_c, q_80_s, q_90_c, q_90_s, q_100_c, q_100_s;
   real q_110_c, q_110_s, q_120_c, q_120_s, q_130_c, q_130_s;
 
-  real cg_i, cg_q, cg_expect, cg_q_expect, gq_db, iq_gain, q_minus_i, phase_err;
+  real cg_i, cg_q, cg_expect, cg_q_expect, iq_gain, q_minus_i, phase_err;
   real p_1, p_2, im3_lo_i, im3_hi_i, im3_lo_q, im3_hi_q;
-  real iip3_lo_i, iip3_hi_i, iip3_lo_q, iip3_hi_q, iip3, iip3_expect;
-  real a_pin, fundamental, product, iip3_level;
-  real h_hp, h_p, compression, margin_i, margin_q;
+  real iip3_lo_i, iip3_hi_i, iip3_lo_q, iip3_hi_q, iip3, iip3_expect, iip3_level;
+  real h_hp, h_p, chain, margin_i, margin_q;
+  real gain_i_1, gain_i_2, gain_q_1, gain_q_2, deg_i_1, deg_i_2, deg_q_1, deg_q_2;
 
   function automatic real dbm_to_amplitude(input real p_dbm);
     return $sqrt(2.0 * R0 * 1.0e-3 * $pow(10.0, p_dbm / 10.0));
@@ -102,6 +117,19 @@ module tb_dewmix_model;
   // magnitude of the IF chain's two first-order sections at f
   function automatic real chain_shape(input real f);
     return (f / P_F_HP) / $sqrt(1.0 + (f / P_F_HP) * (f / P_F_HP)) / $sqrt(1.0 + (f / P_F_P) * (f / P_F_P));
+  endfunction
+
+  // What the cubic gives at the stated level for a branch whose transconductor takes g volts per
+  // volt of incident wave: each fundamental compressed by (9/4) A3 a^2, each product (3/4) A3 a^3,
+  // and the chain's slope between a product and its fundamental.
+  function automatic real iip3_at_level(input real g);
+    real a_pin, fundamental, product;
+    a_pin       = g * a_two;
+    fundamental = absolute(P_A1 + 2.25 * P_A3 * a_pin * a_pin);
+    product     = 0.75 * absolute(P_A3) * a_pin * a_pin;
+    return smaller(
+        p_two_dbm + 10.0 * $log10(fundamental * chain_shape(100.0e6) / (product * chain_shape(90.0e6))),
+        p_two_dbm + 10.0 * $log10(fundamental * chain_shape(110.0e6) / (product * chain_shape(120.0e6))));
   endfunction
 
   function automatic real db20(input real x);
@@ -161,26 +189,36 @@ module tb_dewmix_model;
       c_2  = $cos(2.0 * PI * F_2 * t);
       s_2  = $sin(2.0 * PI * F_2 * t);
 
-      lo_i   = A_LO * c_lo;
-      lo_q   = A_LO * s_lo;
-      rf_one = a_one * c_1;
-      rf_two = a_two * (c_1 + c_2);
+      // one LO for both quads with the coupler
+      lo_i     = A_LO * c_lo;
+      lo_q     = (P_COUPLER != 0) ? A_LO * c_lo : A_LO * s_lo;
+      rf_one   = a_one * c_1;
+      rf_one_q = a_one * s_1;
+      rf_two   = a_two * (c_1 + c_2);
+      rf_two_q = a_two * (s_1 + s_2);
 
       #1 clk = 1'b1;
       #1 clk = 1'b0;
 
-      // One sum of squares carries any NaN, infinity or value above 1e30 of the six outputs.
-      power = pin_one * pin_one + if_i_one * if_i_one + if_q_one * if_q_one
-            + pin_two * pin_two + if_i_two * if_i_two + if_q_two * if_q_two;
+      // One sum of squares carries any NaN, infinity or value above 1e30 of the ten outputs.
+      power = pin_one * pin_one + rf_i_one * rf_i_one + rf_q_one * rf_q_one
+            + if_i_one * if_i_one + if_q_one * if_q_one
+            + pin_two * pin_two + rf_i_two * rf_i_two + rf_q_two * rf_q_two
+            + if_i_two * if_i_two + if_q_two * if_q_two;
       if (power != power || !(power <= 1.0e60)) begin
         report_sample(pin_one, "rf_pin (one tone)");
+        report_sample(rf_i_one, "rf_i (one tone)");
+        report_sample(rf_q_one, "rf_q (one tone)");
         report_sample(if_i_one, "if_i (one tone)");
         report_sample(if_q_one, "if_q (one tone)");
         report_sample(pin_two, "rf_pin (two tones)");
+        report_sample(rf_i_two, "rf_i (two tones)");
+        report_sample(rf_q_two, "rf_q (two tones)");
         report_sample(if_i_two, "if_i (two tones)");
         report_sample(if_q_two, "if_q (two tones)");
-        if (!(finite(pin_one) && finite(if_i_one) && finite(if_q_one)
-              && finite(pin_two) && finite(if_i_two) && finite(if_q_two)))
+        if (!(finite(pin_one) && finite(rf_i_one) && finite(rf_q_one) && finite(if_i_one)
+              && finite(if_q_one) && finite(pin_two) && finite(rf_i_two) && finite(rf_q_two)
+              && finite(if_i_two) && finite(if_q_two)))
           $fatal(1, "tb_dewmix_model: model output not finite");
       end
 
@@ -212,6 +250,14 @@ module tb_dewmix_model;
         pin_1_s = pin_1_s + pin_two * s_1;
         pin_2_c = pin_2_c + pin_two * c_2;
         pin_2_s = pin_2_s + pin_two * s_2;
+        rf_i_1_c = rf_i_1_c + rf_i_two * c_1;
+        rf_i_1_s = rf_i_1_s + rf_i_two * s_1;
+        rf_i_2_c = rf_i_2_c + rf_i_two * c_2;
+        rf_i_2_s = rf_i_2_s + rf_i_two * s_2;
+        rf_q_1_c = rf_q_1_c + rf_q_two * c_1;
+        rf_q_1_s = rf_q_1_s + rf_q_two * s_1;
+        rf_q_2_c = rf_q_2_c + rf_q_two * c_2;
+        rf_q_2_s = rf_q_2_s + rf_q_two * s_2;
         i_80_c  = i_80_c + if_i_two * c_80;
         i_80_s  = i_80_s + if_i_two * s_80;
         i_90_c  = i_90_c + if_i_two * c_90;
@@ -248,11 +294,21 @@ module tb_dewmix_model;
 
     h_hp        = 1.0 / $sqrt(1.0 + (P_F_HP / F_IF) * (P_F_HP / F_IF));
     h_p         = 1.0 / $sqrt(1.0 + (F_IF / P_F_P) * (F_IF / P_F_P));
-    compression = 1.0 + 0.75 * (P_A3 / P_A1) * (P_T_IN * a_one) * (P_T_IN * a_one);
-    cg_expect   = db20(absolute(P_A1 * P_ETA * (2.0 / PI) * P_ZT * P_G_BUF
-                                * h_hp * h_p * compression));
-    gq_db       = db20(absolute(P_GQ));
-    cg_q_expect = cg_expect + gq_db;
+    chain       = P_A1 * P_ETA * (2.0 / PI) * P_ZT * P_G_BUF * h_hp * h_p;
+    cg_expect   = db20(absolute(G_I / P_T_IN * chain
+                                * (1.0 + 0.75 * (P_A3 / P_A1) * (G_I * a_one) * (G_I * a_one))));
+    cg_q_expect = db20(absolute(G_Q / P_T_IN * P_GQ * chain
+                                * (1.0 + 0.75 * (P_A3 / P_A1) * (G_Q * a_one) * (G_Q * a_one))));
+
+    // each branch at both tones, against the incident wave
+    gain_i_1 = db20(magnitude(rf_i_1_c, rf_i_1_s) / a_two);
+    gain_i_2 = db20(magnitude(rf_i_2_c, rf_i_2_s) / a_two);
+    gain_q_1 = db20(magnitude(rf_q_1_c, rf_q_1_s) / a_two);
+    gain_q_2 = db20(magnitude(rf_q_2_c, rf_q_2_s) / a_two);
+    deg_i_1  = phase_deg(rf_i_1_c, rf_i_1_s);
+    deg_i_2  = phase_deg(rf_i_2_c, rf_i_2_s);
+    deg_q_1  = phase_deg(rf_q_1_c, rf_q_1_s);
+    deg_q_2  = phase_deg(rf_q_2_c, rf_q_2_s);
 
     // two tones, each IM3 product against its neighbouring fundamental
     p_1       = available_dbm(magnitude(pin_1_c, pin_1_s) / P_T_IN);
@@ -266,16 +322,8 @@ module tb_dewmix_model;
     iip3_lo_q = p_1 - im3_lo_q / 2.0;
     iip3_hi_q = p_2 - im3_hi_q / 2.0;
     iip3      = smaller(smaller(iip3_lo_i, iip3_hi_i), smaller(iip3_lo_q, iip3_hi_q));
-    iip3_expect = available_dbm($sqrt(4.0 / 3.0 * absolute(P_A1 / P_A3)) / P_T_IN);
-
-    // What the cubic gives at the stated level: each fundamental compressed by (9/4) A3 a^2,
-    // each product (3/4) A3 a^3, and the chain's slope between a product and its fundamental.
-    a_pin       = P_T_IN * a_two;
-    fundamental = absolute(P_A1 + 2.25 * P_A3 * a_pin * a_pin);
-    product     = 0.75 * absolute(P_A3) * a_pin * a_pin;
-    iip3_level  = smaller(
-        p_two_dbm + 10.0 * $log10(fundamental * chain_shape(100.0e6) / (product * chain_shape(90.0e6))),
-        p_two_dbm + 10.0 * $log10(fundamental * chain_shape(110.0e6) / (product * chain_shape(120.0e6))));
+    iip3_expect = available_dbm($sqrt(4.0 / 3.0 * absolute(P_A1 / P_A3)) / larger(G_I, G_Q));
+    iip3_level  = smaller(iip3_at_level(G_I), iip3_at_level(G_Q));
 
     // IM3 above the empty bins
     margin_i = db20(smaller(magnitude(i_90_c, i_90_s), magnitude(i_120_c, i_120_s))
@@ -302,6 +350,12 @@ module tb_dewmix_model;
     $display("out_one_dbv = %.4f", db20(magnitude(i_c, i_s)));
     $display("fund_two_dbv = %.4f", db20(magnitude(i_100_c, i_100_s)));
     $display("im3_two_dbv = %.4f", db20(magnitude(i_90_c, i_90_s)));
+    $display("rf_i_gain_db = %.4f", gain_i_1);
+    $display("rf_q_gain_db = %.4f", gain_q_1);
+    $display("rf_i_deg_f1 = %.4f", deg_i_1);
+    $display("rf_i_deg_f2 = %.4f", deg_i_2);
+    $display("rf_q_deg_f1 = %.4f", deg_q_1);
+    $display("rf_q_deg_f2 = %.4f", deg_q_2);
     $display("IM3 above the empty bins: %.1f dB (I), %.1f dB (Q)", margin_i, margin_q);
     $display("settled for %.1f ns", settle_ns);
 
@@ -309,12 +363,28 @@ module tb_dewmix_model;
           $sformatf("cg_i_db %.4f is more than %.2f dB from %.4f", cg_i, CG_TOL_DB, cg_expect));
     check(absolute(cg_q - cg_q_expect) <= CG_TOL_DB,
           $sformatf("cg_q_db %.4f is more than %.2f dB from %.4f", cg_q, CG_TOL_DB, cg_q_expect));
-    check(absolute(iq_gain - gq_db) <= IQ_TOL_DB,
-          $sformatf("iq_gain_db %.4f is more than %.2f dB from GQ (%.4f dB)",
-                    iq_gain, IQ_TOL_DB, gq_db));
-    check(absolute(wrap_deg(q_minus_i - 90.0 - P_PHQ_DEG)) <= PHASE_TOL,
-          $sformatf("q_minus_i_deg %.4f is more than %.2f deg from 90 + PHQ_DEG (%.4f)",
-                    q_minus_i, PHASE_TOL, P_PHQ_DEG));
+    check(absolute(iq_gain - (cg_q_expect - cg_expect)) <= IQ_TOL_DB,
+          $sformatf("iq_gain_db %.4f is more than %.2f dB from %.4f",
+                    iq_gain, IQ_TOL_DB, cg_q_expect - cg_expect));
+    check(absolute(wrap_deg(q_minus_i - IQ_DEG)) <= PHASE_TOL,
+          $sformatf("q_minus_i_deg %.4f is more than %.2f deg from %.4f",
+                    q_minus_i, PHASE_TOL, IQ_DEG));
+    check(absolute(gain_i_1 - db20(G_I)) <= BRANCH_TOL_DB
+            && absolute(gain_i_2 - db20(G_I)) <= BRANCH_TOL_DB,
+          $sformatf("the I branch reads %.4f and %.4f dB at the two tones, not %.4f",
+                    gain_i_1, gain_i_2, db20(G_I)));
+    check(absolute(gain_q_1 - db20(G_Q)) <= BRANCH_TOL_DB
+            && absolute(gain_q_2 - db20(G_Q)) <= BRANCH_TOL_DB,
+          $sformatf("the Q branch reads %.4f and %.4f dB at the two tones, not %.4f",
+                    gain_q_1, gain_q_2, db20(G_Q)));
+    check(absolute(wrap_deg(deg_i_1 - TH_I)) <= BRANCH_TOL_DEG
+            && absolute(wrap_deg(deg_i_2 - TH_I)) <= BRANCH_TOL_DEG,
+          $sformatf("the I branch turns %.4f and %.4f deg at the two tones, not %.4f",
+                    deg_i_1, deg_i_2, TH_I));
+    check(absolute(wrap_deg(deg_q_1 - TH_Q)) <= BRANCH_TOL_DEG
+            && absolute(wrap_deg(deg_q_2 - TH_Q)) <= BRANCH_TOL_DEG,
+          $sformatf("the Q branch turns %.4f and %.4f deg at the two tones, not %.4f",
+                    deg_q_1, deg_q_2, TH_Q));
     check(margin_i >= FLOOR_MIN_DB && margin_q >= FLOOR_MIN_DB,
           $sformatf("IM3 only %.1f dB (I) and %.1f dB (Q) above the empty bins, %.0f dB needed",
                     margin_i, margin_q, FLOOR_MIN_DB));
