@@ -7,7 +7,7 @@
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
 #   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
 #   make layout   the drawn cores, build/layout/dewmix_core.gds and dewmix_core_qrf.gds
-#   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
+#   make model    both model benches (dewmix, qrf) at the three corners: block runs, the model in Verilator and Icarus
 #   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -60,7 +60,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/dewmix_core_qrf.py build/layout/dewmix_core_qrf.gds
 
 model: layout
-	signoff sim signoff/dewmix.toml model --corner $(CORNERS) --out build/model
+	signoff sim signoff/dewmix.toml model model_qrf --corner $(CORNERS) --out build/model
 
 datasheet: layout-png
 	$(PYTHON) tools/datasheet.py --out build/datasheet

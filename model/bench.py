@@ -16,7 +16,6 @@ Nothing of conv goes into the model. The model then runs in Verilator and in Ica
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 import time
@@ -34,15 +33,11 @@ import sim  # noqa: E402
 F_LO, F_RF, F_BW, F_IF = 30e9, 30.1e9, 31.5e9, 100e6
 P_CORE = -30.0
 LEVELS = (-30.0, -16.0, -10.0)      # compression reference, then the two fit levels (dBm)
-CONV_INCLUDE = ".include cells/dewmix.sp"
+PIN = {"i": "v(rf)", "q": "v(rf)"}   # both transconductors on the RF pin
 
 
 class BenchError(Exception):
     pass
-
-
-def listed_cells(netlist):
-    return set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text().lower()))
 
 
 def phasor(t, x, f, t0, t1, stagger=0.0):
@@ -52,19 +47,30 @@ def phasor(t, x, f, t0, t1, stagger=0.0):
 
 # core: pin transfer, transconductance and quad efficiency
 
-def core_figures(folder):
-    data = X.load(folder / "core.dat")
+def quad_figures(data, pins, window):
+    """Each channel's transconductance per volt at its own pin (the column pins[c]), its quad's
+    efficiency and IF current, from the quads' RF and IF currents (rf_c, if_c) over window
+    (t0, t1[, stagger])."""
     t = X.scale(data)
-    pin = X.pin_tone(abs(phasor(t, X.column(data, "v(rf)"), F_RF, 5e-9, 15e-9)), P_CORE)
-    out = {"t_in": pin / X.offered_amplitude(P_CORE)}
+    out = {}
     for c in "iq":
-        i_rf = abs(phasor(t, X.column(data, f"rf_{c}"), F_RF, 5e-9, 15e-9))
-        i_if = phasor(t, X.column(data, f"if_{c}"), F_IF, 5e-9, 15e-9)
+        v_pin = phasor(t, X.column(data, pins[c]), F_RF, *window)
+        pin = X.pin_tone(abs(v_pin), P_CORE, f"the RF tone at {pins[c]}")
+        i_rf = abs(phasor(t, X.column(data, f"rf_{c}"), F_RF, *window))
+        i_if = phasor(t, X.column(data, f"if_{c}"), F_IF, *window)
         if not i_rf > 0:
             raise BenchError(f"core: no RF current in the {c.upper()} quad")
+        out[f"pin_{c}"] = pin
+        out[f"v_pin_{c}"] = v_pin
         out[f"a1_{c}"] = i_rf / pin
         out[f"eta_{c}"] = abs(i_if) / (2 / math.pi * i_rf)
         out[f"i_if_{c}"] = i_if
+    return out
+
+
+def core_figures(folder):
+    out = quad_figures(X.load(folder / "core.dat"), PIN, (5e-9, 15e-9))
+    out["t_in"] = out["pin_i"] / X.offered_amplitude(P_CORE)
     return out
 
 
@@ -106,27 +112,32 @@ def chain_figures(folder):
 
 # compress: the cubic
 
-def gains(folder, name):
+def gains(folder, name, pins=PIN):
+    """Each channel's gain from the RF tone at its own pin (the column pins[c]) to its buffer
+    outputs, and that tone's amplitude (pin_c)."""
     data = X.load(folder / f"{name}.dat")
     t = X.scale(data)
-    pin = abs(phasor(t, X.column(data, "v(rf)"), F_RF, 5e-9, 25e-9, 5e-9))
-    out = {"pin": pin}
+    out = {}
     for c, p, n in (("i", "v(ifip)", "v(ifin)"), ("q", "v(ifqp)", "v(ifqn)")):
+        pin = abs(phasor(t, X.column(data, pins[c]), F_RF, 5e-9, 25e-9, 5e-9))
         v = X.column(data, p) - X.column(data, n)
+        out[f"pin_{c}"] = pin
         out[c] = abs(phasor(t, v, F_IF, 5e-9, 25e-9, 5e-9)) / pin
     return out
 
 
 def fit_cubic(runs):
-    """k = 3 A3 / (4 A1) in G(A) = G0 (1 + k A^2): one value from each level and channel against
-    the reference run, and the least-squares value over all of them (in dB)."""
+    """k = 3 A3 / (4 A1) in G(A) = G0 (1 + k A^2), A the tone at the channel's pin: one value from
+    each level and channel against the reference run, and the least-squares value over all of
+    them (in dB)."""
     ref, levels = runs[0], runs[1:]
     points = []
     for run in levels:
         for c in "iq":
+            a, r = run[f"pin_{c}"], ref[f"pin_{c}"]
             rho = run[c] / ref[c]
-            k = (rho - 1) / (run["pin"] ** 2 - rho * ref["pin"] ** 2)
-            points.append((ref["pin"], run["pin"], 20 * math.log10(rho), k))
+            k = (rho - 1) / (a ** 2 - rho * r ** 2)
+            points.append((r, a, 20 * math.log10(rho), k))
 
     def cost(k):
         return sum((db - 20 * math.log10((1 + k * a ** 2) / (1 + k * r ** 2))) ** 2 for r, a, db, _ in points)
@@ -153,28 +164,83 @@ def fit_cubic(runs):
 
 # model
 
-PARAMS = ("T_IN", "A1", "A3", "ETA", "GQ", "PHQ_DEG", "F_HP", "F_P", "ZT", "G_BUF")
+PARAMS = ("T_IN", "A1", "A3", "ETA", "GQ", "PHQ_DEG", "F_HP", "F_P", "ZT", "G_BUF",
+          "G_TI", "PH_TI_DEG", "G_TQ", "PH_TQ_DEG")
+NO_COUPLER = {"COUPLER": 0, "G_TI": 1.0, "PH_TI_DEG": 0.0, "G_TQ": 1.0, "PH_TQ_DEG": 90.0}
 
 
-def write_params(path, values, corner):
-    lines = [f"// dewmix model parameters, {corner}: written by model/bench.py from transistor runs"]
+def write_params(path, values, corner, bench="model/bench.py"):
+    lines = [f"// dewmix model parameters, {corner}: written by {bench} from transistor runs",
+             f"localparam int P_COUPLER = {int(values['COUPLER'])};"]
     for name in PARAMS:
         lines.append(f"localparam real P_{name} = {values[name]:.9e};")
     path.write_text("\n".join(lines) + "\n")
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def cpu_minutes():
+    return (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+            + resource.getrusage(resource.RUSAGE_SELF).ru_utime) / 60
+
+
+def run_folder(argv, description):
+    """The run folder (--folder, else $SIGNOFF_DIR) and the corner's name."""
+    ap = argparse.ArgumentParser(description=description)
     ap.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
                     help="run folder holding sign-off's header.spice and cells.spice")
     args = ap.parse_args(argv)
     if not args.folder:
-        sys.exit("model bench: no run folder (SIGNOFF_DIR unset and no --folder)")
+        sys.exit(f"{description}: no run folder (SIGNOFF_DIR unset and no --folder)")
     folder = Path(args.folder).resolve()
-    corner = os.environ.get("SIGNOFF_CORNER", folder.name)
+    return folder, os.environ.get("SIGNOFF_CORNER", folder.name)
+
+
+def conv_figures(folder, conv_deck, top):
+    """The conv bench's deck run here on the same netlists, read as its post step reads it."""
+    hierarchy = ".include header.spice\n.include cells.spice\n.include hier.spice"
+    deck.run(conv_deck, folder, "conv", replace={f".include cells/{top}.sp": hierarchy})
+    return X.conversion(X.load(folder / "conv.dat"), F_LO, F_RF, F_BW, 25e-9, 45e-9, 0.0, -30.0, 5e-9)
+
+
+def report(figures, who):
+    """Print the figures, or fail on any that is not a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{who}: {name} is not a finite number", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def compress_runs(folder, compress_deck, pins=PIN, levels=LEVELS):
+    runs = []
+    for level in levels:
+        name = f"compress_{-level:.0f}"
+        deck.run(compress_deck, folder, name, {"prf_dbm": f"{level:g}"}, {"compress.dat": f"{name}.dat"})
+        runs.append(gains(folder, name, pins))
+    return runs
+
+
+def shared_figures(model, conv, fit, levels=LEVELS):
+    """The figures of both model benches: the rows' (iip3_dbm, cg_err_db), the gains compared,
+    and the cubic's fit with the worse channel's coefficient at each level."""
+    k, ks, residual, spread = fit
+    at_levels = {f"cubic_k_{-level:.0f}": min(ks[2 * n:2 * n + 2]) for n, level in enumerate(levels[1:])}
+    return {
+        "iip3_dbm": model["iip3_dbm"],
+        "cg_err_db": max(abs(model["cg_i_db"] - conv["cg_i_db"]), abs(model["cg_q_db"] - conv["cg_q_db"])),
+        "cg_model_i_db": model["cg_i_db"], "cg_model_q_db": model["cg_q_db"],
+        "cg_conv_i_db": conv["cg_i_db"], "cg_conv_q_db": conv["cg_q_db"],
+        "cubic_k": k, **at_levels, "cubic_spread_pct": spread, "cubic_resid_db": residual,
+        "iip3_cubic_dbm": model["iip3_expect_dbm"], "sim_agree_db": model["sim_agree_db"],
+    }
+
+
+def main(argv=None):
+    folder, corner = run_folder(argv, "model bench")
     start = time.time()
     try:
-        deck.prepare(folder, listed_cells(folder / "cells.spice"))
+        deck.prepare(folder, "dewmix")
 
         deck.run("benches/model/core.sp", folder, "core")
         core = core_figures(folder)
@@ -182,25 +248,18 @@ def main(argv=None):
         deck.run("benches/model/chain.sp", folder, "chain")
         chain = chain_figures(folder)
 
-        runs = []
-        for level in LEVELS:
-            name = f"compress_{-level:.0f}"
-            deck.run("benches/model/compress.sp", folder, name, {"prf_dbm": f"{level:g}"},
-                     {"compress.dat": f"{name}.dat"})
-            runs.append(gains(folder, name))
-        k, ks, residual, spread = fit_cubic(runs)
+        fit = fit_cubic(compress_runs(folder, "benches/model/compress.sp"))
 
-        hierarchy = ".include header.spice\n.include cells.spice\n.include hier.spice"
-        deck.run("benches/conv.sp", folder, "conv", replace={CONV_INCLUDE: hierarchy})
-        conv = X.conversion(X.load(folder / "conv.dat"), F_LO, F_RF, F_BW, 25e-9, 45e-9, 0.0, -30.0, 5e-9)
+        conv = conv_figures(folder, "benches/conv.sp", "dewmix")
 
         out_i = core["i_if_i"] * chain["z_i"]
         out_q = core["i_if_q"] * chain["z_q"]
         values = {
-            "T_IN": core["t_in"], "A1": core["a1_i"], "A3": 4 / 3 * k * core["a1_i"], "ETA": core["eta_i"],
+            "T_IN": core["t_in"], "A1": core["a1_i"], "A3": 4 / 3 * fit[0] * core["a1_i"], "ETA": core["eta_i"],
             "GQ": abs(out_q) / abs(out_i),
             "PHQ_DEG": X.wrap(math.degrees(np.angle(out_q) - np.angle(out_i)) - 90.0),
             "F_HP": chain["f_hp"], "F_P": chain["f_p"], "ZT": chain["zt"], "G_BUF": chain["g_buf"],
+            **NO_COUPLER,
         }
         write_params(folder / "dewmix_model_params.svh", values, corner)
         model = sim.run(folder / "dewmix_model_params.svh", folder / "model")
@@ -208,30 +267,16 @@ def main(argv=None):
         print(f"model bench: {err}", file=sys.stderr)
         return 1
 
-    block_db = 20 * math.log10(values["A1"] * values["ETA"] * 2 / math.pi * abs(chain["z_i"]))
-    figures = {
-        "iip3_dbm": model["iip3_dbm"],
-        "cg_err_db": max(abs(model["cg_i_db"] - conv["cg_i_db"]), abs(model["cg_q_db"] - conv["cg_q_db"])),
-        "cg_model_i_db": model["cg_i_db"], "cg_model_q_db": model["cg_q_db"],
-        "cg_conv_i_db": conv["cg_i_db"], "cg_conv_q_db": conv["cg_q_db"], "cg_blocks_db": block_db,
+    figures = shared_figures(model, conv, fit)
+    figures |= {
+        "cg_blocks_db": 20 * math.log10(values["A1"] * values["ETA"] * 2 / math.pi * abs(chain["z_i"])),
         "t_in": values["T_IN"], "a1_ms": 1e3 * values["A1"], "eta": values["ETA"],
         "eta_q": core["eta_q"], "a1_q_ms": 1e3 * core["a1_q"],
         "zt_ohm": values["ZT"], "g_buf": values["G_BUF"], "f_hp_mhz": values["F_HP"] / 1e6,
         "f_p_ghz": values["F_P"] / 1e9, "gq_db": 20 * math.log10(values["GQ"]), "phq_deg": values["PHQ_DEG"],
-        "cubic_k": k, "cubic_k_16": min(ks[0:2]), "cubic_k_10": min(ks[2:4]),
-        "cubic_spread_pct": spread, "cubic_resid_db": residual,
-        "iip3_cubic_dbm": model["iip3_expect_dbm"], "sim_agree_db": model["sim_agree_db"],
-        "wall_s": time.time() - start,
-        "cpu_min": (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-                    + resource.getrusage(resource.RUSAGE_SELF).ru_utime) / 60,
+        "wall_s": time.time() - start, "cpu_min": cpu_minutes(),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"model bench: {name} is not a finite number", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(figures, "model bench")
 
 
 if __name__ == "__main__":

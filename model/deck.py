@@ -1,39 +1,76 @@
-"""Decks of the model bench: the levels above the listed cells, and ngspice runs in one folder."""
+"""Decks of the model benches: the levels above the listed cells, and ngspice runs in one folder."""
 import re
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
+QUOTED_INCLUDE = re.compile(r"""(?im)^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""")
+SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
+ENDS = re.compile(r"(?i)^\s*\.ends\b")
 
 
 class RunError(Exception):
     """A simulation that failed or left no data."""
 
 
+def supplied_cells(netlist):
+    """Names of the subcircuits that sign-off's netlist defines, in its own text or in the files it
+    includes (a cell given as a project netlist comes as an .include)."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RunError(f"{netlist}: no such netlist")
+    names, todo, seen = set(), [netlist], set()
+    while todo:
+        path = todo.pop()
+        if path in seen:
+            continue
+        seen.add(path)
+        text = path.read_text(errors="replace")
+        names |= {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+        for name in QUOTED_INCLUDE.findall(text):
+            other = Path(name) if Path(name).is_absolute() else path.parent / name
+            if not other.is_file():
+                raise RunError(f"{path}: included file {name} not found")
+            todo.append(other)
+    return names
+
+
 def hierarchy(top, listed):
-    """The subcircuits of cells/TOP.sp and its includes, without those of the listed cells, which
-    sign-off's netlist supplies (the drawn core as extracted)."""
+    """cells/TOP.sp with its includes read in, less the subcircuits of the listed cells, which
+    sign-off's netlist supplies. This is what sign-off does with a deck, so a cell that becomes
+    listed (drawn, or given as a project netlist) leaves this text in the same way."""
+    listed = {name.lower() for name in listed}
     seen = set()
 
     def inline(path):
-        name = Path(path).stem
-        if name in listed or name in seen:
+        if path in seen:
             return ""
-        seen.add(name)
-        text = (ROOT / path).read_text()
-        return INCLUDE.sub(lambda m: inline(m.group(1)), text)
+        seen.add(path)
+        return INCLUDE.sub(lambda m: inline(m.group(1)), (ROOT / path).read_text())
 
-    return inline(f"cells/{top}.sp")
+    kept, depth = [], 0
+    for line in inline(f"cells/{top}.sp").splitlines():
+        opens = SUBCKT.match(line)
+        if depth:
+            depth += bool(opens) - bool(ENDS.match(line))
+        elif opens and opens.group(1).lower() in listed:
+            depth = 1
+        else:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
 
 
-def prepare(folder, listed):
-    """hier.spice in the run folder: dewmix and dewmix_ifch over the listed cells."""
+def prepare(folder, top):
+    """hier.spice in the run folder: TOP and the levels between it and the listed cells. Returns
+    the names of the cells that sign-off's netlist supplies."""
     folder = Path(folder)
     for need in ("header.spice", "cells.spice"):
         if not (folder / need).is_file():
             raise RunError(f"{folder / need}: sign-off's {need} is missing")
-    (folder / "hier.spice").write_text(hierarchy("dewmix", set(listed)))
+    listed = supplied_cells(folder / "cells.spice")
+    (folder / "hier.spice").write_text(hierarchy(top, listed))
+    return listed
 
 
 def run(deck, folder, name, params=None, replace=None):

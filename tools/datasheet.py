@@ -191,7 +191,7 @@ def transistor_run(kind, level, sweep, source):
 def compress_point(level, sweep, source):
     folder = transistor_run("compress", level, sweep, source)
     gains = bench.gains(folder, "compress")
-    X.pin_tone(gains["pin"], level, f"the RF tone at {level} dBm")
+    X.pin_tone(gains["pin_i"], level, f"the RF tone at {level} dBm")
     return {"level": level, "gain_db": X.db20(gains["i"])}
 
 
