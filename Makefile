@@ -8,7 +8,7 @@
 #   make chain    product of the block figures against conv's gain at typical (the plan, Gain chain)
 #   make crossings  block benches, bias, loop and startup at the corner crossings (outside CI)
 #   make layout   the drawn cores and coupler, build/layout/dewmix_core.gds, dewmix_core_qrf.gds, dewmix_hybrid.gds
-#   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
+#   make model    both model benches (dewmix, qrf) at the three corners: block runs, the model in Verilator and Icarus
 #   make datasheet  the datasheet's plots in doc/ (model, s11, level and LO-band sweeps; about 20 minutes)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -68,7 +68,7 @@ layout:
 	$(KLAYOUT_PYTHON) layout/dewmix_hybrid.py build/layout/dewmix_hybrid.gds
 
 model: layout
-	signoff sim signoff/dewmix.toml model --corner $(CORNERS) --out build/model
+	signoff sim signoff/dewmix.toml model model_qrf --corner $(CORNERS) --out build/model
 
 datasheet: layout-png band-sweep
 	$(PYTHON) tools/datasheet.py --out build/datasheet
