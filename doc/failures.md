@@ -330,3 +330,9 @@ unless a line says otherwise.
   150 ns is 1.9 time constants at 2 MHz and 0.9 at 1 MHz, which left the empty bins 5 dB above the
   IM3 product. Fix: the testbench settles for twelve time constants, at least 100 ns. Ten left only
   42.7 dB of floor margin on the bench's tt set and moved iip3 by 0.02 dB; twelve leave 60 dB.
+- **Three compression levels made model_qrf too dear** (model_qrf, tt). With -16 and -10 dBm as in
+  the dewmix mode it cost 7.03 CPU-minutes against 8.67 for model, which would put the two benches
+  at 20.7 to 26.6 CPU-minutes for three corners. Fix: -10 dBm alone, since the -16 dBm level moved
+  the cubic by 0.07 % and IIP3 by 0.003 dB. It now costs 0.655 times model.
+- **The Verilator-Icarus comparison missed wrapped phases** (tests/test_model.py). It wrapped only
+  figures whose names end in `_deg`, which missed `rf_i_deg_f1`. Fix: `_deg` anywhere in the name.
