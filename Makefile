@@ -12,6 +12,8 @@
 #   make datasheet  the datasheet's plots in doc/ (model, s11, level and LO-band sweeps; about 20 minutes)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# the model tests each build and run both simulators, so the unit tests run four at a time
+UNIT_JOBS ?= 4
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(filter-out %/quad_phase.sp,$(wildcard benches/blocks/*.sp))) quad_phase
@@ -41,7 +43,7 @@ TIMED = (t0=$$(date +%s); status=0; $(1) || status=$$?; echo "== $(2) took $$(( 
 test: unit probes signoff
 
 unit:
-	@$(call TIMED,$(PYTHON) -m pytest -q tests,unit tests)
+	@$(call TIMED,$(PYTHON) -m pytest -q -n $(UNIT_JOBS) --dist worksteal tests,unit tests)
 
 probes:
 	@$(call TIMED,$(PYTHON) tools/stack_probes.py --check,probe check)
