@@ -9,13 +9,14 @@
 #   make layout   the drawn cores, build/layout/dewmix_core.gds and dewmix_core_qrf.gds
 #   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
 #   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
+#   make em       EM solve of the drawn coupler and its loops against the cell's model (Palace, outside CI)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,slow_cold,fast_hot
 BLOCKS  := $(patsubst benches/blocks/%.sp,block_%,$(filter-out %/quad_phase.sp,$(wildcard benches/blocks/*.sp))) quad_phase
 
-.PHONY: all mixer mc band test unit probes signoff blocks chain crossings layout layout-png model datasheet clean
+.PHONY: all mixer mc band test unit probes signoff blocks chain crossings layout layout-png model datasheet em clean
 
 all: mixer
 
@@ -64,6 +65,10 @@ model: layout
 
 datasheet: layout-png
 	$(PYTHON) tools/datasheet.py --out build/datasheet
+
+# Palace runs on EM_RANKS MPI ranks (at most 8)
+em: layout
+	$(PYTHON) tools/em.py --gds build/layout/dewmix_hybrid.gds --out build/em --np $(or $(EM_RANKS),4)
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/png.py build/layout/dewmix_core.gds doc/dewmix_core.png 900

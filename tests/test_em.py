@@ -193,3 +193,65 @@ def test_model_in_ngspice_gives_the_cells_equations(tmp_path):
     tail = em.series_branch(y, W, 3, 1)
     td, tw = geo["geo_tail_dout"] * 1e-6, geo["geo_tail_w"] * 1e-6
     assert tail["l"] == pytest.approx(spiral.mohan(1, td, tw, 0.0), rel=1e-5)
+
+
+def floating_z(l, c, r_by_omega, omegas):
+    return [np.linalg.inv(np.linalg.inv(r_by_omega[k] + 1j * w * l) + 1j * w * c) for k, w in enumerate(omegas)]
+
+
+def test_loops_l_r_and_c_come_back():
+    l = np.array([[300e-12, 220e-12], [220e-12, 320e-12]])
+    c = np.array([[30e-15, -10e-15], [-10e-15, 25e-15]])
+    r_low = np.array([[1.5, 0.02], [0.02, 1.8]])
+    r_high = np.array([[2.6, 0.1], [0.1, 3.1]])
+    omegas = (2 * math.pi * 5e9, W)
+    z_low, z_high = floating_z(l, c, (r_low, r_high), omegas)
+    got_l, got_c, got_low, got_high = em.loops_lrc(z_low, z_high, *omegas)
+    assert np.allclose(got_l, l, rtol=1e-6)
+    assert np.allclose(got_c, c, rtol=1e-5)
+    assert np.allclose(got_high, r_high, rtol=1e-5, atol=1e-6)
+    # at 30 GHz the capacitance alone makes the port's Z read far from R + jwL
+    assert abs(z_high[0, 0].imag / W - 300e-12) > 30e-12
+
+
+def test_loop_figures_name_each_loop():
+    # loops A, B, tail I, tail Q; tail Q weakly coupled to loop B
+    l = np.diag([330e-12, 335e-12, 268e-12, 271e-12])
+    l[0, 1] = l[1, 0] = 0.74 * math.sqrt(330e-12 * 335e-12)
+    l[1, 3] = l[3, 1] = 0.02 * math.sqrt(335e-12 * 271e-12)
+    c = np.diag([20e-15, 30e-15, 12e-15, 14e-15])
+    r_low = np.diag([1.2, 1.4, 1.0, 1.1])
+    r_high = np.diag([2.4, 2.9, 2.0, 2.2])
+    omegas = (2 * math.pi * em.LOOP_FREQS[0], W)
+    z = np.array(floating_z(l, c, (r_low, r_high), omegas))
+    got = em.loop_figures(z, list(em.LOOP_FREQS))
+    assert got["A"]["l"] == pytest.approx(330e-12, rel=1e-3)
+    assert got["B"]["r"] == pytest.approx(2.9, rel=1e-3)
+    assert got["TAILQ"]["l"] == pytest.approx(271e-12, rel=1e-3)
+    assert got["TAILI"]["q"] == pytest.approx(W * 268e-12 / 2.0, rel=1e-3)
+    assert got["k"] == pytest.approx(0.74, rel=1e-3)
+    assert got["k_tail"] == pytest.approx(0.02, rel=0.05)
+
+
+def test_a_missing_figure_fails():
+    loops = {name: {"l": 3e-10, "r": 2.0, "q": 25.0} for name in ("A", "B", "TAILI", "TAILQ")}
+    loops.update({"k": 0.7, "k_tail": 0.01})
+    coupler = {f: hybrid_figures for f, hybrid_figures in
+               ((f, em.coupler_figures(hybrid_s(0.1, 0.1))) for f in em.FIGURE_FREQS)}
+    assert len(em.figures_table(loops, loops, coupler, coupler)) > 20
+    broken = {f: dict(v) for f, v in coupler.items()}
+    broken[30.1e9]["iso_db"] = float("nan")
+    with pytest.raises(ValueError, match="missing"):
+        em.figures_table(loops, loops, broken, coupler)
+
+
+def test_touchstone_holds_the_network(tmp_path):
+    import skrf
+
+    freqs = [26e9, F]
+    z0 = [50, 100, 100, 50]
+    s = em.y_to_s(pair_y(freqs), z0)
+    path = em.write_touchstone(tmp_path / "hybrid", freqs, s, z0)
+    back = skrf.Network(str(path))
+    assert np.allclose(back.z0[0].real, 50.0)
+    assert np.allclose(em.renormalise(back.s, [50.0] * 4, z0), s, atol=1e-9)

@@ -17,18 +17,29 @@ CELL = ROOT / "cells" / "dewmix_hybrid.sp"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 F0 = 30.1e9
-FREQS = (20e9, 26e9, 30.1e9, 35e9, 40e9, 45e9)
+FREQS = (20e9, 26e9, 30.1e9, 40e9, 45e9)
 FIGURE_FREQS = (26e9, 30.1e9, 40e9)
+# the loops' inductance where their capacitance moves it by under 1 %, and their loss at F0
+LOOP_FREQS = (5e9, F0)
 
-# GDS layers (layer, datatype) of the kit
-TM2 = (134, 0)
-TM1 = (126, 0)
-TOPVIA2 = (133, 0)
-MIM = (36, 0)
-VMIM = (129, 0)
+# GDS layers (layer, datatype) of the kit, and the first of the ports' own layers
+M1, M2, M3, M5 = (8, 0), (10, 0), (30, 0), (67, 0)
+VIA1, VIA2 = (19, 0), (29, 0)
+TM1, TM2 = (126, 0), (134, 0)
+MIM, VMIM = (36, 0), (129, 0)
+LABEL_PURPOSE = 25
 PORT_LAYER0 = 201
 
 STACKUP = "SG13G2_FEM_200um.xml"
+
+# Via arrays (TopVia2 at 1.96 um pitch the widest) are merged into one block each, with their
+# conductivity scaled by the fill factor: meshing thousands of single cuts takes gmsh hours.
+VIA_MERGE = 2.0
+
+# mesh at the metal edges, and Palace's error-estimate tolerance (the estimate only steers mesh
+# refinement, which is off)
+MESH_UM = 3.0
+ESTIMATOR_TOL = 1e-2
 
 
 # --- networks -----------------------------------------------------------------------------------
@@ -70,6 +81,49 @@ def series_branch(y, omega, i, j):
     """L, R and Q of the branch between nodes i and j of a pi network."""
     z = -1 / y[i, j]
     return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
+
+
+def symmetric(values, n):
+    m = np.zeros((n, n))
+    m[np.triu_indices(n)] = values
+    return m + np.triu(m, 1).T
+
+
+def loops_lrc(z_low, z_high, omega_low, omega_high, iterations=60):
+    """Coupled loops seen from floating ports across their gaps, at a low and a high frequency:
+    Z = inv(inv(R + jwL) + jwC), with one L and one C matrix for both and R at each. Twelve real
+    unknowns for two loops, as many equations, solved by Newton. The C matrix stands for the loops'
+    own capacitance (between them and across each gap), which at 30 GHz moves the port's Z by tens
+    of percent, so R and Q are only honest once it is taken out."""
+    n = z_low.shape[0]
+    size = n * (n + 1) // 2
+    y_low, y_high = np.linalg.inv(z_low), np.linalg.inv(z_high)
+    upper = np.triu_indices(n)
+
+    def residual(x):
+        l, c, r_low, r_high = (symmetric(x[i * size:(i + 1) * size], n) for i in range(4))
+        out = []
+        for y, omega, r in ((y_low, omega_low, r_low), (y_high, omega_high, r_high)):
+            err = np.linalg.inv(r + 1j * omega * l) + 1j * omega * c - y
+            scale = 1 / (omega * np.abs(np.diag(l)).mean())
+            out += [err.real[upper] / scale, err.imag[upper] / scale]
+        return np.concatenate(out)
+
+    l0 = (z_low.imag / omega_low)[upper]
+    x = np.concatenate([l0, np.zeros(size), z_low.real[upper], z_high.real[upper]])
+    step = np.concatenate([np.full(size, 1e-15), np.full(size, 1e-19), np.full(2 * size, 1e-6)])
+    for _ in range(iterations):
+        f0 = residual(x)
+        jacobian = np.column_stack([(residual(x + np.eye(len(x))[i] * step[i]) - f0) / step[i]
+                                    for i in range(len(x))])
+        delta = np.linalg.solve(jacobian, -f0)
+        x = x + delta
+        if np.all(np.abs(delta) <= 1e-9 * np.maximum(np.abs(x), step)):
+            break
+    else:
+        raise RuntimeError("the loops' L, R and C did not converge")
+    l, c, r_low, r_high = (symmetric(x[i * size:(i + 1) * size], n) for i in range(4))
+    return l, c, r_low, r_high
 
 
 def coupler_figures(s, rf=0, ti=1, tq=2, iso=3):
@@ -168,7 +222,7 @@ class Port:
         self.target, self.lower, self.upper, self.direction = target, lower, upper, direction
 
 
-def build_model(run_dir, gds, ports, freqs, mesh_um, order=2, margin=50.0):
+def build_model(run_dir, gds, ports, freqs, mesh_um, order=2, margin=50.0, conductor="surface"):
     """Mesh and config.json for Palace in run_dir from gds (which must already hold each port's
     box on layers 201 up, in port order)."""
     from gds2palace import simulation_setup, stackup_reader, gds_reader
@@ -182,7 +236,7 @@ def build_model(run_dir, gds, ports, freqs, mesh_um, order=2, margin=50.0):
         "refined_cellsize": mesh_um, "cells_per_wavelength": 10, "meshsize_max": 70,
         "adaptive_mesh_iterations": 0, "order": order,
         "boundary": ["ABC"] * 6, "no_gui": True, "no_preview": True,
-        "conductor_model": "surface",
+        "conductor_model": conductor, "fill_factor_correction": True,
     }
     sim_ports = simulation_setup.all_simulation_ports()
     for number, port in enumerate(ports, 1):
@@ -201,7 +255,7 @@ def build_model(run_dir, gds, ports, freqs, mesh_um, order=2, margin=50.0):
     layers.extend(sim_ports.portlayers)
     polygons = gds_reader.read_gds(
         str(gds), layers, cellname="", purposelist=[0], metals_list=metals, preprocess=False,
-        merge_polygon_size=0, gds_boundary_layers=dielectrics.get_boundary_layers(),
+        merge_polygon_size=VIA_MERGE, gds_boundary_layers=dielectrics.get_boundary_layers(),
         mirror=False, offset_x=0, offset_y=0, layernumber_offset=0)
     settings.update({
         "simulation_ports": sim_ports, "materials_list": materials, "dielectrics_list": dielectrics,
@@ -268,6 +322,232 @@ def run_palace(config, ranks):
     return {"wall_s": wall, "peak_bytes": peak, "unknowns": int(unknowns.group(1)), "log": log}
 
 
+# --- the drawn coupler -----------------------------------------------------------------------------
+
+# the rppd termination's body, left out of both EM models
+RESISTOR_LAYERS = ((5, 0), (128, 0))
+# the MIM capacitors, left out of the loops' model
+CAPACITOR_LAYERS = (MIM, VMIM)
+NAMES = ("RF", "TI", "TQ", "ISO", "GND", "THRU", "CPL")
+
+# The drawing has no ground at the RF pad, so the EM model adds one: a Metal1 spine on the axis
+# from under the pad to the GND bar, where a via stack meets the bar's Metal3. It runs under the
+# RF feed's gap side and through the pair's gap, so it closes no loop around the pair.
+SPINE_HALF = 3.0
+
+
+def read_layout(gds):
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{gds}: {len(tops)} top cells")
+    return layout, tops[0]
+
+
+def labels(layout, top):
+    """Position (um) and layer of each port label on the top cell."""
+    import klayout.db as kdb
+
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != LABEL_PURPOSE:
+            continue
+        for shape in top.shapes(index).each(kdb.Shapes.STexts):
+            text = shape.text
+            found.setdefault(text.string, []).append(
+                ((info.layer, 0), text.x * layout.dbu, text.y * layout.dbu))
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise ValueError(f"no label {', '.join(missing)} in the drawing")
+    doubled = [name for name in NAMES if len(found[name]) > 1]
+    if doubled:
+        raise ValueError(f"labels {', '.join(doubled)} appear more than once")
+    return {name: found[name][0] for name in NAMES}
+
+
+def region(layout, top, layer):
+    import klayout.db as kdb
+
+    return kdb.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def covers(layout, top, layer, box):
+    """True if the layer's shapes cover every point of box (um)."""
+    import klayout.db as kdb
+
+    target = kdb.Region(kdb.DBox(*box).to_itype(layout.dbu))
+    return (target - region(layout, top, layer)).is_empty()
+
+
+def add_box(layout, top, layer, box):
+    import klayout.db as kdb
+
+    top.shapes(layout.layer(*layer)).insert(kdb.DBox(*box))
+
+
+def write_gds(layout, path):
+    """GDS without klayout's context cell, which gds2palace would take for the top cell."""
+    import klayout.db as kdb
+
+    options = kdb.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+
+
+def drop_layers(layout, top, layers):
+    for layer in layers:
+        index = layout.find_layer(*layer)
+        if index is None:
+            raise ValueError(f"the drawing has no layer {layer[0]}/{layer[1]}")
+        for cell in layout.each_cell():
+            cell.shapes(index).clear()
+
+
+def coupler_model(gds, out):
+    """The drawing with the ground spine, rppd's body out, and the four ports: RF (spine to the pad,
+    vertical), TI and TQ (GND bar's Metal5 to the feed end, vertical, under the labels), ISO (Metal1,
+    across rppd's place from its lower head to its upper one)."""
+    layout, top = read_layout(gds)
+    names = labels(layout, top)
+    _, rf_x, rf_y = names["RF"]
+    _, gnd_x, gnd_y = names["GND"]
+    spine = (rf_x - SPINE_HALF, rf_y, rf_x + SPINE_HALF, gnd_y + 2.0)
+    if not covers(layout, top, M3, (spine[0], gnd_y - 2.0, spine[2], gnd_y + 2.0)):
+        raise ValueError("the GND bar's Metal3 does not reach the spine")
+    if not region(layout, top, M1).interacting(region_of(layout, spine)).is_empty():
+        raise ValueError("the ground spine would touch the drawing's Metal1")
+    add_box(layout, top, M1, spine)
+    for layer in (VIA1, M2, VIA2):
+        add_box(layout, top, layer, (spine[0], gnd_y - 2.0, spine[2], gnd_y + 2.0))
+
+    ports = []
+    port_y = rf_y
+    if not covers(layout, top, TM2, (spine[0], port_y - 0.5, spine[2], port_y + 0.5)):
+        raise ValueError("no TopMetal2 over the spine at the RF label")
+    ports.append(Port("RF", 50.0, (spine[0], port_y, spine[2], port_y), lower="Metal1", upper="TopMetal2"))
+    for name in ("TI", "TQ"):
+        _, x, _ = names[name]
+        feed = feed_width(layout, top, TM2, x, gnd_y)
+        box = (feed[0], gnd_y, feed[1], gnd_y)
+        if not covers(layout, top, M5, (feed[0], gnd_y - 0.5, feed[1], gnd_y + 0.5)):
+            raise ValueError(f"no GND bar on Metal5 under {name}")
+        ports.append(Port(name, 100.0, box, lower="Metal5", upper="TopMetal2"))
+    ports.append(Port("ISO", 50.0, resistor_gap(layout, top), target="Metal1", direction="-y"))
+
+    drop_layers(layout, top, RESISTOR_LAYERS)
+    for number, port in enumerate(ports, 1):
+        add_box(layout, top, (PORT_LAYER0 + number - 1, 0), port.box)
+    write_gds(layout, out)
+    return ports
+
+
+def region_of(layout, box):
+    import klayout.db as kdb
+
+    return kdb.Region(kdb.DBox(*box).to_itype(layout.dbu))
+
+
+def feed_width(layout, top, layer, x, y):
+    """x extent (um) of the layer's shape through the point (x, y)."""
+    import klayout.db as kdb
+
+    probe = region_of(layout, (x - 0.01, y - 0.01, x + 0.01, y + 0.01))
+    hits = region(layout, top, layer).interacting(probe)
+    if hits.count() != 1:
+        raise ValueError(f"no single {layer[0]}/{layer[1]} shape at ({x}, {y})")
+    # the feed's own width: the shape cut by a thin horizontal line through the point
+    line = region_of(layout, (x - 50, y - 0.01, x + 50, y + 0.01)) & hits
+    for polygon in line.each():
+        box = polygon.bbox()
+        if box.left * layout.dbu <= x <= box.right * layout.dbu:
+            return box.left * layout.dbu, box.right * layout.dbu
+    raise ValueError(f"no feed through ({x}, {y})")
+
+
+def resistor_gap(layout, top):
+    """The Metal1 gap between rppd's heads, where its body lies: the port's box (um)."""
+    body = None
+    for layer in RESISTOR_LAYERS:
+        r = region(layout, top, layer)
+        body = r if body is None else body + r
+    if body.is_empty():
+        raise ValueError("the drawing holds no rppd body")
+    box = body.merged().bbox()
+    metal = region(layout, top, M1)
+    heads = metal.interacting(region_of(layout, (box.left * layout.dbu, box.bottom * layout.dbu,
+                                                 box.right * layout.dbu, box.top * layout.dbu)))
+    if heads.count() != 2:
+        raise ValueError(f"rppd's body meets {heads.count()} Metal1 shapes, not its two heads")
+    low, high = sorted((p.bbox() for p in heads.each()), key=lambda b: b.bottom)
+    x0, x1 = max(low.left, high.left), min(low.right, high.right)
+    return (x0 * layout.dbu, low.top * layout.dbu, x1 * layout.dbu, high.bottom * layout.dbu)
+
+
+def loop_polygons(layout, top, sizes):
+    """The drawn loops: one-turn rings on TopMetal2 or TopMetal1 whose outer side is
+    a key of sizes (um; the value is the track width). Returns (layer, polygon, gap box in um, the port's direction) for each."""
+    import klayout.db as kdb
+
+    found = []
+    for layer in (TM2, TM1):
+        for shape in top.shapes(layout.layer(*layer)).each():
+            if not shape.is_polygon() and not shape.is_simple_polygon():
+                continue
+            polygon = shape.polygon
+            box = polygon.bbox()
+            if box.width() != box.height():
+                continue
+            width = box.width() * layout.dbu
+            size = min(sizes, key=lambda s: abs(s - width))
+            if abs(size - width) > 1e-3:
+                continue
+            track = round(sizes[size] / layout.dbu)
+            inside = kdb.Region(box.enlarged(-track, -track))
+            gaps = [hole.bbox() for hole in (kdb.Region(box) - kdb.Region(polygon) - inside).each()]
+            if len(gaps) != 1:
+                raise ValueError(f"a loop on {layer[0]}/{layer[1]} at {box} has {len(gaps)} gaps")
+            gap = gaps[0]
+            across = "x" if gap.top == box.top or gap.bottom == box.bottom else "y"
+            found.append((layer, polygon, tuple(v * layout.dbu for v in (gap.left, gap.bottom, gap.right, gap.top)),
+                          across))
+    return found
+
+
+def loops_model(gds, out, geo):
+    """The drawn loops alone (every other shape left out), a port across each loop's gap: loop A,
+    loop B, tail I, tail Q."""
+    import klayout.db as kdb
+
+    layout, top = read_layout(gds)
+    names = labels(layout, top)
+    loops = loop_polygons(layout, top, {geo["geo_pair_dout"]: geo["geo_pair_w"], geo["geo_tail_dout"]: geo["geo_tail_w"]})
+    pair = [item for item in loops if abs(item[1].bbox().width() * layout.dbu - geo["geo_pair_dout"]) < 1e-3]
+    tails = [item for item in loops if abs(item[1].bbox().width() * layout.dbu - geo["geo_tail_dout"]) < 1e-3]
+    by_layer = {layer: [item for item in pair if item[0] == layer] for layer in (TM2, TM1)}
+    if len(by_layer[TM2]) != 1 or len(by_layer[TM1]) != 1 or len(tails) != 2:
+        raise ValueError(f"found {len(by_layer[TM2])} loop A, {len(by_layer[TM1])} loop B and {len(tails)} tails")
+    # tail I is on the THRU side
+    thru_x = names["THRU"][1]
+    tails.sort(key=lambda item: abs(item[1].bbox().center().x * layout.dbu - thru_x))
+
+    model = kdb.Layout()
+    model.dbu = layout.dbu
+    cell = model.create_cell("loops")
+    ports = []
+    for number, (name, (layer, polygon, gap, direction)) in enumerate(
+            (("A", by_layer[TM2][0]), ("B", by_layer[TM1][0]), ("TAILI", tails[0]), ("TAILQ", tails[1])), 1):
+        cell.shapes(model.layer(*layer)).insert(polygon)
+        target = "TopMetal2" if layer == TM2 else "TopMetal1"
+        ports.append(Port(name, 50.0, gap, target=target, direction=direction))
+        cell.shapes(model.layer(PORT_LAYER0 + number - 1, 0)).insert(kdb.DBox(*gap))
+    write_gds(model, out)
+    return ports
+
+
 # --- one loop on its own ----------------------------------------------------------------------------
 
 def draw_loop(path, d_out, w, feed=20.0, port_gap=4.0, bar=10.0):
@@ -301,7 +581,7 @@ def draw_loop(path, d_out, w, feed=20.0, port_gap=4.0, bar=10.0):
         port_box = (x0, y_bar, x1, y_end)
         box(layout.layer(PORT_LAYER0 + number - 1, 0), *port_box)
         ports.append(Port(f"P{number}", 50.0, port_box, target="TopMetal2", direction="y"))
-    layout.write(str(path))
+    write_gds(layout, path)
     return ports
 
 
@@ -344,45 +624,74 @@ def model_variant(text, drop_models, extra_pins):
         "\n".join(kept) + "\n.ends em_dut\n", dropped
 
 
-def model_y(dut, ports, freqs, work, temp=27):
+def model_y(dut, ports, freqs, work):
     """Nodal Y matrices (nf, n, n) of the subcircuit em_dut (its pins the ports, then ground) from
     ngspice at typical: one copy a port, driven there, every other port held at 0 V."""
+    n = len(ports)
+    copies, vectors = [], []
+    for j in range(n):
+        pins = " ".join(f"p{j}_{i}" for i in range(n))
+        copies.append(f"Xcopy{j} {pins} 0 em_dut")
+        for i in range(n):
+            copies.append(f"Vp{j}_{i} p{j}_{i} 0 dc 0 ac {1 if i == j else 0}")
+            vectors.append(f"i(Vp{j}_{i})")
+    # ngspice's source current flows into its + node, out of the network
+    return -run_matrix_deck(work, "model_y", f"Y matrix at {n} ports", dut, copies, vectors, freqs, n)
+
+
+def model_z(dut, pins, ports, freqs, work):
+    """Z matrices (nf, n, n) of em_dut (pins in order, ground last) between floating port pairs
+    (plus, minus): one copy a port, 1 A into its plus pin and out of its minus pin, the others
+    open. Every node leaks 1 Tohm to ground, as the EM model's loops float."""
+    n = len(ports)
+    for plus, minus in ports:
+        if plus not in pins or minus not in pins:
+            raise ValueError(f"em_dut has no pin {plus} or {minus}")
+    copies, vectors = [], []
+    for j in range(n):
+        nodes = [f"c{j}_{pin}" for pin in pins]
+        copies.append(f"Xcopy{j} {' '.join(nodes)} em_dut")
+        copies += [f"Rleak{j}_{pin} c{j}_{pin} 0 1e12" for pin in pins]
+        plus, minus = ports[j]
+        copies.append(f"Ip{j} c{j}_{minus} c{j}_{plus} dc 0 ac 1")
+        vectors += [f"v(c{j}_{p},c{j}_{m})" for p, m in ports]
+    return run_matrix_deck(work, "model_z", f"Z matrix at {n} floating ports", dut, copies, vectors, freqs, n)
+
+
+def run_matrix_deck(work, name, title, dut, copies, vectors, freqs, n, temp=27):
+    """ngspice at typical and temp on em_dut's copies, one AC point a frequency; the vectors,
+    column by column, as n x n complex matrices."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    n = len(ports)
-    lines = [f"dewmix_hybrid loop model, Y matrix at {len(ports)} ports",
+    out = work / f"{name}.txt"
+    if out.exists():
+        out.unlink()
+    lines = [f"dewmix_hybrid loop model, {title}",
              f".lib {PDK / 'cornerRES.lib'} res_typ",
              f".lib {PDK / 'cornerCAP.lib'} cap_typ",
              f".temp {temp}",
              f".include {CELL}",
-             dut]
-    vectors = []
-    for j in range(n):
-        pins = " ".join(f"p{j}_{i}" for i in range(n))
-        lines.append(f"Xcopy{j} {pins} 0 em_dut")
-        for i in range(n):
-            lines.append(f"Vp{j}_{i} p{j}_{i} 0 dc 0 ac {1 if i == j else 0}")
-            vectors.append(f"i(Vp{j}_{i})")
-    out = work / "model_y.txt"
-    if out.exists():
-        out.unlink()
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set appendwrite",
-              "foreach f " + " ".join(f"{f:.6e}" for f in freqs),
-              "  ac lin 1 $f $f",
-              f"  wrdata {out} " + " ".join(vectors),
-              "end", ".endc", ".end"]
-    deck = work / "model_y.sp"
+             dut, *copies,
+             ".control", "set num_threads=1", "set wr_singlescale", "set appendwrite",
+             "foreach f " + " ".join(f"{f:.6e}" for f in freqs),
+             "  ac lin 1 $f $f",
+             f"  wrdata {out} " + " ".join(vectors),
+             "end", ".endc", ".end"]
+    deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    (work / "model_y.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*(Error|error)\b", run.stdout + run.stderr, re.M):
-        raise RuntimeError(f"{deck}: ngspice failed, see model_y.log")
-    if not out.is_file():
-        raise RuntimeError(f"{deck}: ngspice wrote no data")
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
+    return read_wrdata(out, freqs, n, run.returncode)
+
+
+def read_wrdata(out, freqs, n, returncode):
+    """n x n complex matrices a frequency from wrdata rows (column j's n entries, j by j)."""
+    if returncode != 0 or not out.is_file():
+        raise RuntimeError(f"{out.with_suffix('.sp')}: ngspice failed or wrote no data, see its log")
     rows = [line.split() for line in out.read_text().splitlines() if line.strip()]
     if len(rows) != len(freqs) or any(len(r) != 1 + 2 * n * n for r in rows):
         raise RuntimeError(f"{out}: expected {len(freqs)} rows of {1 + 2 * n * n} numbers")
-    y = np.zeros((len(freqs), n, n), dtype=complex)
+    matrix = np.zeros((len(freqs), n, n), dtype=complex)
     for k, row in enumerate(rows):
         values = [float(v) for v in row]
         if abs(values[0] - freqs[k]) > 1e-6 * freqs[k]:
@@ -390,6 +699,142 @@ def model_y(dut, ports, freqs, work, temp=27):
         for j in range(n):
             for i in range(n):
                 col = 1 + 2 * (j * n + i)
-                # ngspice's source current flows into its + node, out of the network
-                y[k, i, j] = -(values[col] + 1j * values[col + 1])
-    return y
+                matrix[k, i, j] = values[col] + 1j * values[col + 1]
+    return matrix
+
+
+# --- the comparison ---------------------------------------------------------------------------------
+
+LOOPS = ("A", "B", "TAILI", "TAILQ")
+# floating ports of the loops' model: loop A from RF to THRU, B from CPL to ISO (A's RF end over
+# B's CPL end), each tail from its start to its feed
+LOOP_PORTS = (("RF", "THRU"), ("CPL", "ISO"), ("THRU", "TI"), ("CPL", "TQ"))
+COUPLER_PORTS = ("RF", "TI", "TQ", "ISO")
+COUPLER_Z0 = (50.0, 100.0, 100.0, 50.0)
+
+
+def loop_figures(z, freqs):
+    """L (nH scale in H) of each loop and the pair's k from the low frequency, R and Q at F0, with
+    the loops' capacitance taken out (loops_lrc, the pair together, each tail alone)."""
+    low, high = freqs.index(LOOP_FREQS[0]), freqs.index(F0)
+    omega_low, omega = 2 * math.pi * LOOP_FREQS[0], 2 * math.pi * F0
+    out = {}
+    l, c, _, r = loops_lrc(z[low][:2, :2], z[high][:2, :2], omega_low, omega)
+    for i, name in enumerate(LOOPS[:2]):
+        out[name] = {"l": l[i, i], "r": r[i, i], "q": omega * l[i, i] / r[i, i], "c": c[i, i]}
+    out["k"] = l[0, 1] / math.sqrt(l[0, 0] * l[1, 1])
+    for i, name in ((2, "TAILI"), (3, "TAILQ")):
+        lt, ct, _, rt = loops_lrc(z[low][i:i + 1, i:i + 1], z[high][i:i + 1, i:i + 1], omega_low, omega)
+        out[name] = {"l": lt[0, 0], "r": rt[0, 0], "q": omega * lt[0, 0] / rt[0, 0], "c": ct[0, 0]}
+    # stray coupling of each tail to the pair, from the low frequency's Z
+    zl = z[low].imag / omega_low
+    out["k_tail"] = max(abs(zl[i, j]) / math.sqrt(zl[i, i] * zl[j, j]) for i in (0, 1) for j in (2, 3))
+    return out
+
+
+def figures_table(em_loops, model_loops, em_coupler, model_coupler):
+    """Rows of (figure, EM, model, EM less model) for the report."""
+    rows = []
+    for name, label in (("A", "loop A (TopMetal2)"), ("B", "loop B (TopMetal1)"),
+                        ("TAILI", "tail I"), ("TAILQ", "tail Q")):
+        rows.append((f"{label} L, pH", em_loops[name]["l"] * 1e12, model_loops[name]["l"] * 1e12))
+        rows.append((f"{label} R at 30.1 GHz, ohm", em_loops[name]["r"], model_loops[name]["r"]))
+        rows.append((f"{label} Q at 30.1 GHz", em_loops[name]["q"], model_loops[name]["q"]))
+    rows.append(("pair k", em_loops["k"], model_loops["k"]))
+    rows.append(("largest tail-to-pair k", em_loops["k_tail"], model_loops["k_tail"]))
+    for f in FIGURE_FREQS:
+        for key, label in (("phase_err_deg", "TQ against TI less 90 deg"), ("balance_db", "TQ over TI, dB"),
+                           ("loss_db", "excess loss, dB"), ("s11_db", "S11, dB"), ("iso_db", "isolation, dB")):
+            rows.append((f"{f / 1e9:g} GHz {label}", em_coupler[f][key], model_coupler[f][key]))
+    for row in rows:
+        if not all(math.isfinite(v) for v in row[1:]):
+            raise ValueError(f"figure {row[0]} is missing")
+    return [(label, a, b, a - b) for label, a, b in rows]
+
+
+def solve(name, out, gds_builder, freqs, args):
+    """One Palace run in out/name: the model GDS, mesh, solve; returns the ports, S and the run's
+    record."""
+    run_dir = (out / name).resolve()
+    if run_dir.exists():
+        import shutil
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    gds = run_dir / f"{name}.gds"
+    ports = gds_builder(gds)
+    start = time.monotonic()
+    config = build_model(run_dir, gds, ports, freqs, mesh_um=args.mesh, order=args.order)
+    tune_config(config, ESTIMATOR_TOL)
+    built = time.monotonic() - start
+    record = run_palace(config, args.np)
+    record.update({"build_s": built, "command": f"palace -np {args.np} config.json", "folder": str(run_dir)})
+    s = read_port_s(run_dir / "output" / "model" / "port-S.csv", ports, freqs)
+    return ports, s, record
+
+
+def write_touchstone(path, freqs, s, z0):
+    """The EM result as a Touchstone file in 50 ohm, for benches that take the drawn coupler whole."""
+    import skrf
+
+    s50 = renormalise(s, z0, [50.0] * s.shape[-1])
+    network = skrf.Network(frequency=skrf.Frequency.from_f(np.asarray(freqs), unit="Hz"), s=s50, z0=50.0)
+    network.write_touchstone(str(Path(path).with_suffix("")), form="ri")
+    return Path(path).with_suffix(f".s{s.shape[-1]}p")
+
+
+def main():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import spiral
+
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "dewmix_hybrid.gds"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "em"))
+    parser.add_argument("--np", type=int, default=4, help="MPI ranks for Palace (at most 8)")
+    parser.add_argument("--mesh", type=float, default=MESH_UM, help="refined cell size at the metal edges, um")
+    parser.add_argument("--order", type=int, default=2)
+    args = parser.parse_args()
+    if not 1 <= args.np <= 8:
+        parser.error("--np must be 1 to 8")
+    gds, out = Path(args.gds), Path(args.out)
+    if not gds.is_file():
+        sys.exit(f"em.py: no drawing at {gds} (make layout)")
+    out.mkdir(parents=True, exist_ok=True)
+    geo = spiral.read_cell_params(CELL)
+    text = CELL.read_text()
+
+    # EM: the coupler at its pins, then the loops alone
+    records = {}
+    _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path), FREQS, args)
+    _, s_loops, records["loops"] = solve("loops", out, lambda path: loops_model(gds, path, geo), LOOP_FREQS, args)
+    z_loops = np.linalg.inv(s_to_y(s_loops, [50.0] * len(LOOPS)))
+    write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
+
+    # the cell's model with the same ports, at typical and 27 C
+    dut, _ = model_variant(text, ("rppd",), ("ISO",))
+    s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model"), COUPLER_Z0)
+    dut, _ = model_variant(text, ("cap_cmim", "rppd"), ("THRU", "CPL", "ISO"))
+    pins = dut.splitlines()[0].split()[2:]
+    z_model = model_z(dut, pins, LOOP_PORTS, LOOP_FREQS, out / "model")
+
+    em_coupler = {f: coupler_figures(s_coupler[FREQS.index(f)]) for f in FIGURE_FREQS}
+    model_coupler = {f: coupler_figures(s_model[FREQS.index(f)]) for f in FIGURE_FREQS}
+    rows = figures_table(loop_figures(z_loops, list(LOOP_FREQS)), loop_figures(z_model, list(LOOP_FREQS)),
+                         em_coupler, model_coupler)
+
+    lines = [f"dewmix_hybrid EM (Palace, {gds}) against the cell's model (ngspice, tt, 27 C)",
+             "EM Q and R: surface-impedance conductors, which read Q 18-30 % high",
+             f"{'figure':52s} {'EM':>10s} {'model':>10s} {'EM-model':>10s}"]
+    lines += [f"{label:52s} {a:10.4g} {b:10.4g} {d:+10.3g}" for label, a, b, d in rows]
+    for name, record in records.items():
+        lines.append(f"run {name}: {record['unknowns']} unknowns, order {args.order}, mesh {args.mesh:g} um,"
+                     f" build {record['build_s']:.0f} s, solve {record['wall_s']:.0f} s wall,"
+                     f" peak {record['peak_bytes'] / 2**30:.2f} GiB on {args.np} ranks ({record['folder']})")
+    report = "\n".join(lines)
+    print(report)
+    (out / "em_report.txt").write_text(report + "\n")
+    (out / "em_report.json").write_text(json.dumps(
+        {"rows": rows, "runs": {k: {**v, "log": str(v["log"])} for k, v in records.items()}}, indent=1))
+
+
+if __name__ == "__main__":
+    main()
