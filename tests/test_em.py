@@ -179,9 +179,10 @@ def test_cell_variant_refuses_what_is_not_there():
 
 def test_model_in_ngspice_gives_the_cells_equations(tmp_path):
     # the loops alone, at 27 C: the extraction must return the closed forms of tools/spiral.py
-    dut, _ = em.model_variant(em.CELL.read_text(), ("cap_cmim", "rppd"), ("THRU", "CPL", "ISO"))
-    y = em.model_y(dut, ["RF", "TI", "TQ", "THRU", "CPL", "ISO"], [F], tmp_path)[0]
-    got = em.pair_branches(y, W, a=(0, 3), b=(4, 5))
+    dut, pins, ports = em.loops_variant(em.CELL.read_text())
+    y = em.model_y(dut, pins[:-1], [F], tmp_path)[0]
+    at = {node: i for i, node in enumerate(pins[:-1])}
+    got = em.pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
     geo = spiral.read_cell_params()
     d, w = geo["geo_pair_dout"] * 1e-6, geo["geo_pair_w"] * 1e-6
     l_cf, k_cf, _ = spiral.pair_closed_form(d - w, w, 3e-6, 2e-6, 5.3e-6, d)
@@ -190,9 +191,31 @@ def test_model_in_ngspice_gives_the_cells_equations(tmp_path):
     assert got["l_b"] == pytest.approx(l_cf, rel=1e-5)
     assert got["k"] == pytest.approx(k_cf, rel=1e-5)
     assert got["r_a"] == pytest.approx(r_tm2, rel=1e-4)
-    tail = em.series_branch(y, W, 3, 1)
+    tail = em.series_branch(y, W, at[ports[2][0]], at[ports[2][1]])
     td, tw = geo["geo_tail_dout"] * 1e-6, geo["geo_tail_w"] * 1e-6
     assert tail["l"] == pytest.approx(spiral.mohan(1, td, tw, 0.0), rel=1e-5)
+
+
+def test_floating_ports_of_the_model_through_the_extraction(tmp_path):
+    # the same loops seen as the EM model sees them, across their gaps: L, k and R come back
+    # within 1.5 % of the elements, the rest being the model's lumped capacitance
+    dut, pins, ports = em.loops_variant(em.CELL.read_text())
+    z = em.model_z(dut, pins, ports, list(em.LOOP_FREQS), tmp_path)
+    got = em.loop_figures(z, list(em.LOOP_FREQS))
+    y = em.model_y(dut, pins[:-1], [F], tmp_path)[0]
+    at = {node: i for i, node in enumerate(pins[:-1])}
+    exact = em.pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
+    assert got["A"]["l"] == pytest.approx(exact["l_a"], rel=0.005)
+    assert got["k"] == pytest.approx(exact["k"], rel=0.005)
+    assert got["A"]["r"] == pytest.approx(exact["r_a"], rel=0.015)
+    assert got["B"]["r"] == pytest.approx(exact["r_b"], rel=0.015)
+    assert got["k_tail"] < 0.01
+
+
+def test_loops_variant_needs_the_loops():
+    text = em.CELL.read_text().replace("XTAILQ", "XOTHER")
+    with pytest.raises(ValueError, match="XTAILQ"):
+        em.loops_variant(text)
 
 
 def floating_z(l, c, r_by_omega, omegas):

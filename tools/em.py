@@ -38,7 +38,7 @@ VIA_MERGE = 2.0
 
 # mesh at the metal edges, and Palace's error-estimate tolerance (the estimate only steers mesh
 # refinement, which is off)
-MESH_UM = 3.0
+MESH_UM = 4.0
 ESTIMATOR_TOL = 1e-2
 
 
@@ -314,8 +314,15 @@ def run_palace(config, ranks):
     text = log.read_text()
     if proc.returncode != 0:
         raise RuntimeError(f"{log}: palace exited {proc.returncode}")
-    if "did NOT converge" in text:
-        raise RuntimeError(f"{log}: a linear solve did not converge")
+    # The error estimate's own solve is allowed to stop short (it steers no refinement here);
+    # a field solve that does is a failure.
+    previous = ""
+    for line in text.splitlines():
+        if "did NOT converge" in line and "error estimates" not in previous:
+            raise RuntimeError(f"{log}: a linear solve did not converge ({line.strip()})")
+        if line.strip():
+            previous = line
+
     unknowns = re.search(r"ND \(p = \d\): (\d+)", text)
     if not unknowns:
         raise RuntimeError(f"{log}: no count of unknowns")
@@ -624,7 +631,32 @@ def model_variant(text, drop_models, extra_pins):
         "\n".join(kept) + "\n.ends em_dut\n", dropped
 
 
-def model_y(dut, ports, freqs, work):
+def loops_variant(text):
+    """The loops alone (XPAIR, XTAILI, XTAILQ) as em_dut, every one of their nodes a pin, and the
+    floating ports across them: loop A, loop B (A's first node over B's first), tail I, tail Q."""
+    pins, body = cell_block(text, "dewmix_hybrid")
+    ground = pins[-1]
+    found = {}
+    for line in body:
+        words = line.split()
+        name = words[0].upper()
+        if name == "XPAIR" and words[6].lower() == "dewmix_spiral_pair":
+            found[name] = (line, words[1:5])
+        elif name in ("XTAILI", "XTAILQ") and words[4].lower() == "dewmix_spiral":
+            found[name] = (line, words[1:3])
+    missing = {"XPAIR", "XTAILI", "XTAILQ"} - set(found)
+    if missing:
+        raise ValueError(f"dewmix_hybrid has no {', '.join(sorted(missing))} of the expected form")
+    params = [line for line in body if line.lower().startswith(".param")]
+    a1, a2, b1, b2 = found["XPAIR"][1]
+    ports = [(a1, a2), (b1, b2), tuple(found["XTAILI"][1]), tuple(found["XTAILQ"][1])]
+    nodes = list(dict.fromkeys(node for pair in ports for node in pair))
+    dut = ".subckt em_dut " + " ".join(nodes + [ground]) + "\n" + "\n".join(
+        params + [found[name][0] for name in ("XPAIR", "XTAILI", "XTAILQ")]) + "\n.ends em_dut\n"
+    return dut, nodes + [ground], ports
+
+
+def model_y(dut, ports, freqs, work, cell=CELL):
     """Nodal Y matrices (nf, n, n) of the subcircuit em_dut (its pins the ports, then ground) from
     ngspice at typical: one copy a port, driven there, every other port held at 0 V."""
     n = len(ports)
@@ -636,10 +668,10 @@ def model_y(dut, ports, freqs, work):
             copies.append(f"Vp{j}_{i} p{j}_{i} 0 dc 0 ac {1 if i == j else 0}")
             vectors.append(f"i(Vp{j}_{i})")
     # ngspice's source current flows into its + node, out of the network
-    return -run_matrix_deck(work, "model_y", f"Y matrix at {n} ports", dut, copies, vectors, freqs, n)
+    return -run_matrix_deck(work, "model_y", f"Y matrix at {n} ports", dut, copies, vectors, freqs, n, cell)
 
 
-def model_z(dut, pins, ports, freqs, work):
+def model_z(dut, pins, ports, freqs, work, cell=CELL):
     """Z matrices (nf, n, n) of em_dut (pins in order, ground last) between floating port pairs
     (plus, minus): one copy a port, 1 A into its plus pin and out of its minus pin, the others
     open. Every node leaks 1 Tohm to ground, as the EM model's loops float."""
@@ -655,10 +687,11 @@ def model_z(dut, pins, ports, freqs, work):
         plus, minus = ports[j]
         copies.append(f"Ip{j} c{j}_{minus} c{j}_{plus} dc 0 ac 1")
         vectors += [f"v(c{j}_{p},c{j}_{m})" for p, m in ports]
-    return run_matrix_deck(work, "model_z", f"Z matrix at {n} floating ports", dut, copies, vectors, freqs, n)
+    return run_matrix_deck(work, "model_z", f"Z matrix at {n} floating ports", dut, copies, vectors, freqs, n,
+                           cell)
 
 
-def run_matrix_deck(work, name, title, dut, copies, vectors, freqs, n, temp=27):
+def run_matrix_deck(work, name, title, dut, copies, vectors, freqs, n, cell, temp=27):
     """ngspice at typical and temp on em_dut's copies, one AC point a frequency; the vectors,
     column by column, as n x n complex matrices."""
     work = Path(work).resolve()
@@ -670,7 +703,7 @@ def run_matrix_deck(work, name, title, dut, copies, vectors, freqs, n, temp=27):
              f".lib {PDK / 'cornerRES.lib'} res_typ",
              f".lib {PDK / 'cornerCAP.lib'} cap_typ",
              f".temp {temp}",
-             f".include {CELL}",
+             f".include {Path(cell).resolve()}",
              dut, *copies,
              ".control", "set num_threads=1", "set wr_singlescale", "set appendwrite",
              "foreach f " + " ".join(f"{f:.6e}" for f in freqs),
@@ -706,9 +739,6 @@ def read_wrdata(out, freqs, n, returncode):
 # --- the comparison ---------------------------------------------------------------------------------
 
 LOOPS = ("A", "B", "TAILI", "TAILQ")
-# floating ports of the loops' model: loop A from RF to THRU, B from CPL to ISO (A's RF end over
-# B's CPL end), each tail from its start to its feed
-LOOP_PORTS = (("RF", "THRU"), ("CPL", "ISO"), ("THRU", "TI"), ("CPL", "TQ"))
 COUPLER_PORTS = ("RF", "TI", "TQ", "ISO")
 COUPLER_Z0 = (50.0, 100.0, 100.0, 50.0)
 
@@ -789,6 +819,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "dewmix_hybrid.gds"))
     parser.add_argument("--out", default=str(ROOT / "build" / "em"))
+    parser.add_argument("--cell", default=str(CELL), help="the cell whose model the drawing is held against")
     parser.add_argument("--np", type=int, default=4, help="MPI ranks for Palace (at most 8)")
     parser.add_argument("--mesh", type=float, default=MESH_UM, help="refined cell size at the metal edges, um")
     parser.add_argument("--order", type=int, default=2)
@@ -799,8 +830,9 @@ def main():
     if not gds.is_file():
         sys.exit(f"em.py: no drawing at {gds} (make layout)")
     out.mkdir(parents=True, exist_ok=True)
-    geo = spiral.read_cell_params(CELL)
-    text = CELL.read_text()
+    cell = Path(args.cell)
+    geo = spiral.read_cell_params(cell)
+    text = cell.read_text()
 
     # EM: the coupler at its pins, then the loops alone
     records = {}
@@ -811,17 +843,16 @@ def main():
 
     # the cell's model with the same ports, at typical and 27 C
     dut, _ = model_variant(text, ("rppd",), ("ISO",))
-    s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model"), COUPLER_Z0)
-    dut, _ = model_variant(text, ("cap_cmim", "rppd"), ("THRU", "CPL", "ISO"))
-    pins = dut.splitlines()[0].split()[2:]
-    z_model = model_z(dut, pins, LOOP_PORTS, LOOP_FREQS, out / "model")
+    s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model", cell), COUPLER_Z0)
+    dut, pins, loop_ports = loops_variant(text)
+    z_model = model_z(dut, pins, loop_ports, LOOP_FREQS, out / "model", cell)
 
     em_coupler = {f: coupler_figures(s_coupler[FREQS.index(f)]) for f in FIGURE_FREQS}
     model_coupler = {f: coupler_figures(s_model[FREQS.index(f)]) for f in FIGURE_FREQS}
     rows = figures_table(loop_figures(z_loops, list(LOOP_FREQS)), loop_figures(z_model, list(LOOP_FREQS)),
                          em_coupler, model_coupler)
 
-    lines = [f"dewmix_hybrid EM (Palace, {gds}) against the cell's model (ngspice, tt, 27 C)",
+    lines = [f"dewmix_hybrid EM (Palace, {gds}) against the model of {cell} (ngspice, tt, 27 C)",
              "EM Q and R: surface-impedance conductors, which read Q 18-30 % high",
              f"{'figure':52s} {'EM':>10s} {'model':>10s} {'EM-model':>10s}"]
     lines += [f"{label:52s} {a:10.4g} {b:10.4g} {d:+10.3g}" for label, a, b, d in rows]
