@@ -74,3 +74,22 @@ def test_cell_geometry_is_readable():
     geo = spiral.read_cell_params()
     assert set(geo) >= {"geo_pair_dout", "geo_pair_w", "geo_tail_dout", "geo_tail_w"}
     assert geo["geo_pair_dout"] > 2 * geo["geo_pair_w"]
+
+
+def test_collinear_filaments_take_the_limit():
+    # pieces of one line, 10 um apart: the d = 0 limit against Neumann's integral at a tiny d
+    assert spiral.mutual_filaments(0.0, 50e-6, 60e-6, 90e-6, 0.0) == pytest.approx(
+        neumann(0.0, 50e-6, 60e-6, 90e-6, 1e-12), rel=1e-3)
+
+
+def test_gapped_loop_closes_to_the_segment_sum():
+    a, w, t = 120.6e-6, 8e-6, 3e-6
+    assert spiral.gapped_loop(a, w, t, 1e-9) == pytest.approx(spiral.greenhouse_loop(a, w, t), rel=2e-3)
+    # an 8 um port gap takes about 3 % off this loop
+    assert spiral.gapped_loop(a, w, t, 8e-6) == pytest.approx(0.971 * spiral.greenhouse_loop(a, w, t), rel=5e-3)
+
+
+def test_gapped_pair_closes_to_the_stacked_pair():
+    a, w, h = 120.6e-6, 8e-6, 5.3e-6
+    _, _, m = spiral.gapped_pair(a, w, 3e-6, 2e-6, h, 1e-9)
+    assert m == pytest.approx(spiral.greenhouse_pair(a, w, 3e-6, 2e-6, h), rel=2e-3)

@@ -62,8 +62,11 @@ def self_partial(length, w, t):
 
 
 def mutual_filaments(a1, a2, b1, b2, d):
-    """Mutual inductance of parallel filaments [a1, a2] and [b1, b2] at distance d, H."""
+    """Mutual inductance of parallel filaments [a1, a2] and [b1, b2] at distance d, H. At d = 0
+    (collinear, which must not overlap) the terms' logarithms of d cancel and the limit is taken."""
     def f(u):
+        if d == 0:
+            return abs(u) * math.log(abs(u)) - abs(u) if u else 0.0
         return u * math.asinh(u / d) - math.sqrt(u * u + d * d)
     return MU0 / (4 * math.pi) * (f(a2 - b1) - f(a2 - b2) - f(a1 - b1) + f(a1 - b2))
 
@@ -121,6 +124,45 @@ def greenhouse_loop(a, w, t):
             if i != j:
                 total += segment_mutual(si, sj, w, t, w, t)
     return total
+
+
+def gapped_loop_segments(a, z, gap, start=None):
+    """A square loop of side a (centre line) in the plane z with a gap of width gap cut through its
+    top side, centred at start along that side (default the middle), as segments from one end of
+    the gap round to the other."""
+    h = a / 2
+    centre = 0.0 if start is None else start
+    g1, g2 = centre - gap / 2, centre + gap / 2
+    segments = [("x", g2, h, h, z), ("y", h, -h, h, z), ("x", h, -h, -h, z), ("y", -h, h, -h, z),
+                ("x", -h, g1, h, z)]
+    return [s for s in segments if abs(s[2] - s[1]) > 1e-12]
+
+
+def partial_sum(segs_a, segs_b, wa, ta, wb, tb, same=False):
+    """Sum of the partial inductances between two lists of segments (H); with same, one list's
+    own inductance, self terms included."""
+    total = 0.0
+    for i, sa in enumerate(segs_a):
+        for j, sb in enumerate(segs_b):
+            if same and i == j:
+                total += self_partial(abs(sa[2] - sa[1]), wa, ta)
+            else:
+                total += segment_mutual(sa, sb, wa, ta, wb, tb)
+    return total
+
+
+def gapped_loop(a, w, t, gap, start=None):
+    """Inductance of a one-turn square loop with its port gap, by the segment sum, H."""
+    segs = gapped_loop_segments(a, 0.0, gap, start)
+    return partial_sum(segs, segs, w, t, w, t, same=True)
+
+
+def gapped_pair(a, w, ta, tb, h, gap):
+    """Two stacked gapped loops (gaps over each other in the middle of the top side): L of each
+    and their mutual, by the segment sums, H."""
+    sa, sb = gapped_loop_segments(a, 0.0, gap), gapped_loop_segments(a, -h, gap)
+    return (partial_sum(sa, sa, w, ta, w, ta, same=True), partial_sum(sb, sb, w, tb, w, tb, same=True),
+            partial_sum(sa, sb, w, ta, w, tb))
 
 
 def greenhouse_pair(a, w, ta, tb, h, dx=0.0, dy=0.0):
