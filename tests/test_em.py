@@ -278,3 +278,12 @@ def test_touchstone_holds_the_network(tmp_path):
     back = skrf.Network(str(path))
     assert np.allclose(back.z0[0].real, 50.0)
     assert np.allclose(em.renormalise(back.s, [50.0] * 4, z0), s, atol=1e-9)
+
+
+def test_figures_of_one_run_alone():
+    loops = {name: {"l": 3e-10, "r": 2.0, "q": 25.0} for name in ("A", "B", "TAILI", "TAILQ")}
+    loops.update({"k": 0.7, "k_tail": 0.01})
+    rows = em.figures_table(loops, loops, None, None)
+    assert len(rows) == 14 and all(row[3] == 0 for row in rows)
+    with pytest.raises(ValueError, match="no figures"):
+        em.figures_table(None, None, None, None)

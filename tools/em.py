@@ -763,19 +763,24 @@ def loop_figures(z, freqs):
 
 
 def figures_table(em_loops, model_loops, em_coupler, model_coupler):
-    """Rows of (figure, EM, model, EM less model) for the report."""
+    """Rows of (figure, EM, model, EM less model) for the report; a run left out (None) gives no
+    rows, a figure that is not a number fails."""
     rows = []
-    for name, label in (("A", "loop A (TopMetal2)"), ("B", "loop B (TopMetal1)"),
-                        ("TAILI", "tail I"), ("TAILQ", "tail Q")):
-        rows.append((f"{label} L, pH", em_loops[name]["l"] * 1e12, model_loops[name]["l"] * 1e12))
-        rows.append((f"{label} R at 30.1 GHz, ohm", em_loops[name]["r"], model_loops[name]["r"]))
-        rows.append((f"{label} Q at 30.1 GHz", em_loops[name]["q"], model_loops[name]["q"]))
-    rows.append(("pair k", em_loops["k"], model_loops["k"]))
-    rows.append(("largest tail-to-pair k", em_loops["k_tail"], model_loops["k_tail"]))
-    for f in FIGURE_FREQS:
-        for key, label in (("phase_err_deg", "TQ against TI less 90 deg"), ("balance_db", "TQ over TI, dB"),
-                           ("loss_db", "excess loss, dB"), ("s11_db", "S11, dB"), ("iso_db", "isolation, dB")):
-            rows.append((f"{f / 1e9:g} GHz {label}", em_coupler[f][key], model_coupler[f][key]))
+    if em_loops is not None:
+        for name, label in (("A", "loop A (TopMetal2)"), ("B", "loop B (TopMetal1)"),
+                            ("TAILI", "tail I"), ("TAILQ", "tail Q")):
+            rows.append((f"{label} L, pH", em_loops[name]["l"] * 1e12, model_loops[name]["l"] * 1e12))
+            rows.append((f"{label} R at 30.1 GHz, ohm", em_loops[name]["r"], model_loops[name]["r"]))
+            rows.append((f"{label} Q at 30.1 GHz", em_loops[name]["q"], model_loops[name]["q"]))
+        rows.append(("pair k", em_loops["k"], model_loops["k"]))
+        rows.append(("largest tail-to-pair k", em_loops["k_tail"], model_loops["k_tail"]))
+    if em_coupler is not None:
+        for f in FIGURE_FREQS:
+            for key, label in (("phase_err_deg", "TQ against TI less 90 deg"), ("balance_db", "TQ over TI, dB"),
+                               ("loss_db", "excess loss, dB"), ("s11_db", "S11, dB"), ("iso_db", "isolation, dB")):
+                rows.append((f"{f / 1e9:g} GHz {label}", em_coupler[f][key], model_coupler[f][key]))
+    if not rows:
+        raise ValueError("no figures")
     for row in rows:
         if not all(math.isfinite(v) for v in row[1:]):
             raise ValueError(f"figure {row[0]} is missing")
@@ -793,7 +798,7 @@ def solve(name, out, gds_builder, freqs, args):
     gds = run_dir / f"{name}.gds"
     ports = gds_builder(gds)
     start = time.monotonic()
-    config = build_model(run_dir, gds, ports, freqs, mesh_um=args.mesh, order=args.order)
+    config = build_model(run_dir, gds, ports, freqs, mesh_um=args.mesh, order=args.order, conductor=args.conductor)
     tune_config(config, ESTIMATOR_TOL)
     built = time.monotonic() - start
     record = run_palace(config, args.np)
@@ -823,6 +828,9 @@ def main():
     parser.add_argument("--np", type=int, default=4, help="MPI ranks for Palace (at most 8)")
     parser.add_argument("--mesh", type=float, default=MESH_UM, help="refined cell size at the metal edges, um")
     parser.add_argument("--order", type=int, default=2)
+    parser.add_argument("--conductor", default="surface", choices=("surface", "solve_inside", "solve_inside_skin"),
+                        help="gds2palace's conductor model")
+    parser.add_argument("--only", choices=("coupler", "loops"), help="one of the two runs")
     args = parser.parse_args()
     if not 1 <= args.np <= 8:
         parser.error("--np must be 1 to 8")
@@ -834,26 +842,26 @@ def main():
     geo = spiral.read_cell_params(cell)
     text = cell.read_text()
 
-    # EM: the coupler at its pins, then the loops alone
+    # EM: the coupler at its pins, then the loops alone; the cell's model with the same ports, at
+    # typical and 27 C
     records = {}
-    _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path), FREQS, args)
-    _, s_loops, records["loops"] = solve("loops", out, lambda path: loops_model(gds, path, geo), LOOP_FREQS, args)
-    z_loops = np.linalg.inv(s_to_y(s_loops, [50.0] * len(LOOPS)))
-    write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
-
-    # the cell's model with the same ports, at typical and 27 C
-    dut, _ = model_variant(text, ("rppd",), ("ISO",))
-    s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model", cell), COUPLER_Z0)
-    dut, pins, loop_ports = loops_variant(text)
-    z_model = model_z(dut, pins, loop_ports, LOOP_FREQS, out / "model", cell)
-
-    em_coupler = {f: coupler_figures(s_coupler[FREQS.index(f)]) for f in FIGURE_FREQS}
-    model_coupler = {f: coupler_figures(s_model[FREQS.index(f)]) for f in FIGURE_FREQS}
-    rows = figures_table(loop_figures(z_loops, list(LOOP_FREQS)), loop_figures(z_model, list(LOOP_FREQS)),
-                         em_coupler, model_coupler)
+    em_loops = model_loops = em_coupler = model_coupler = None
+    if args.only in (None, "coupler"):
+        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path), FREQS, args)
+        write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
+        dut, _ = model_variant(text, ("rppd",), ("ISO",))
+        s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model", cell), COUPLER_Z0)
+        em_coupler = {f: coupler_figures(s_coupler[FREQS.index(f)]) for f in FIGURE_FREQS}
+        model_coupler = {f: coupler_figures(s_model[FREQS.index(f)]) for f in FIGURE_FREQS}
+    if args.only in (None, "loops"):
+        _, s_loops, records["loops"] = solve("loops", out, lambda path: loops_model(gds, path, geo), LOOP_FREQS, args)
+        em_loops = loop_figures(np.linalg.inv(s_to_y(s_loops, [50.0] * len(LOOPS))), list(LOOP_FREQS))
+        dut, pins, loop_ports = loops_variant(text)
+        model_loops = loop_figures(model_z(dut, pins, loop_ports, LOOP_FREQS, out / "model", cell), list(LOOP_FREQS))
+    rows = figures_table(em_loops, model_loops, em_coupler, model_coupler)
 
     lines = [f"dewmix_hybrid EM (Palace, {gds}) against the model of {cell} (ngspice, tt, 27 C)",
-             "EM Q and R: surface-impedance conductors, which read Q 18-30 % high",
+             f"EM conductors: {args.conductor}" + (", which reads Q 18-30 % high" if args.conductor == "surface" else ""),
              f"{'figure':52s} {'EM':>10s} {'model':>10s} {'EM-model':>10s}"]
     lines += [f"{label:52s} {a:10.4g} {b:10.4g} {d:+10.3g}" for label, a, b, d in rows]
     for name, record in records.items():
