@@ -287,3 +287,23 @@ def test_figures_of_one_run_alone():
     assert len(rows) == 14 and all(row[3] == 0 for row in rows)
     with pytest.raises(ValueError, match="no figures"):
         em.figures_table(None, None, None, None)
+
+
+def test_a_mim_redrawn_at_its_origin():
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    cap = layout.create_cell("cmim")
+    cap.shapes(layout.layer(*em.MIM)).insert(kdb.DBox(0, 0, 3, 3))
+    cap.shapes(layout.layer(*em.M5)).insert(kdb.DBox(-0.6, -0.6, 3.6, 3.6))
+    top.insert(kdb.DCellInstArray(cap.cell_index(), kdb.DTrans(10.0, 20.0)))
+    text = "XCA a b cap_cmim w=3u l=3u\n"
+    em.resize_mims(layout, top, text, {"XCA": 5.0})
+    mim = kdb.Region(top.begin_shapes_rec(layout.layer(*em.MIM))).bbox().to_dtype(layout.dbu)
+    plate = kdb.Region(top.begin_shapes_rec(layout.layer(*em.M5))).bbox().to_dtype(layout.dbu)
+    assert (mim.left, mim.bottom, mim.right, mim.top) == pytest.approx((10, 20, 15, 25))
+    assert plate.width() == pytest.approx(6.2)
+    with pytest.raises(ValueError, match="XCB"):
+        em.resize_mims(layout, top, text, {"XCB": 4.0})

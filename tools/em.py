@@ -414,11 +414,38 @@ def drop_layers(layout, top, layers):
             cell.shapes(index).clear()
 
 
-def coupler_model(gds, out):
+def resize_mims(layout, top, cell_text, sides):
+    """Each named cap_cmim of the cell (name: new side in um) redrawn square at the drawn one's
+    origin: MIM plate, Metal5 bottom plate 0.6 um larger all round, TopMetal1 pad and one Vmim
+    block inside, as the kit's cmim draws them. For a look at a capacitor set before the drawing
+    takes it."""
+    import klayout.db as kdb
+
+    for name, side in sides.items():
+        m = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", cell_text, re.M)
+        if not m or m.group(1) != m.group(2):
+            raise ValueError(f"the cell has no square cap_cmim {name}")
+        drawn = round(float(m.group(1)) / layout.dbu)
+        hits = [inst for inst in top.each_inst()
+                if kdb.Region(inst.cell.begin_shapes_rec(layout.layer(*MIM))).bbox().width() == drawn]
+        if len(hits) != 1:
+            raise ValueError(f"{len(hits)} drawn MIMs of {name}'s size")
+        # the bottom plate never shrinks, so that its straps still meet it
+        cell = layout.create_cell(f"em_{name}")
+        plate = max(side, float(m.group(1)))
+        cell.shapes(layout.layer(*M5)).insert(kdb.DBox(-0.6, -0.6, plate + 0.6, plate + 0.6))
+        for layer, inset in ((MIM, 0.0), (TM1, 0.35), (VMIM, 0.6)):
+            cell.shapes(layout.layer(*layer)).insert(kdb.DBox(inset, inset, side - inset, side - inset))
+        hits[0].cell_index = cell.cell_index()
+
+
+def coupler_model(gds, out, cell_text=None, sides=None):
     """The drawing with the ground spine, rppd's body out, and the four ports: RF (spine to the pad,
     vertical), TI and TQ (GND bar's Metal5 to the feed end, vertical, under the labels), ISO (Metal1,
     across rppd's place from its lower head to its upper one)."""
     layout, top = read_layout(gds)
+    if sides:
+        resize_mims(layout, top, cell_text, sides)
     names = labels(layout, top)
     _, rf_x, rf_y = names["RF"]
     _, gnd_x, gnd_y = names["GND"]
@@ -831,6 +858,8 @@ def main():
     parser.add_argument("--conductor", default="surface", choices=("surface", "solve_inside", "solve_inside_skin"),
                         help="gds2palace's conductor model")
     parser.add_argument("--only", choices=("coupler", "loops"), help="one of the two runs")
+    parser.add_argument("--cap", action="append", default=[], metavar="NAME=SIDE",
+                        help="a MIM of the cell redrawn square with this side (um) in the EM model, and in the model")
     args = parser.parse_args()
     if not 1 <= args.np <= 8:
         parser.error("--np must be 1 to 8")
@@ -841,13 +870,28 @@ def main():
     cell = Path(args.cell)
     geo = spiral.read_cell_params(cell)
     text = cell.read_text()
+    sides = {}
+    for item in args.cap:
+        name, _, side = item.partition("=")
+        sides[name] = float(side)
+    if sides:
+        # the model takes the same sizes, from a copy of the cell beside the results
+        for name, side in sides.items():
+            text, count = re.subn(rf"^({name}\s+\S+\s+\S+\s+cap_cmim\s+)w=\S+\s+l=\S+", rf"\g<1>w={side:g}u l={side:g}u",
+                                  text, flags=re.M)
+            if count != 1:
+                parser.error(f"the cell has no cap_cmim {name}")
+        cell = out / "dewmix_hybrid_caps.sp"
+        out.mkdir(parents=True, exist_ok=True)
+        cell.write_text(text)
 
     # EM: the coupler at its pins, then the loops alone; the cell's model with the same ports, at
     # typical and 27 C
     records = {}
     em_loops = model_loops = em_coupler = model_coupler = None
     if args.only in (None, "coupler"):
-        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path), FREQS, args)
+        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path, text, sides),
+                                                 FREQS, args)
         write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
         dut, _ = model_variant(text, ("rppd",), ("ISO",))
         s_model = y_to_s(model_y(dut, COUPLER_PORTS, FREQS, out / "model", cell), COUPLER_Z0)
