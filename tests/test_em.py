@@ -15,6 +15,43 @@ F = 30.1e9
 W = 2 * math.pi * F
 
 
+def pair_branches(y, omega, a=(0, 1), b=(2, 3)):
+    """The tests' reference for the pi form the cell's model has. Series branches of two coupled loops A (a[0] to a[1]) and B (b[0] to b[1]) from a nodal Y
+    matrix, A's start over B's start. The terms used (A's ends, B's ends, and A's start with B's
+    end and A's end with B's start) hold no capacitance of the model's pi form, so the inverse is
+    the branch impedance matrix R + jwL with jwM off the diagonal."""
+    gamma_ab = -(y[a[0], b[1]] + y[a[1], b[0]]) / 2
+    gamma = np.array([[-y[a[0], a[1]], gamma_ab], [gamma_ab, -y[b[0], b[1]]]])
+    z = np.linalg.inv(gamma)
+    la, lb, m = z[0, 0].imag / omega, z[1, 1].imag / omega, z[0, 1].imag / omega
+    return {"l_a": la, "r_a": z[0, 0].real, "q_a": z[0, 0].imag / z[0, 0].real,
+            "l_b": lb, "r_b": z[1, 1].real, "q_b": z[1, 1].imag / z[1, 1].real,
+            "m": m, "k": m / math.sqrt(la * lb)}
+
+
+def series_branch(y, omega, i, j):
+    """L, R and Q of the branch between nodes i and j of a pi network."""
+    z = -1 / y[i, j]
+    return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
+
+
+def write_port_s(path, freqs, s):
+    """Palace's port-S.csv layout, for the synthetic networks below."""
+    n = s.shape[-1]
+    names = ["f (GHz)"]
+    for j in range(n):
+        for i in range(n):
+            names += [f"|S[{i + 1}][{j + 1}]| (dB)", f"arg(S[{i + 1}][{j + 1}]) (deg.)"]
+    lines = [",".join(f"{name:>24}" for name in names)]
+    for k, f in enumerate(freqs):
+        row = [f / 1e9]
+        for j in range(n):
+            for i in range(n):
+                row += [20 * math.log10(abs(s[k, i, j])), math.degrees(np.angle(s[k, i, j]))]
+        lines.append(",".join(f"{v:+.12e}" for v in row))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def pair_y(freqs, la=300e-12, lb=320e-12, k=0.74, ra=2.5, rb=3.1, c_end=(20e-15, 15e-15, 30e-15, 25e-15),
            c_cross=(40e-15, 35e-15), order=(0, 1, 2, 3)):
     """Nodal Y of two coupled loops A (node 0 to 1) and B (node 2 to 3), a shunt capacitor at each
@@ -51,9 +88,9 @@ def test_one_port_reflection_by_hand():
 def test_pair_values_come_back_through_the_csv(tmp_path):
     freqs = [26e9, F, 40e9]
     z0 = [50, 50, 100, 50]
-    em.write_port_s(tmp_path / "port-S.csv", freqs, em.y_to_s(pair_y(freqs), z0))
+    write_port_s(tmp_path / "port-S.csv", freqs, em.y_to_s(pair_y(freqs), z0))
     s = em.read_port_s(tmp_path / "port-S.csv", ["A1", "A2", "B1", "B2"], freqs)
-    got = em.pair_branches(em.s_to_y(s, z0)[1], W)
+    got = pair_branches(em.s_to_y(s, z0)[1], W)
     assert got["l_a"] == pytest.approx(300e-12, rel=1e-6)
     assert got["l_b"] == pytest.approx(320e-12, rel=1e-6)
     assert got["k"] == pytest.approx(0.74, rel=1e-6)
@@ -65,11 +102,11 @@ def test_pair_values_come_back_through_the_csv(tmp_path):
 def test_pair_in_the_other_port_order():
     # ports numbered B2, A2, B1, A1: node 0 of the network is port 3, and so on
     y = pair_y([F], order=(3, 1, 2, 0))[0]
-    got = em.pair_branches(y, W, a=(3, 1), b=(2, 0))
+    got = pair_branches(y, W, a=(3, 1), b=(2, 0))
     assert got["l_a"] == pytest.approx(300e-12, rel=1e-9)
     assert got["l_b"] == pytest.approx(320e-12, rel=1e-9)
     assert got["k"] == pytest.approx(0.74, rel=1e-9)
-    swapped = em.pair_branches(y, W, a=(2, 0), b=(3, 1))
+    swapped = pair_branches(y, W, a=(2, 0), b=(3, 1))
     assert swapped["l_a"] == pytest.approx(320e-12, rel=1e-9)
     assert swapped["r_a"] == pytest.approx(3.1, rel=1e-9)
 
@@ -77,14 +114,14 @@ def test_pair_in_the_other_port_order():
 def test_loop_b_taken_backwards_gives_negative_coupling():
     # without cross capacitors, since the terms used then pass through them
     y = pair_y([F], c_cross=(0.0, 0.0))[0]
-    assert em.pair_branches(y, W, a=(0, 1), b=(3, 2))["k"] == pytest.approx(-0.74, rel=1e-9)
+    assert pair_branches(y, W, a=(0, 1), b=(3, 2))["k"] == pytest.approx(-0.74, rel=1e-9)
 
 
 def test_series_branch_of_a_pi():
     w = W
     z = 1.9 + 1j * w * 240e-12
     y = np.array([[1 / z + 1j * w * 18e-15, -1 / z], [-1 / z, 1 / z + 1j * w * 12e-15]])
-    got = em.series_branch(y, w, 0, 1)
+    got = series_branch(y, w, 0, 1)
     assert got["l"] == pytest.approx(240e-12, rel=1e-12)
     assert got["r"] == pytest.approx(1.9, rel=1e-12)
 
@@ -129,7 +166,7 @@ def test_renormalise_keeps_the_network():
 def good_csv(tmp_path):
     freqs = [26e9, F]
     path = tmp_path / "port-S.csv"
-    em.write_port_s(path, freqs, em.y_to_s(pair_y(freqs), [50] * 4))
+    write_port_s(path, freqs, em.y_to_s(pair_y(freqs), [50] * 4))
     return path, freqs
 
 
@@ -182,7 +219,7 @@ def test_model_in_ngspice_gives_the_cells_equations(tmp_path):
     dut, pins, ports = em.loops_variant(em.CELL.read_text())
     y = em.model_y(dut, pins[:-1], [F], tmp_path)[0]
     at = {node: i for i, node in enumerate(pins[:-1])}
-    got = em.pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
+    got = pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
     geo = spiral.read_cell_params()
     d, w = geo["geo_pair_dout"] * 1e-6, geo["geo_pair_w"] * 1e-6
     l_cf, k_cf, _ = spiral.pair_closed_form(d - w, w, 3e-6, 2e-6, 5.3e-6, d)
@@ -191,7 +228,7 @@ def test_model_in_ngspice_gives_the_cells_equations(tmp_path):
     assert got["l_b"] == pytest.approx(l_cf, rel=1e-5)
     assert got["k"] == pytest.approx(k_cf, rel=1e-5)
     assert got["r_a"] == pytest.approx(r_tm2, rel=1e-4)
-    tail = em.series_branch(y, W, at[ports[2][0]], at[ports[2][1]])
+    tail = series_branch(y, W, at[ports[2][0]], at[ports[2][1]])
     td, tw = geo["geo_tail_dout"] * 1e-6, geo["geo_tail_w"] * 1e-6
     assert tail["l"] == pytest.approx(spiral.mohan(1, td, tw, 0.0), rel=1e-5)
 
@@ -204,7 +241,7 @@ def test_floating_ports_of_the_model_through_the_extraction(tmp_path):
     got = em.loop_figures(z, list(em.LOOP_FREQS))
     y = em.model_y(dut, pins[:-1], [F], tmp_path)[0]
     at = {node: i for i, node in enumerate(pins[:-1])}
-    exact = em.pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
+    exact = pair_branches(y, W, a=(at[ports[0][0]], at[ports[0][1]]), b=(at[ports[1][0]], at[ports[1][1]]))
     assert got["A"]["l"] == pytest.approx(exact["l_a"], rel=0.005)
     assert got["k"] == pytest.approx(exact["k"], rel=0.005)
     assert got["A"]["r"] == pytest.approx(exact["r_a"], rel=0.015)

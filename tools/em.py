@@ -48,7 +48,6 @@ def s_to_y(s, z0):
     """Y matrices (nf, n, n) from S matrices normalised to the real port impedances z0 (n)."""
     z0 = np.asarray(z0, dtype=float)
     n = s.shape[-1]
-    root = np.diag(np.sqrt(z0))
     inv_root = np.diag(1 / np.sqrt(z0))
     eye = np.eye(n)
     return np.array([inv_root @ np.linalg.solve(eye + sk, eye - sk) @ inv_root for sk in s])
@@ -61,26 +60,6 @@ def y_to_s(y, z0):
     root = np.diag(np.sqrt(z0))
     eye = np.eye(n)
     return np.array([np.linalg.solve(eye + root @ yk @ root, eye - root @ yk @ root) for yk in y])
-
-
-def pair_branches(y, omega, a=(0, 1), b=(2, 3)):
-    """Series branches of two coupled loops A (a[0] to a[1]) and B (b[0] to b[1]) from a nodal Y
-    matrix, A's start over B's start. The terms used (A's ends, B's ends, and A's start with B's
-    end and A's end with B's start) hold no capacitance of the model's pi form, so the inverse is
-    the branch impedance matrix R + jwL with jwM off the diagonal."""
-    gamma_ab = -(y[a[0], b[1]] + y[a[1], b[0]]) / 2
-    gamma = np.array([[-y[a[0], a[1]], gamma_ab], [gamma_ab, -y[b[0], b[1]]]])
-    z = np.linalg.inv(gamma)
-    la, lb, m = z[0, 0].imag / omega, z[1, 1].imag / omega, z[0, 1].imag / omega
-    return {"l_a": la, "r_a": z[0, 0].real, "q_a": z[0, 0].imag / z[0, 0].real,
-            "l_b": lb, "r_b": z[1, 1].real, "q_b": z[1, 1].imag / z[1, 1].real,
-            "m": m, "k": m / math.sqrt(la * lb)}
-
-
-def series_branch(y, omega, i, j):
-    """L, R and Q of the branch between nodes i and j of a pi network."""
-    z = -1 / y[i, j]
-    return {"l": z.imag / omega, "r": z.real, "q": z.imag / z.real}
 
 
 def symmetric(values, n):
@@ -191,23 +170,6 @@ def read_port_s(path, ports, freqs):
                 db_value, deg = values[where[0]], values[where[1]]
                 s[k, i, j] = 10 ** (db_value / 20) * np.exp(1j * math.radians(deg))
     return s
-
-
-def write_port_s(path, freqs, s):
-    """Palace's port-S.csv layout, for the tests' synthetic networks."""
-    n = s.shape[-1]
-    names = ["f (GHz)"]
-    for j in range(n):
-        for i in range(n):
-            names += [f"|S[{i + 1}][{j + 1}]| (dB)", f"arg(S[{i + 1}][{j + 1}]) (deg.)"]
-    lines = [",".join(f"{name:>24}" for name in names)]
-    for k, f in enumerate(freqs):
-        row = [f / 1e9]
-        for j in range(n):
-            for i in range(n):
-                row += [20 * math.log10(abs(s[k, i, j])), math.degrees(np.angle(s[k, i, j]))]
-        lines.append(",".join(f"{v:+.12e}" for v in row))
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 # --- Palace model ---------------------------------------------------------------------------------
@@ -579,43 +541,6 @@ def loops_model(gds, out, geo):
         ports.append(Port(name, 50.0, gap, target=target, direction=direction))
         cell.shapes(model.layer(PORT_LAYER0 + number - 1, 0)).insert(kdb.DBox(*gap))
     write_gds(model, out)
-    return ports
-
-
-# --- one loop on its own ----------------------------------------------------------------------------
-
-def draw_loop(path, d_out, w, feed=20.0, port_gap=4.0, bar=10.0):
-    """A square one-turn TopMetal2 loop, its gap (w wide) in the middle of the bottom side, two
-    feeds down from the gap to a TopMetal2 ground bar, and the two in-plane ports across the last
-    port_gap of each feed. Returns the ports (reference planes at the feeds' ends)."""
-    import klayout.db as kdb
-
-    layout = kdb.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("loop")
-    tm2 = layout.layer(*TM2)
-
-    def box(layer, x0, y0, x1, y1):
-        top.shapes(layer).insert(kdb.DBox(x0, y0, x1, y1))
-
-    h = d_out / 2
-    g = w / 2
-    box(tm2, -h, h - w, h, h)
-    box(tm2, -h, -h, -h + w, h)
-    box(tm2, h - w, -h, h, h)
-    box(tm2, -h, -h, -g, -h + w)
-    box(tm2, g, -h, h, -h + w)
-    y_end = -h - feed
-    box(tm2, -g - w, y_end, -g, -h)
-    box(tm2, g, y_end, g + w, -h)
-    y_bar = y_end - port_gap
-    box(tm2, -g - w - 20, y_bar - bar, g + w + 20, y_bar)
-    ports = []
-    for number, (x0, x1) in enumerate(((-g - w, -g), (g, g + w)), 1):
-        port_box = (x0, y_bar, x1, y_end)
-        box(layout.layer(PORT_LAYER0 + number - 1, 0), *port_box)
-        ports.append(Port(f"P{number}", 50.0, port_box, target="TopMetal2", direction="y"))
-    write_gds(layout, path)
     return ports
 
 
