@@ -794,7 +794,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     cell = Path(args.cell)
     geo = spiral.read_cell_params(cell)
-    text = cell.read_text()
+    text = drawn = cell.read_text()
     sides = {}
     for item in args.cap:
         name, _, side = item.partition("=")
@@ -815,7 +815,7 @@ def main():
     records = {}
     em_loops = model_loops = em_coupler = model_coupler = None
     if args.only in (None, "coupler"):
-        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path, text, sides),
+        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path, drawn, sides),
                                                  FREQS, args)
         write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
         dut, _ = model_variant(text, ("rppd",), ("ISO",))
