@@ -326,21 +326,28 @@ def test_figures_of_one_run_alone():
         em.figures_table(None, None, None, None)
 
 
-def test_a_mim_redrawn_at_its_origin():
+def spine_layout():
     import klayout.db as kdb
 
     layout = kdb.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
-    cap = layout.create_cell("cmim")
-    cap.shapes(layout.layer(*em.MIM)).insert(kdb.DBox(0, 0, 3, 3))
-    cap.shapes(layout.layer(*em.M5)).insert(kdb.DBox(-0.6, -0.6, 3.6, 3.6))
-    top.insert(kdb.DCellInstArray(cap.cell_index(), kdb.DTrans(10.0, 20.0)))
-    text = "XCA a b cap_cmim w=3u l=3u\n"
-    em.resize_mims(layout, top, text, {"XCA": 5.0})
-    mim = kdb.Region(top.begin_shapes_rec(layout.layer(*em.MIM))).bbox().to_dtype(layout.dbu)
-    plate = kdb.Region(top.begin_shapes_rec(layout.layer(*em.M5))).bbox().to_dtype(layout.dbu)
-    assert (mim.left, mim.bottom, mim.right, mim.top) == pytest.approx((10, 20, 15, 25))
-    assert plate.width() == pytest.approx(6.2)
-    with pytest.raises(ValueError, match="XCB"):
-        em.resize_mims(layout, top, text, {"XCB": 4.0})
+    spine = (-3.0, 0.0, 3.0, 120.0)
+    em.add_box(layout, top, em.M1, spine)
+    return layout, top, spine
+
+
+def test_shield_is_a_fishbone_on_the_spine():
+    layout, top, spine = spine_layout()
+    em.shield(layout, top, (-50.0, 10.0, 50.0, 110.0), spine)
+    metal = em.region(layout, top, em.M1)
+    assert metal.count() == 1
+    # ten strips 6 um wide at a 10 um pitch, each cut in two by the spine, and no loop
+    assert (metal - em.region_of(layout, spine)).count() == 20
+    assert all(polygon.holes() == 0 for polygon in metal.each())
+
+
+def test_shield_off_the_spine_fails():
+    layout, top, spine = spine_layout()
+    with pytest.raises(ValueError, match="one piece"):
+        em.shield(layout, top, (10.0, 10.0, 50.0, 110.0), spine)

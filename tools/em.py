@@ -303,6 +303,9 @@ NAMES = ("RF", "TI", "TQ", "ISO", "GND", "THRU", "CPL")
 # from under the pad to the GND bar, where a via stack meets the bar's Metal3. It runs under the
 # RF feed's gap side and through the pair's gap, so it closes no loop around the pair.
 SPINE_HALF = 3.0
+# the shield's strips and slots (um), for --shield
+SHIELD_STRIP = 6.0
+SHIELD_SLOT = 4.0
 
 
 def read_layout(gds):
@@ -376,38 +379,26 @@ def drop_layers(layout, top, layers):
             cell.shapes(index).clear()
 
 
-def resize_mims(layout, top, cell_text, sides):
-    """Each named cap_cmim of the cell (name: new side in um) redrawn square at the drawn one's
-    origin: MIM plate, Metal5 bottom plate 0.6 um larger all round, TopMetal1 pad and one Vmim
-    block inside, as the kit's cmim draws them. For a look at a capacitor set before the drawing
-    takes it."""
-    import klayout.db as kdb
-
-    for name, side in sides.items():
-        m = re.search(rf"^{name}\s+\S+\s+\S+\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u", cell_text, re.M)
-        if not m or m.group(1) != m.group(2):
-            raise ValueError(f"the cell has no square cap_cmim {name}")
-        drawn = round(float(m.group(1)) / layout.dbu)
-        hits = [inst for inst in top.each_inst()
-                if kdb.Region(inst.cell.begin_shapes_rec(layout.layer(*MIM))).bbox().width() == drawn]
-        if len(hits) != 1:
-            raise ValueError(f"{len(hits)} drawn MIMs of {name}'s size")
-        # the bottom plate never shrinks, so that its straps still meet it
-        cell = layout.create_cell(f"em_{name}")
-        plate = max(side, float(m.group(1)))
-        cell.shapes(layout.layer(*M5)).insert(kdb.DBox(-0.6, -0.6, plate + 0.6, plate + 0.6))
-        for layer, inset in ((MIM, 0.0), (TM1, 0.35), (VMIM, 0.6)):
-            cell.shapes(layout.layer(*layer)).insert(kdb.DBox(inset, inset, side - inset, side - inset))
-        hits[0].cell_index = cell.cell_index()
+def shield(layout, top, box, spine):
+    """A Metal1 fishbone under box (um): strips across it, each tied to the ground spine only, so
+    that no strip closes a loop for the loops' field."""
+    x0, y0, x1, y1 = box
+    strips = []
+    y = y0
+    while y + SHIELD_STRIP <= y1:
+        strips.append((x0, y, x1, y + SHIELD_STRIP))
+        add_box(layout, top, M1, strips[-1])
+        y += SHIELD_STRIP + SHIELD_SLOT
+    on_spine = region(layout, top, M1).interacting(region_of(layout, spine))
+    if any(not (region_of(layout, strip) - on_spine).is_empty() for strip in strips):
+        raise ValueError("the shield is not one piece with the spine")
 
 
-def coupler_model(gds, out, cell_text=None, sides=None):
+def coupler_model(gds, out, shield_box=None):
     """The drawing with the ground spine, rppd's body out, and the four ports: RF (spine to the pad,
     vertical), TI and TQ (GND bar's Metal5 to the feed end, vertical, under the labels), ISO (Metal1,
     across rppd's place from its lower head to its upper one)."""
     layout, top = read_layout(gds)
-    if sides:
-        resize_mims(layout, top, cell_text, sides)
     names = labels(layout, top)
     _, rf_x, rf_y = names["RF"]
     _, gnd_x, gnd_y = names["GND"]
@@ -417,6 +408,8 @@ def coupler_model(gds, out, cell_text=None, sides=None):
     if not region(layout, top, M1).interacting(region_of(layout, spine)).is_empty():
         raise ValueError("the ground spine would touch the drawing's Metal1")
     add_box(layout, top, M1, spine)
+    if shield_box:
+        shield(layout, top, shield_box, spine)
     for layer in (VIA1, M2, VIA2):
         add_box(layout, top, layer, (spine[0], gnd_y - 2.0, spine[2], gnd_y + 2.0))
 
@@ -783,8 +776,8 @@ def main():
     parser.add_argument("--conductor", default="surface", choices=("surface", "solve_inside", "solve_inside_skin"),
                         help="gds2palace's conductor model")
     parser.add_argument("--only", choices=("coupler", "loops"), help="one of the two runs")
-    parser.add_argument("--cap", action="append", default=[], metavar="NAME=SIDE",
-                        help="a MIM of the cell redrawn square with this side (um) in the EM model, and in the model")
+    parser.add_argument("--shield", action="store_true",
+                        help="a Metal1 fishbone shield under the pair, tied to the ground spine, in the EM model")
     args = parser.parse_args()
     if not 1 <= args.np <= 8:
         parser.error("--np must be 1 to 8")
@@ -794,28 +787,18 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     cell = Path(args.cell)
     geo = spiral.read_cell_params(cell)
-    text = drawn = cell.read_text()
-    sides = {}
-    for item in args.cap:
-        name, _, side = item.partition("=")
-        sides[name] = float(side)
-    if sides:
-        # the model takes the same sizes, from a copy of the cell beside the results
-        for name, side in sides.items():
-            text, count = re.subn(rf"^({name}\s+\S+\s+\S+\s+cap_cmim\s+)w=\S+\s+l=\S+", rf"\g<1>w={side:g}u l={side:g}u",
-                                  text, flags=re.M)
-            if count != 1:
-                parser.error(f"the cell has no cap_cmim {name}")
-        cell = out / "dewmix_hybrid_caps.sp"
-        out.mkdir(parents=True, exist_ok=True)
-        cell.write_text(text)
+    text = cell.read_text()
 
-    # EM: the coupler at its pins, then the loops alone; the cell's model with the same ports, at
-    # typical and 27 C
+    shield_box = None
+    if args.shield:
+        d, bottom = geo["geo_pair_dout"], geo.get("geo_pair_bottom")
+        if bottom is None:
+            parser.error("--shield needs the cell's geo_pair_bottom")
+        shield_box = (-d / 2, bottom, d / 2, bottom + d)
     records = {}
     em_loops = model_loops = em_coupler = model_coupler = None
     if args.only in (None, "coupler"):
-        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path, drawn, sides),
+        _, s_coupler, records["coupler"] = solve("coupler", out, lambda path: coupler_model(gds, path, shield_box),
                                                  FREQS, args)
         write_touchstone(out / "coupler" / "dewmix_hybrid", FREQS, s_coupler, COUPLER_Z0)
         dut, _ = model_variant(text, ("rppd",), ("ISO",))
