@@ -9,7 +9,7 @@
 #   make layout   the drawn cores, build/layout/dewmix_core.gds and dewmix_core_qrf.gds
 #   make model    the model bench at the three corners: block runs, the model in Verilator and Icarus
 #   make datasheet  the datasheet's plots in doc/ (model, s11 and level sweeps; about 10 minutes)
-#   make em       EM solve of the drawn coupler and its loops against the cell's model (Palace, outside CI)
+#   make em       EM solve of the drawn coupler and its loops against the cell's model (Palace on 4 ranks, about 40 minutes, outside CI)
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
