@@ -795,6 +795,13 @@ def main():
         if bottom is None:
             parser.error("--shield needs the cell's geo_pair_bottom")
         shield_box = (-d / 2, bottom, d / 2, bottom + d)
+    # both EM models' ports and loops are found before any solve, so that a drawing that does not
+    # match the cell fails in seconds, not after the first run
+    check = out / "check"
+    check.mkdir(parents=True, exist_ok=True)
+    coupler_model(gds, check / "coupler.gds", shield_box)
+    loops_model(gds, check / "loops.gds", geo)
+
     records = {}
     em_loops = model_loops = em_coupler = model_coupler = None
     if args.only in (None, "coupler"):
