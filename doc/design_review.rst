@@ -5,7 +5,8 @@ The plan was reviewed before the first circuit (R1 to R12, then S1 on a second r
 the first circuit's netlists and conv runs (C1 to C4), and once more on the revised plan for
 matching, the VBQ reference, the layout and the model (C5 to C9), and then on the drawn core, the LO
 band and the plan for the quadrature-RF mode (D1 to D11). Q1 was found while designing the
-quadrature-RF mode's coupler. M1 was found in the measurement code by a
+quadrature-RF mode's coupler, E1 on a review of the band fix and the mode, and Q2 by the EM solve of
+the drawn coupler. M1 was found in the measurement code by a
 check made outside the project. Each finding below has its failing case, its severity,
 the fix or the reason for none, what covers it, and its latest result with the run that made it.
 
@@ -371,8 +372,10 @@ because the two netlists list their devices in a different order.
        qrf_phase_err reads 0.66 deg worst (slow_cold) and qrf_phase_err_mc 1.48 deg worst of 20
        (conv_qrf). The quads' phase step at the mode's LO level (3 dB less drive) is 12 % smaller
        for -30 % of the sum (-1.76 against -1.99 deg at 30 GHz, quad_phase, tt, schematic cells),
-       beside the coupler's -0.42 to +0.40 deg (block_hybrid). The coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt), so their drawn
-       plates belong in the difference table once the coupler is drawn.
+       beside the coupler's -0.42 to +0.40 deg (block_hybrid). The coupler's output shunts turn a branch 0.53 deg per fF (block_hybrid, tt).
+       The drawn coupler (``make layout``, layout/dewmix_hybrid.py) reads its TI and TQ feeds at
+       18.95 fF each, 0.00 fF and 0.00 um apart, by the kit's extraction figures; sign-off cannot
+       extract the coupler (signoff/pending, dewmix_hybrid:pex), so no extracted figure stands.
    * - D8
      - The planned coupler fault (a termination returned to VCC) cannot fail: no DC flows in the
        coupler and the supply is an AC ground.
@@ -419,13 +422,54 @@ because the two netlists list their devices in a different order.
      - The coupler's loop model takes L from the current-sheet expression, which has no metal
        thickness. For one turn of 3 um TopMetal2 it reads 332 pH, where Grover's loop formula gives
        303 pH and the segment sum 304 pH (TopMetal2) and 313 pH (TopMetal1). With L 8.5 % lower the
-       coupler reads 1.29 deg off quadrature at slow_cold, 85 C and -0.6 dB of balance at fast_hot,
-       outside its budget; k +-5 % moves the quadrature about 1 deg.
+       first cell read 1.29 deg off quadrature at slow_cold, 85 C and -0.6 dB of balance at
+       fast_hot, outside its budget; k +-5 % moves the quadrature about 1 deg.
      - major
-     - None yet. The EM solve of the drawn coupler decides; if it agrees with the segment sum, L
-       comes from that sum and the coupler is resized.
-     - block_hybrid; the EM check of the drawn coupler (signoff/pending, qrf-coupler-drawn).
-     - block_hybrid at 30.1 GHz into the transconductors, three corners at -40 and 85 C:
-       quadrature -0.42 to +0.40 deg, balance -0.28 to +0.35 dB, excess loss 0.49 to 0.73 dB,
-       S11 -18.4 dB or better over 26 to 40 GHz (block_hybrid, schematic). Over 26 to 40 GHz the
-       quadrature departs 2.2 to 3.3 deg and the balance 1.5 to 1.8 dB at the band edges.
+     - Not fixed. The EM solve of the drawn coupler sides with the segment sum (see E1), but it
+       also shows terms that no loop equation holds (Q2), so the cell keeps its equations until a
+       redesign that the EM confirms.
+     - block_hybrid; ``make em``.
+     - The loops alone in EM (em run): the pair's loops 281.9 and 286.2 pH (288.5 and 296.1 pH with
+       the field solved inside the metal), the tails 94.8 to 97.2 pH, against the cell's 332.3 and
+       116.4 pH; the gapped segment sum (tools/spiral.py) reads 295.2, 303.9 and 99.2 pH.
+       block_hybrid on the cell as drawn (tt, slow_cold, fast_hot at -40 and 85 C, schematic with
+       the drawn feeds): quadrature -0.78 to +0.83 deg, balance -0.33 to +0.30 dB, excess loss 0.66
+       to 1.10 dB, S11 -15.2 dB or better over 26 to 40 GHz.
+   * - E1
+     - An independent filament solve of the coupler's geometry put the pair's loops about 15 %
+       lower than the current-sheet expression and k near 0.74, the tails 17 to 21 % lower; with
+       such values the first cell read up to -0.68 dB of balance at fast_hot and 3.0 to 4.4 deg at
+       40.1 GHz.
+     - major
+     - The EM solve of the drawn coupler decides (``make em``). It confirms the loop figures; the
+       corrected equations (the gapped segment sum, k from the EM, the tails' resistance over an
+       effective width w + 1.5 t) and a recentred set of MIMs (XCTI 4.74, XCTQ 5.76, XCX1 8.14,
+       XCX2 3.46, XCISO 4.68 um) read +0.27 deg and +0.05 dB into the transconductors at tt
+       (block_hybrid on a scratch copy), but they do not remove the EM's own offset (Q2), so they
+       are not applied. The LO match's loop is not solved yet.
+     - ``make em`` (loops run); block_hybrid.
+     - Loops: L as in Q1; k 0.7305 (0.7205 solved inside the metal) against the cell's 0.7074;
+       tail-to-pair k 0.017, which the cell leaves out. R at 30.1 GHz: loop A 2.50 ohm (3.44 inside)
+       against the cell's 3.79 ohm, tails 0.76 ohm (1.07 inside) against 1.71 ohm; the surface
+       model reads Q 18 to 30 % high (em run).
+   * - Q2
+     - The drawn coupler misses its budget in EM. At 30.1 GHz with ISO in 50 ohm and TI, TQ in
+       100 ohm, TQ against TI reads -11.24 deg off 90 and +1.43 dB (budget 1 deg and 0.5 dB), excess
+       loss 1.58 dB, S11 -14.0 dB; at 26 GHz -12.12 deg and +0.15 dB, at 40 GHz -11.24 deg,
+       +3.65 dB and S11 -11.3 dB. The cell's model reads -0.56 deg and -0.07 dB at 30.1 GHz with the
+       same ports. With the EM's loop values the model moves only to -1.05 deg and -0.57 dB; taking
+       the loops' and feeds' capacitance to substrate out (the model puts it on an ideal ground,
+       while the drawing's 2 S/m substrate is tied at two ptaps) moves it to -7.8 deg and +0.26 dB;
+       -3.4 deg and +1.2 dB are not explained. A Metal1 fishbone shield under the pair in the EM
+       model brought the balance (-0.21 dB) and S11 (-24.9 dB) to the model's but read -17.0 deg,
+       with the through path about 27 deg early against the model.
+     - blocking (for the quadrature-RF mode as drawn; the qrf rows are met on the cell's model)
+     - None yet: the through path's early phase must be found (candidates: the RF underpass 0.85 um
+       under loop B's lower side, the RF feed inside the pair and its return, the THRU stub to
+       XCX2), the ground under the coupler decided (a shield makes the model's capacitance to
+       ground real), the equations of E1 applied and the coupler centred again, then confirmed by
+       a new EM run.
+     - ``make em``; signoff/pending, qrf-coupler-em.
+     - em run: as the failing case (4 um mesh, order 2, surface conductors; the first drawing read
+       -11.22 deg at a 3 um mesh and -11.51 deg at 5 um). Shield experiment: ``tools/em.py --only
+       coupler --shield``, 36.6 min.
