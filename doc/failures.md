@@ -170,6 +170,13 @@ unless a line says otherwise.
   stopped 0.8 um short of their plates, and TM1.a at XCX2, whose PCell draws only 1.26 um of
   TopMetal1 on a 2.04 um MIM. Fix: each tab overlaps its plate, and a neck covers the whole plate.
 
+- **The drawn coupler misses its budget in EM** (em run, 30.1 GHz, ISO in 50 ohm, TI and TQ in
+  100 ohm): -11.24 deg off quadrature and +1.43 dB, where the cell reads -0.56 deg and -0.07 dB.
+  Causes found so far: the current-sheet L reads 15 to 20 % high on one gapped turn, and the model
+  puts the loops' and feeds' substrate capacitance on an ideal ground, while the drawing's substrate
+  is lossy and tied at two ptaps (together about 7 deg); -3.4 deg and +1.2 dB are not explained.
+  Not fixed yet: the review table, Q2, lists the steps.
+
 ## Benches and measurement
 - **startup stalled at the end of the 100 ns supply ramp** ('timestep too small' at the bias
   block's helper Qh, startup, tt). Cause: the ramp's sharp corner. Fix: the supply source works
@@ -336,3 +343,17 @@ unless a line says otherwise.
   the cubic by 0.07 % and IIP3 by 0.003 dB. It now costs 0.655 times model.
 - **The Verilator-Icarus comparison missed wrapped phases** (tests/test_model.py). It wrapped only
   figures whose names end in `_deg`, which missed `rf_i_deg_f1`. Fix: `_deg` anywhere in the name.
+
+## EM flow (tools/em.py)
+
+- **Palace found no excitation.** Cause: gds2palace took KLayout's context cell as the top cell, so
+  the ports were lost. Fix: the EM model's GDS is written without context information.
+- **gmsh meshed for over ten minutes** on about 4,000 single via cuts. Fix: each via array is
+  merged into one block (2 um, with a fill-factor correction of its conductivity); the build takes
+  38 s.
+- **A good run was failed** on the error estimator's own unconverged solve. Fix: only an
+  unconverged field solve fails the run.
+- **The memory figure read 7.5 MB.** Cause: the sampler watched one process group, not the MPI
+  ranks. Fix: it sums every descendant process.
+- **MIMs redrawn at new sizes in the EM model stopped Palace** (its Jacobi smoother met a
+  non-positive diagonal). The cause was not found, and the option was removed.
