@@ -49,8 +49,10 @@ path reads 1.06 ohm), with via arrays sized for it and the RF tee and LO lines o
 
 The figures below come from `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19 on the
 **extracted core** (capacitance only), with the bias block, the sum loop, the IF amplifiers and the
-buffers as schematics. Every row of `dewmix` passed; the verdict is SIGNOFF OPEN because rows of the
-quadrature-RF mode (qrf_*) were pending then; the mode's own results follow in its section.
+buffers as schematics. Every row of `dewmix` passed; the verdict was SIGNOFF OPEN because rows of the
+quadrature-RF mode (qrf_*) were pending then. The signoff run of the CI run on a fresh clone of
+764978a gave the same figures for every row of this table, row for row, and met every row of both
+modes; the quadrature-RF mode's results follow in its section.
 Rows iip3, model_gain and cubic_fit come from the real-number model, whose parameters the model
 bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V, 27 C),
 slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own
@@ -86,7 +88,7 @@ the same draws.
 | iip3 | model.iip3_dbm, two tones 30.1 and 30.11 GHz (model) | >= -8 dBm | 5.16 dBm | fast_hot | 5.16-7.23 dBm | not run | met |
 | model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.030 dB | slow_cold | 0.026-0.030 dB | not run | met |
 | cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 5.7 % | slow_cold | 2.3-5.7 % | not run | met |
-| qrf_* | the quadrature-RF mode's rows | | | | | | pending (mode not built) |
+| qrf_* | the quadrature-RF mode's rows | | | | | | met (section below) |
 
 Extraction costs about 0.4 dB of gain and brings LO-to-RF isolation from the schematic's numerical
 residue down to a real 103 dB. S11 loses most, since the drawn RF tee, DC-block plates and node
@@ -165,31 +167,47 @@ and the LO match are schematics with the project's loop model, since the kit has
  bias, sum loop and IF chains as in dewmix
 ```
 
-Results from the `signoff run` of the CI run on a fresh clone of be009e8 (the qrf core extracted,
-the coupler, LO match, bias, sum loop and IF chains as schematics):
+The coupler is drawn (`layout/dewmix_hybrid.py`, 333.6 x 233 um, placed under the qrf core with its
+TI and TQ feeds ending on RFI and RFQ) and DRC-clean in `signoff/dewmix_hybrid.toml`. Sign-off can
+neither compare it with its schematic nor extract it, since its loops are metal paths that Magic
+joins and its model is written in L, K, R and C elements, so those items stand on
+`signoff/pending` with their reasons, and `make layout` checks the drawing's connections itself.
+The cell models the drawn RF feed and the two branches' hairpins as equations of their geometry.
+
+![dewmix_hybrid layout](doc/dewmix_hybrid.png)
+
+Results from the `signoff run` of the CI run on a fresh clone of 764978a (the qrf core extracted,
+the coupler with its drawn feeds, the LO match, bias, sum loop and IF chains as schematics):
 
 | row | figure | limit | worst | where | range | status |
 |---|---|---|---|---|---|---|
-| qrf_cg_i / qrf_cg_q | conv_qrf.cg_i_db / cg_q_db | >= 8 dB | 11.64 / 11.44 dB | fast_hot | 11.44-13.93 dB | met |
-| qrf_function_tt | conv_qrf.cg_min_db | >= 8 dB | 12.70 dB | tt | | met |
-| qrf_function | conv_qrf.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 11.44 dB | fast_hot at 85 C | 11.44-13.39 dB | met |
-| qrf_if_bw | conv_qrf.bw_dev_db | <= 3 dB | 0.33 dB | slow_cold | 0.24-0.33 dB | met |
-| qrf_phase_err | conv_qrf.phase_err_deg | <= 3 deg | 0.66 deg | slow_cold | 0.12-0.66 deg | met |
-| qrf_phase_err_mc | conv_qrf.phase_err_deg, 20 samples at tt | <= 3 deg | 1.48 deg | sample 4 | 0.01-1.48 deg | met |
-| qrf_lo_rf_iso | conv_qrf.lo_rf_iso_db | >= 40 dB | 98.2 dB | slow_cold | 98.2-103.5 dB | met |
-| qrf_lo_rf_iso_mc | conv_qrf.lo_rf_iso_db, 20 samples | >= 40 dB | 78.3 dB | sample 16 | 78.3-98.6 dB | met |
-| qrf_s11 / qrf_s11_stretch | s11_qrf.s11_max_db, 26-40 GHz | <= -8 / -10 dB | -16.20 dB | slow_cold | -17.02 to -16.20 dB | met |
-| qrf_nf_stretch | nf_qrf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 17.71 dB | fast_hot | 17.37-17.71 dB | met (stretch) |
-| qrf_iip3, qrf_model_gain | model_qrf | | | | | pending (bench not built) |
+| qrf_cg_i / qrf_cg_q | conv_qrf.cg_i_db / cg_q_db | >= 8 dB | 11.31 / 11.02 dB | fast_hot | 11.02-13.51 dB | met |
+| qrf_function_tt | conv_qrf.cg_min_db | >= 8 dB | 12.36 dB | tt | | met |
+| qrf_function | conv_qrf.cg_min_db, each corner at -40 and 85 C | >= 8 dB | 11.02 dB | fast_hot at 85 C | 11.02-13.06 dB | met |
+| qrf_if_bw | conv_qrf.bw_dev_db | <= 3 dB | 0.37 dB | slow_cold | 0.22-0.37 dB | met |
+| qrf_phase_err | conv_qrf.phase_err_deg | <= 3 deg | 0.29 deg | slow_cold | 0.06-0.29 deg | met |
+| qrf_phase_err_mc | conv_qrf.phase_err_deg, 20 samples at tt | <= 3 deg | 1.61 deg | sample 4 | 0.08-1.61 deg | met |
+| qrf_lo_rf_iso | conv_qrf.lo_rf_iso_db | >= 40 dB | 98.5 dB | slow_cold | 98.5-103.7 dB | met |
+| qrf_lo_rf_iso_mc | conv_qrf.lo_rf_iso_db, 20 samples | >= 40 dB | 78.6 dB | sample 16 | 78.6-98.9 dB | met |
+| qrf_s11 / qrf_s11_stretch | s11_qrf.s11_max_db, 26-40 GHz | <= -8 / -10 dB | -16.86 dB | slow_cold | -18.63 to -16.86 dB | met |
+| qrf_nf_stretch | nf_qrf.nf_dsb_db, two-part .noise estimate | <= 18 dB | 17.93 dB | fast_hot | 17.60-17.93 dB | met (stretch) |
+| qrf_iip3 | model_qrf.iip3_dbm, the coupler as the model's input stage (model) | >= -8 dBm | 5.38 dBm | fast_hot | 5.38-6.78 dBm | met |
+| qrf_model_gain | model_qrf.cg_err_db, \|model - conv_qrf\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.061 dB | tt | 0.056-0.061 dB | met |
 | core_qrf_gm | core_qrf_gm.gc_min_ms, the qrf core alone (signoff/dewmix_core_qrf.toml) | >= 1.5 mS | 1.91 mS | slow_cold | 1.91-2.09 mS | met |
 
-The coupler costs about 1.6 dB of gain against `dewmix` at tt (12.70 against 14.30 dB). Its
-quadrature at 30.1 GHz stays within 0.42 deg and 0.35 dB of balance at every corner and
-temperature end (block_hybrid). The LO match reads 27.2 dB of return loss at 30 GHz at tt, and each
-quad's bases swing 0.0855 V pk at tt but 0.0815 V pk at fast_hot, under the 0.085 V pk the plan
-asks for (block_lo_match; on `signoff/pending`). The inductance of the coupler's loops is taken
-from the current-sheet expression, which a segment sum puts 6 to 9 % lower; the EM solve of the
-drawn coupler is to settle it (doc/design_review.rst, Q1).
+The coupler costs about 1.9 dB of gain against `dewmix` at tt (12.36 against 14.30 dB). On the
+cell's model its quadrature at 30.1 GHz into the transconductors stays within -0.78 to +0.83 deg
+and its balance within 0.33 dB at every corner and temperature end (block_hybrid, schematic with
+the drawn feeds). **The EM solve of the drawing disagrees.** `make em` (Palace, the drawn GDS with
+ports at the RF pad, TI, TQ and ISO) reads -11.2 deg off quadrature and +1.43 dB of balance at
+30.1 GHz into 100 ohm, where the model reads -0.56 deg and -0.07 dB. The loops' inductance is
+15 to 20 % under the current-sheet expression that the model uses, and the model takes the
+substrate as an ideal ground, which together account for about 7 deg; the rest is not found. So
+the qrf rows above are met on a coupler model that the EM contradicts, and the coupler's redesign
+is open (`signoff/pending`, qrf-coupler-em; doc/design_review.rst, Q2). The LO match reads 27.2 dB
+of return loss at 30 GHz at tt, and each quad's bases swing 0.0855 V pk at tt but 0.0815 V pk at
+fast_hot, under the 0.085 V pk that the mode's LO budget asks for (block_lo_match; on
+`signoff/pending`).
 
 ## The two commands
 

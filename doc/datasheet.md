@@ -99,6 +99,9 @@ Runs:
   mode passed; the verdict was open only on the quadrature-RF mode's rows, which are not built yet.
 - *band run*: `make band` of 21 December 2026, conv over the 20-sample mismatch set at tt at the
   corners of the LO's band and drive (section LO band below).
+- *band sweep*: `make band-sweep` (tools/band.py --sweep) of 21 December 2026, the nominal conv and
+  conv_qrf runs at tt, 27 C, with the LO from 26 to 40 GHz in 2 GHz steps at 0 dBm, and from -3 to
+  +3 dBm at 30 and 40 GHz; the plot below comes from it.
 - *make datasheet*: `make datasheet` (tools/datasheet.py), which runs the model and s11 benches at the
   three corners, then level sweeps of the whole channel and of the model at tt. The plots below
   come from this run.
@@ -128,6 +131,14 @@ the worst of the 20 samples; the LO drive is the power available at each LO pin.
 | 30 GHz | 0 dBm | 1.48 deg | 0.36 dB | 13.68 dB | 78.5 dB |
 | 40 GHz | -3 dBm | 1.65 deg | 0.55 dB | 12.66 dB | 73.7 dB |
 | 40 GHz | +3 dBm | 2.50 deg | 0.38 dB | 13.64 dB | 78.2 dB |
+
+Across the band without mismatch (band sweep, both modes, tt, 27 C), the gain of `dewmix` falls
+0.28 dB from 26 to 40 GHz of LO and its isolation from 109.3 to 104.2 dB, while its I/Q phase error
+stays under 0.01 deg, because its quadrature comes from the LO. The quadrature-RF mode takes its
+quadrature from the coupler, so its phase error and I/Q gain difference follow the coupler's own
+response (its section below). In both modes the drive moves the gain and not the phase.
+
+![LO band, both modes](datasheet_band.png)
 
 ## Curves
 
@@ -161,7 +172,12 @@ traced. The first drawing read 6.2 to 8.0 dBm here, with r 62.4 ohm.
 In the quadrature-RF mode (`dewmix_qrf`) an on-chip lumped 90-degree coupler splits the RF input
 ahead of the transconductors, and one differential LO switches both quads in phase. The blocks
 behind the coupler are those of `dewmix`; the qrf core differs only in its RF and LO wiring. The
-coupler and the LO match are schematics with the project's loop model for their inductors.
+coupler is drawn and sits under the qrf core, its TI and TQ feeds ending on the core's RF pins; its
+cell models the loops and the drawn feeds as equations of their geometry, since the kit has no
+inductor model and sign-off cannot extract the loops. The LO match is a schematic with the same
+loop model.
+
+![dewmix_hybrid layout](dewmix_hybrid.png)
 
 | pin | direction | DC level (tt) | description |
 |---|---|---|---|
@@ -172,27 +188,69 @@ coupler and the LO match are schematics with the project's loop model for their 
 | IFIP, IFIN, IFQP, IFQN | output | 1.44 V | I and Q IF outputs, differential; Q leads I by 90 deg for RF above the LO |
 
 The DC levels are those of `dewmix`, whose DC circuit this mode shares. Electrical
-characteristics over the corners (conv_qrf, s11_qrf and nf_qrf in the signoff run of a CI run on
-21 December 2026, the qrf core extracted; block benches on schematics):
+characteristics over the corners, with the LO at 30 GHz and 0 dBm unless a line says otherwise.
+*Extracted* means the qrf core as extracted with the coupler, LO match and other blocks as
+schematics; *EM* is the solve of the drawn coupler.
 
-| parameter | conditions | min | typ | max | unit | from |
-|---|---|---|---|---|---|---|
-| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm, LO 30 GHz at 0 dBm | 11.44 | 12.70 | 13.93 | dB | extracted |
-| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | -0.33 | -0.29 | 0.05 | dB | extracted |
-| S11 | 26 to 40 GHz, quads held switched | | -16.7 | -16.2 | dB | extracted |
-| Noise figure, DSB | .noise estimate, quads held switched | 17.4 | 17.5 | 17.7 | dB | extracted |
-| LO-to-RF isolation | 30 GHz, 0 dBm LO | 98.2 | 100.3 | 103.5 | dB | extracted |
-| I/Q phase error, nominal | | | 0.12 | 0.66 | deg | extracted |
-| I/Q phase error, worst of 20 mismatch samples | tt | | | 1.48 | deg | extracted |
-| Coupler quadrature error | 30.1 GHz, into the transconductors | -0.42 | -0.16 | 0.40 | deg | schematic |
-| Coupler amplitude balance | 30.1 GHz | -0.28 | 0.05 | 0.35 | dB | schematic |
-| Coupler excess loss | 30.1 GHz | 0.49 | 0.58 | 0.73 | dB | schematic |
-| LO port return loss | 30 GHz | 19.3 | 27.2 | | dB | extracted core, schematic match |
-| LO swing at each quad's bases | 0 dBm available a side | 0.0815 | 0.0855 | 0.0890 | V pk | extracted core, schematic match |
+| parameter | conditions | min | typ | max | unit | from | run |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, I and Q | RF 30.1 GHz at -30 dBm | 11.02 | 12.36 | 13.51 | dB | extracted | CI signoff run |
+| Gain at 1.5 GHz IF against 100 MHz | RF 31.5 GHz | | | 0.37 | dB (size) | extracted | CI signoff run |
+| Two-tone IIP3 | 30.1 and 30.11 GHz, -35 dBm a tone | 5.38 | 6.16 | 6.78 | dBm | model | CI signoff run |
+| Model gain against the transistors | RF 30.1 GHz at -30 dBm | | 0.061 | 0.061 | dB | model, extracted | CI signoff run |
+| S11 | 26 to 40 GHz, quads held switched | | | -16.86 | dB | extracted | CI signoff run |
+| Noise figure, DSB | .noise estimate, quads held switched | 17.60 | | 17.93 | dB | extracted | CI signoff run |
+| LO-to-RF isolation | | 98.5 | | 103.7 | dB | extracted | CI signoff run |
+| I/Q phase error, nominal | | 0.06 | | 0.29 | deg | extracted | CI signoff run |
+| I/Q phase error, worst of 20 mismatch samples | tt | | | 1.61 | deg | extracted | CI signoff run |
+| I/Q phase error, nominal | LO 26 / 34 / 40 GHz, 0 dBm, tt | | | 1.00 / 0.40 / 3.82 | deg | extracted | band sweep |
+| Q gain less I gain, nominal | LO 26 / 30 / 40 GHz, 0 dBm, tt | | | -0.99 / +0.11 / +1.37 | dB | extracted | band sweep |
+| Coupler quadrature error | 30.1 GHz, into the transconductors | -0.78 | -0.34 | 0.83 | deg | schematic | block_hybrid |
+| Coupler amplitude balance | 30.1 GHz | -0.33 | -0.02 | 0.30 | dB | schematic | block_hybrid |
+| Coupler excess loss | 30.1 GHz | 0.66 | 0.85 | 1.10 | dB | schematic | block_hybrid |
+| Coupler quadrature error | 30.1 GHz, ISO in 50 ohm, TI and TQ in 100 ohm, tt | | -11.24 | | deg | EM | em run |
+| LO port return loss | 30 GHz | 19.3 | 27.2 | | dB | extracted core, schematic match | block_lo_match |
+| LO swing at each quad's bases | 0 dBm available a side | 0.0815 | 0.0855 | 0.0890 | V pk | extracted core, schematic match | block_lo_match |
 
-The coupler's figures come from block_hybrid at the three corners and at -40 and 85 C, the LO
-match's from block_lo_match at the three corners. The model of this mode (rows qrf_iip3 and
-qrf_model_gain), the drawn coupler and its EM check are not done yet.
+Runs:
+- *CI signoff run*: the `signoff run signoff/dewmix.toml` of `bash .ci/run` on a fresh clone of
+  764978a, 21 December 2026. Every row of both modes passed.
+- *block_hybrid*: `signoff sim signoff/dewmix.toml block_hybrid` at the three corners, each also at
+  -40 and 85 C, on the coupler as drawn (the cell with its feeds).
+- *block_lo_match*: the same bench of the LO match at the three corners, on the qrf core as extracted
+  before the coupler was drawn.
+- *band sweep* and *em run*: as named above and in the section below.
+
+With the LO away from 30 GHz the mode follows its coupler: the I/Q gain difference grows to
++1.37 dB at 40 GHz and -0.99 dB at 26 GHz, and the phase error to 3.82 deg at 40 GHz (band sweep,
+nominal, tt). The drive moves the gain (8.26 dB at 40 GHz and -3 dBm) and not the phase. The
+mismatch set was not run across the band in this mode.
+
+### The coupler in EM
+
+`make em` solves the drawn coupler with Palace (the kit's open EM flow, four MPI ranks, a 4 um mesh
+at the metal edges, surface-impedance conductors, which read Q 18 to 30 % high) in two models: the
+coupler with its ports at the RF pad, at TI and TQ (the qrf core's RF pins) and at ISO in place of
+its resistor, and the four loops alone. It took 39.6 minutes and 4.9 GB. The figures are held
+against the cell's model in ngspice with the same ports, at tt and 27 C:
+
+| figure | EM | model |
+|---|---|---|
+| pair's loops, L at 5 GHz | 281.9 / 286.2 pH | 332.3 pH |
+| pair's loops, Q at 30.1 GHz | 21.3 / 20.2 | 16.6 / 15.5 |
+| tails, L | 94.8 pH | 116.4 pH |
+| pair's coupling k | 0.731 | 0.707 |
+| TQ against TI less 90 deg, 26 / 30.1 / 40 GHz | -12.12 / -11.24 / -11.24 deg | -0.57 / -0.56 / +0.14 deg |
+| TQ over TI, 26 / 30.1 / 40 GHz | +0.15 / +1.43 / +3.65 dB | -1.32 / -0.07 / +1.46 dB |
+| excess loss, 30.1 GHz | 1.58 dB | 0.84 dB |
+| S11, 30.1 / 40 GHz | -14.0 / -11.3 dB | -20.6 / -16.6 dB |
+
+The drawn coupler misses its budget (90 +- 1 deg and 0.5 dB at 30.1 GHz) in EM. The current-sheet
+inductance that the cell uses reads 15 to 20 % high for one gapped turn, and the cell puts the
+loops' capacitance to substrate on an ideal ground, while the drawing's substrate is lossy and tied
+at two points; together these account for about 7 deg, and the rest is not found. Until the coupler
+is redesigned and its EM agrees, the quadrature-RF mode's figures above hold for the cell's model
+and not for the drawing.
 
 ## Behavioural model
 
@@ -217,6 +275,27 @@ block runs of the extracted core; these are the sets of the signoff run:
 | ZT | 952 | 1050 | 849 | ohm |
 | G_BUF | 0.938 | 0.936 | 0.940 | |
 
+In the quadrature-RF mode the same model takes the coupler as its input stage (COUPLER = 1): each
+transconductor sees its own branch of the incident wave a, v_I = G_TI (cos(PH_TI) a - sin(PH_TI) â)
+and likewise v_Q with G_TQ and PH_TQ, where â is the wave's quadrature companion, so that every
+tone turns by the branch's own phase. Both quads then share one LO. The model_qrf bench takes the
+branch gains and phases from an AC run of the coupler into the transconductors at 30.1 GHz, and the
+rest from block runs of the qrf netlists (CI signoff run):
+
+| parameter | tt | slow_cold | fast_hot | unit |
+|---|---|---|---|---|
+| G_TI / PH_TI | -0.99 / -146.0 | -0.98 / -151.4 | -0.92 / -140.5 | dB / deg |
+| G_TQ / PH_TQ | -0.96 / -56.0 | -0.55 / -61.5 | -1.28 / -50.6 | dB / deg |
+| A1 | 10.058 | 9.540 | 10.353 | mS |
+| ETA | 0.825 | 0.828 | 0.813 | |
+| ZT | 952 | 1050 | 849 | ohm |
+| model gain I / Q | 12.37 / 12.41 | 13.02 / 13.46 | 11.32 / 10.96 | dB |
+| conv_qrf gain I / Q | 12.36 / 12.47 | 13.01 / 13.51 | 11.31 / 11.02 | dB |
+| IIP3 | 6.16 | 6.78 | 5.38 | dBm |
+
+ETA is lower than in `dewmix` because each quad takes half the LO power. The coupler's phase moves
+about 0.04 deg across the two IIP3 tones 10 MHz apart, which the model leaves out.
+
 ## Not simulated
 
 - The RF feed's inductance. Extraction is capacitance only, and the feeds from the pads to the
@@ -234,3 +313,6 @@ block runs of the extracted core; these are the sets of the signoff run:
   extracted moved the gain by 0.28 dB and S11 by 0.4 dB (the review table, D1).
 - The IF amplifiers, buffers and bias block as drawn: they stay schematics, with estimated wire
   loads.
+- The coupler as drawn, in the rows. The quadrature-RF mode's rows simulate the coupler's cell
+  (its loops and feeds as equations of the drawn geometry), which the EM solve contradicts (section
+  The coupler in EM). The EM was solved at tt only, and the LO match's loop was not solved.
