@@ -357,3 +357,12 @@ unless a line says otherwise.
   ranks. Fix: it sums every descendant process.
 - **MIMs redrawn at new sizes in the EM model stopped Palace** (its Jacobi smoother met a
   non-positive diagonal). The cause was not found, and the option was removed.
+
+## Planted faults
+
+- **The coupler's fault patch stopped applying** (CI on a fresh clone: "1 out of 1 hunk FAILED", so
+  the faults check failed and the signoff run read SIGNOFF FAIL). Cause: the cell's pair was
+  renamed onto the RF lead's far end (RFE) when the drawn feeds went into the model, and the patch
+  still named the old line. Fix: the patch regenerated on the drawn cell; on a patched copy the I
+  channel reads -4.7 dB at tt (conv_qrf), failing qrf_function_tt. The layout script's connection
+  check also refuses that slip, since the drawing no longer matches the patched schematic.
