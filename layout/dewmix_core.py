@@ -1,7 +1,9 @@
 """dewmix_core layout: the I half is drawn once, and Q is its mirror image about the RF feed."""
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy
@@ -11,7 +13,13 @@ KLAYOUT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT))
 sys.path[:0] = [str(KLAYOUT / "python"), str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python")]
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+# and deletes them again, so two processes that import it at once collide: each gets its own folder.
+_shared_tmp, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="sg13g2_pycell_")
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the PCell library SG13_dev)
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = _shared_tmp
 
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "layout" / "dewmix_core.gds")
 CELLS = ROOT / "cells"
