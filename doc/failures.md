@@ -358,7 +358,7 @@ unless a line says otherwise.
 - **MIMs redrawn at new sizes in the EM model stopped Palace** (its Jacobi smoother met a
   non-positive diagonal). The cause was not found, and the option was removed.
 
-## Planted faults
+## Planted faults and the tests
 
 - **The coupler's fault patch stopped applying** (CI on a fresh clone: "1 out of 1 hunk FAILED", so
   the faults check failed and the signoff run read SIGNOFF FAIL). Cause: the cell's pair was
