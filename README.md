@@ -50,9 +50,10 @@ path reads 1.06 ohm), with via arrays sized for it and the RF tee and LO lines o
 The figures below come from `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19 on the
 **extracted core** (capacitance only), with the bias block, the sum loop, the IF amplifiers and the
 buffers as schematics. Every row of `dewmix` passed; the verdict was SIGNOFF OPEN because rows of the
-quadrature-RF mode (qrf_*) were pending then. The signoff run of the CI run on a fresh clone of
-764978a gave the same figures for every row of this table, row for row, and met every row of both
-modes; the quadrature-RF mode's results follow in its section.
+quadrature-RF mode (qrf_*) were pending then. The spec phase of the signoff run in a CI run on a fresh
+clone of 764978a gave the same figures for every row of this table, row for row, and met every row
+of both modes (that run's faults check failed on the coupler's stale patch, since regenerated); the
+quadrature-RF mode's results follow in its section.
 Rows iip3, model_gain and cubic_fit come from the real-number model, whose parameters the model
 bench takes from block runs of the same netlists at each corner. The corners are tt (3.3 V, 27 C),
 slow_cold (ss, wcs, 3.135 V, -40 C) and fast_hot (ff, bcs, 3.465 V, 85 C), each with the rows' own
@@ -176,8 +177,9 @@ The cell models the drawn RF feed and the two branches' hairpins as equations of
 
 ![dewmix_hybrid layout](doc/dewmix_hybrid.png)
 
-Results from the `signoff run` of the CI run on a fresh clone of 764978a (the qrf core extracted,
-the coupler with its drawn feeds, the LO match, bias, sum loop and IF chains as schematics):
+Results from the spec phase of the `signoff run` in the CI run on a fresh clone of 764978a (the qrf
+core extracted, the coupler with its drawn feeds, the LO match, bias, sum loop and IF chains as
+schematics):
 
 | row | figure | limit | worst | where | range | status |
 |---|---|---|---|---|---|---|

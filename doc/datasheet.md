@@ -213,8 +213,8 @@ schematics; *EM* is the solve of the drawn coupler.
 | LO swing at each quad's bases | 0 dBm available a side | 0.0815 | 0.0855 | 0.0890 | V pk | extracted core, schematic match | block_lo_match |
 
 Runs:
-- *CI signoff run*: the `signoff run signoff/dewmix.toml` of `bash .ci/run` on a fresh clone of
-  764978a, 21 December 2026. Every row of both modes passed.
+- *CI signoff run*: the spec phase of `signoff run signoff/dewmix.toml` in `bash .ci/run` on a fresh
+  clone of 764978a, 21 December 2026. Every row of both modes passed.
 - *block_hybrid*: `signoff sim signoff/dewmix.toml block_hybrid` at the three corners, each also at
   -40 and 85 C, on the coupler as drawn (the cell with its feeds).
 - *block_lo_match*: the same bench of the LO match at the three corners, on the qrf core as extracted
