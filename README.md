@@ -213,7 +213,7 @@ fast_hot, under the 0.085 V pk that the mode's LO budget asks for (block_lo_matc
 
 ## The two commands
 
-    bash .ci/run          # set up (pytest, numpy, klayout) and run the tests: make test
+    bash .ci/run          # set up (pytest, numpy, klayout, the EM flow) and run the tests: make test
     make                  # the main job: the whole mixer at typical, printing gain, phase error, isolation
 
 `make` runs `signoff sim signoff/dewmix.toml conv --corner tt --samples 0`: the whole circuit as
@@ -223,15 +223,18 @@ lo_rf_iso_db at 27, -40 and 85 C, in about 2 minutes. `make mc` runs the same ov
 mismatch set. `make test` runs the measurement tests, checks that the generated stack probes are
 current, draws the core, prints `signoff/pending`, and runs `signoff run` on each configuration in
 `signoff/`, failing on SIGNOFF FAIL or ERROR. Other targets: `make layout` and `make layout-png`
-(the drawn cores, `dewmix_core` and the quadrature-RF mode's `dewmix_core_qrf`, and their pictures), `make blocks` (every block bench at the three corners),
-`make chain` (the plan's gain chain against conv), `make crossings` (the corner crossings,
-outside CI; doc/design_review.rst, finding C3, has their results), `make model` (the model bench
-at the three corners), `make datasheet` (the datasheet's plots, about 10 minutes on 8 cores) and
-`make band` (the mismatch set at the corners of the LO's band and drive, outside CI, about
-26 minutes on 6 cores).
+(the drawn cores, `dewmix_core` and the quadrature-RF mode's `dewmix_core_qrf`, the coupler `dewmix_hybrid`, and their pictures), `make blocks` (every block bench at the three corners),
+`make chain` (the gain chain against conv), `make crossings` (the corner crossings,
+outside CI; doc/design_review.rst, finding C3, has their results), `make model` (both model benches
+at the three corners), `make datasheet` (the datasheet's plots, with `make band-sweep` first),
+`make band` (the mismatch set at the corners of the LO's band and drive in both modes, outside CI,
+about 26 minutes on 6 cores a mode where conv took 1.36 CPU-minutes a run), `make band-sweep`
+(nominal runs across the LO band and drive in both modes, and their plot) and `make em` (the
+coupler's EM solve against its model, about 40 minutes on 4 ranks, outside CI).
 
 **Required tools.** ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT`, Verilator (5.046) and
-Icarus Verilog (13) for the model, Python 3 with numpy, pytest and matplotlib, KLayout's Python
+Icarus Verilog (13) for the model, Python 3 with numpy, pytest, pytest-xdist and matplotlib, for
+`make em` gds2palace, palace-solver, gmsh and scikit-rf from the package index, KLayout's Python
 module (`$PYTHON_EXE`, or a `python3` that imports `klayout`), GNU make, and `signoff`, the
 project's sign-off command. Only a run whose last line is
 **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands on
