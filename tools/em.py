@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "dewmix_hybrid.sp"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+PDK = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 F0 = 30.1e9
 FREQS = (20e9, 26e9, 30.1e9, 40e9, 45e9)

@@ -367,7 +367,7 @@ unless a line says otherwise.
   channel reads -4.7 dB at tt (conv_qrf), failing qrf_function_tt. The layout script's connection
   check also refuses that slip, since the drawing no longer matches the patched schematic.
 - **The unit tests failed to collect on a fresh clone, once in two runs** (tests/test_hybrid_layout.py,
-  four workers): "No such file or directory: '/tmp/rfcmim_code_pre.py'". Cause: the kit's PCell
+  four workers): "No such file or directory" for rfcmim_code_pre.py in the temporary folder. Cause: the kit's PCell
   library writes its preprocessed modules under fixed names in the temporary folder and deletes
   them, so two workers importing it at once collide. Fix: layout/dewmix_core.py gives the import a
   folder of its own.
