@@ -120,33 +120,41 @@ drive, one folder a point (about 105 runs, 26 minutes on 6 cores). The run of 21
 Before the sum loop the same points read 2.08, 2.50, 3.07, 4.07 and 2.56 deg (first drawing). The
 budget is 3 deg at every point and 2 deg at 30 GHz, 0 dBm.
 
-CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone, on this 8-core
-machine (one thread a run, eight runs at a time), read from each run folder's file times; the model
-bench prints its own. Runs that share the cores read longer than a run alone.
+CPU time of each bench in the `signoff run` of `bash .ci/run` on a fresh clone of 1a4e5c2, on this
+8-core machine (one thread a run, eight runs at a time), read from each run folder's file times; the
+model benches print their own. Runs that share the cores read longer than a run alone, and this
+machine reads the same runs about 2.3 times dearer than the one where the earlier figures (conv at
+1.36 CPU-minutes a run, model at 12.7 for three corners) were taken.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 39.4 (1.36 a run) |
-| conv_qrf | 29 (as conv) | 29.1 (1.00 a run) |
-| bias | 13 | 2.8 |
-| startup | 6 | 2.3 |
-| nf / nf_qrf | 3 / 3 | 1.3 / 1.0 |
-| quad_phase | 3 (row phase_hold, LO at 40 GHz) | 1.2 |
-| loop | 3 | 0.3 |
-| currents | 20 | 0.3 |
-| s11 / s11_qrf | 3 / 3 | 0.1 / 0.1 |
-| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 12.7 (4.2 tt, 4.7 slow_cold, 3.9 fast_hot) |
-| whole `signoff run signoff/dewmix.toml` | | 1226 s wall in CI (spec 705 s, faults 520 s: headroom at its points, the model fault rerunning the model bench at the three corners, the coupler fault one conv_qrf run) |
-| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | | 19 s wall |
-| `signoff run signoff/dewmix_core_qrf.toml` (DRC, LVS, core_qrf_gm) | | 12 s wall |
+| conv | 29 (the mismatch set, three corners at -40 and 85 C) | 90.3 (3.11 a run) |
+| conv_qrf | 29 (as conv) | 76.0 (2.62 a run) |
+| bias | 13 | 6.5 |
+| startup | 6 | 5.0 |
+| nf / nf_qrf | 3 / 3 | 3.0 / 2.5 |
+| quad_phase | 3 (row phase_hold, LO at 40 GHz) | 2.8 |
+| loop | 3 | 0.6 |
+| currents | 20 | 0.5 |
+| s11 / s11_qrf | 3 / 3 | 0.2 / 0.2 |
+| model | 3 (block runs, compression at three levels, conv, the model in Verilator and Icarus) | 31.2 (9.5 tt, 11.5 slow_cold, 10.3 fast_hot) |
+| model_qrf | 3 (the coupler's AC run, block runs, compression at -10 dBm, conv_qrf, the model) | 19.5 (5.7 tt, 7.0 slow_cold, 6.9 fast_hot) |
 
-`bash .ci/run` on a fresh clone of be009e8 with a copy of the shared documents beside it, an empty
-HOME and CI=true, took 24 min 21 s in all (exit 0): set-up 2 s, unit tests 200 s (157 passed),
-signoff run of dewmix 1226 s (SIGNOFF OPEN: every row passed but qrf_iip3 and qrf_model_gain, whose
-bench is not built; the three faults caught), of dewmix_core 19 s and of dewmix_core_qrf 12 s (both
-SIGNOFF PASS). Its figures for `dewmix` were those of the 06:19 run, row for row, and the
-quadrature-RF mode's are those of its section below. The conv runs read 1.36 CPU-minutes each
-with eight at a time (about 1.05 alone, by the band runs).
+| phase of `bash .ci/run` | wall |
+|---|---|
+| set-up | 6 s |
+| unit tests (four at a time) | 306 s (230 passed) |
+| `signoff run signoff/dewmix.toml` | 3037 s (spec 2001 s, faults 1034 s: headroom at its points, the model fault rerunning the model bench at the three corners, the coupler fault one conv_qrf run) |
+| `signoff run signoff/dewmix_core.toml` (DRC, LVS, core_gm, layout fault) | 33 s |
+| `signoff run signoff/dewmix_core_qrf.toml` (DRC, LVS, core_qrf_gm) | 21 s |
+| `signoff run signoff/dewmix_hybrid.toml` (DRC; LVS, extraction and its row pending) | 14 s |
+| whole run | 57m2.280s of wall time, 275m51.983s of CPU time (user) |
+
+`bash .ci/run` on a fresh clone of 1a4e5c2 with a copy of the shared documents beside it, an empty
+HOME and CI=true: SIGNOFF PASS dewmix: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals; SIGNOFF PASS dewmix_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF PASS dewmix_core_qrf: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN dewmix_hybrid (not signed off): 2 passed; open: lvs, pex, spec; not applicable: lef, rebuilt, goals, faults. It is over the 30 minutes that CI aims at on this machine; the
+spec phase alone takes 33 minutes here, and the two model benches together take 50.7
+CPU-minutes against their budget of 25 (signoff/pending, model-cpu). The figures of `dewmix` were
+those of the 06:19 run, row for row, and the quadrature-RF mode's are those of its section below.
 
 ## Quadrature-RF mode (dewmix_qrf)
 
