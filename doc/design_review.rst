@@ -418,6 +418,13 @@ because the two netlists list their devices in a different order.
      - 0.118 to 0.173 deg, 0.173 at fast_hot (signoff run). With the bias pins fed directly, as in the first drawn core,
        the same step reads 1.11, 0.75 and 1.39 deg at tt, slow_cold and fast_hot (quad_phase with
        hold=0, first drawing).
+   * - D12
+     - 100 pF LO DC blocks take vbq_pm under 45 deg, and a 100 ns supply ramp takes an IF tail HBT
+       over 1.5 V.
+     - major
+     - Datasheet: 2 pF blocks, 20 us rise.
+     - loop; bias.
+     - 71.3 deg, 1.43 V (signoff run).
    * - Q1
      - The coupler's loop model takes L from the current-sheet expression, which has no metal
        thickness. For one turn of 3 um TopMetal2 it reads 332 pH, where Grover's loop formula gives

@@ -80,7 +80,7 @@ the same draws.
 | vce_max | bias.vce_max_v at 3.465 V, -40 and 85 C | <= 1.5 V | 1.433 V | fast_hot at 85 C | 1.319-1.433 V | 1.446 V | met |
 | power | bias.p_mw, LO running, LO excluded | <= 120 mW | 81.5 mW | tt | | 81.5 mW | met |
 | ifamp_pm | loop.pm_deg, both channels, differential and common mode | >= 45 deg | 71.2 deg | slow_cold | 71.2-72.8 deg | 70.7 deg | met |
-| vbq_pm | loop.vbq_pm_deg, broken at the sense port VS | >= 45 deg | 71.3 deg | fast_hot | 71.3-79.7 deg | 71.5 deg | met |
+| vbq_pm | loop.vbq_pm_deg, broken at the sense port VS, 2 pF LO DC blocks | >= 45 deg | 71.3 deg | fast_hot | 71.3-79.7 deg | 71.5 deg | met |
 | vbq_startup | startup.vbq_err_mv, each corner at -40 and 85 C | <= 20 mV | 0.005 mV | slow_cold at 85 C | | 0.005 mV | met |
 | sum_pm | loop.sum_pm_deg, the sum loop broken at both outputs (project row) | >= 45 deg | 91.3 deg | tt | 91.3-93.3 deg | 91.4 deg | met |
 | phase_hold | quad_phase.qp_ib_step_deg, LO 40 GHz at +3 dBm, -5 uA into IGMQ (project row) | <= 0.5 deg | 0.173 deg | fast_hot | 0.118-0.173 deg | 0.173 deg | met |
@@ -90,6 +90,11 @@ the same draws.
 | model_gain | model.cg_err_db, \|model - conv\| at 30.1 GHz, -30 dBm | <= 0.5 dB | 0.030 dB | slow_cold | 0.026-0.030 dB | not run | met |
 | cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 5.7 % | slow_cold | 2.3-5.7 % | not run | met |
 | qrf_* | the quadrature-RF mode's rows | | | | | | met (section below) |
+
+Rows vbq_pm and vce_max hold under two of the datasheet's operating conditions, which the user
+sets: each LO pin driven through a 2 pF DC block (cap_cmim 36.5 x 36.5 um), and a supply that
+rises from 0 V to VCC in 20 us or longer. Larger LO DC blocks (100 pF, 1 nF) take vbq_pm under
+45 deg, and a 100 ns supply ramp takes the IF amplifiers' tail HBTs above 1.5 V collector-emitter.
 
 Extraction costs about 0.4 dB of gain and brings LO-to-RF isolation from the schematic's numerical
 residue down to a real 103 dB. S11 loses most, since the drawn RF tee, DC-block plates and node

@@ -40,8 +40,8 @@ amplifiers, buffers, bias block and sum loop are schematics.
 | VCC | supply | 3.3 V | supply, 3.135 to 3.465 V |
 | GND | supply | 0 V | ground |
 | RF | input | 0 V | RF input, 50 ohm, DC-blocked inside |
-| LOIP, LOIN | input | 2.64 V (VBQ) | I LO, differential, 50 ohm a side to VBQ through an 8 dB attenuator; needs an external DC block |
-| LOQP, LOQN | input | 2.64 V (VBQ) | Q LO, lagging the I LO by 90 deg, as LOIP/LOIN |
+| LOIP, LOIN | input | 2.64 V (VBQ) | I LO, differential, 50 ohm a side to VBQ through an 8 dB attenuator; driven through an external 2 pF DC block a pin (cap_cmim 36.5 x 36.5 um) |
+| LOQP, LOQN | input | 2.64 V (VBQ) | Q LO, lagging the I LO by 90 deg, as LOIP/LOIN; driven through an external 2 pF DC block a pin (cap_cmim 36.5 x 36.5 um) |
 | IREF | input | 1.74 V | reference current, 100 uA sourced into the pin |
 | IFIP, IFIN | output | 1.44 V | I IF output, differential |
 | IFQP, IFQN | output | 1.44 V | Q IF output, differential |
@@ -58,8 +58,12 @@ at rest (extracted core, the conv bench's deck of the signoff run). It draws 24.
 | Reference current into IREF | | 100 | | uA |
 | RF frequency (input match) | 26 | | 40 | GHz |
 | LO frequency | 26 | 30 | 40 | GHz |
-| LO drive, available at each LO pin through 50 ohm and a DC block | -3 | 0 | +3 | dBm |
+| LO drive, available at each LO pin through 50 ohm and a 2 pF DC block a pin (cap_cmim 36.5 x 36.5 um) | -3 | 0 | +3 | dBm |
 | IF load, differential | | 1 kOhm \|\| 200 fF | | |
+| Supply rise time, 0 V to VCC | 20 | | | us |
+
+A faster supply ramp (100 ns) drives the IF amplifiers' tail HBTs above 1.5 V collector-emitter
+as VCC reaches its top, which fails the specification's stress limit.
 
 The LO phases are in exact quadrature in every simulation, so the phase error below comes from the
 circuit and its mismatch alone.
@@ -91,8 +95,11 @@ core's block runs at the same corner. The runs are named below the table.
 | Least collector-base voltage | 3.135 V, -40 C | -0.25 | | | V | extracted | signoff run |
 | Largest collector-emitter voltage | 3.465 V, -40 and 85 C | | | 1.43 | V | extracted | signoff run |
 | IF amplifier phase margin | both channels, DM and CM | 71.2 | | | deg | extracted | signoff run |
-| VBQ regulator phase margin | | 71.3 | | | deg | extracted | signoff run |
+| VBQ regulator phase margin | 2 pF LO DC blocks | 71.3 | | | deg | extracted | signoff run |
 | Sum loop phase margin | broken at both outputs | 91.3 | | | deg | extracted | signoff run |
+
+Larger LO DC blocks lower the VBQ regulator's phase margin; with 100 pF or 1 nF blocks it fails the
+specification's 45 deg.
 
 Runs:
 - *signoff run*: `signoff run signoff/dewmix.toml` of 21 December 2026 at 06:19. Every row of this
@@ -183,7 +190,7 @@ loop model.
 |---|---|---|---|
 | VCC, GND | supply | 3.3 V, 0 V | as in dewmix |
 | RF | input | 0 V | RF input, 50 ohm, into the coupler |
-| LOP, LON | input | 2.64 V (VBQ) | LO, differential, 50 ohm a side through an L-section match onto both quads' attenuators; needs an external DC block |
+| LOP, LON | input | 2.64 V (VBQ) | LO, differential, 50 ohm a side through an L-section match onto both quads' attenuators; driven through an external 2 pF DC block a pin (cap_cmim 36.5 x 36.5 um) |
 | IREF | input | 1.74 V | reference current, 100 uA sourced into the pin |
 | IFIP, IFIN, IFQP, IFQN | output | 1.44 V | I and Q IF outputs, differential; Q leads I by 90 deg for RF above the LO |
 
