@@ -422,9 +422,9 @@ because the two netlists list their devices in a different order.
      - 100 pF LO DC blocks take vbq_pm under 45 deg, and a 100 ns supply ramp takes an IF tail HBT
        over 1.5 V.
      - major
-     - Datasheet: 2 pF blocks, 20 us rise.
-     - loop; bias.
-     - 71.3 deg, 1.43 V (signoff run).
+     - Datasheet conditions.
+     - No bench.
+     - 71.3 deg, 1.43 V at 2 pF, steady supply (signoff run).
    * - Q1
      - The coupler's loop model takes L from the current-sheet expression, which has no metal
        thickness. For one turn of 3 um TopMetal2 it reads 332 pH, where Grover's loop formula gives

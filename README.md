@@ -91,10 +91,9 @@ the same draws.
 | cubic_fit | model.cubic_spread_pct, the cubic read at -16 and -10 dBm (project row) | <= 25 % | 5.7 % | slow_cold | 2.3-5.7 % | not run | met |
 | qrf_* | the quadrature-RF mode's rows | | | | | | met (section below) |
 
-Rows vbq_pm and vce_max hold under two of the datasheet's operating conditions, which the user
-sets: each LO pin driven through a 2 pF DC block (cap_cmim 36.5 x 36.5 um), and a supply that
-rises from 0 V to VCC in 20 us or longer. Larger LO DC blocks (100 pF, 1 nF) take vbq_pm under
-45 deg, and a 100 ns supply ramp takes the IF amplifiers' tail HBTs above 1.5 V collector-emitter.
+Rows vbq_pm and vce_max hold with each LO pin driven through a 2 pF DC block (cap_cmim
+36.5 x 36.5 um) and a supply that rises from 0 V to VCC in 20 us or longer. The datasheet's
+operating conditions give both, and what fails without them.
 
 Extraction costs about 0.4 dB of gain and brings LO-to-RF isolation from the schematic's numerical
 residue down to a real 103 dB. S11 loses most, since the drawn RF tee, DC-block plates and node
